@@ -1,0 +1,81 @@
+PHARB output compliance at the trimmed code
+* ============================================================================
+* comply.sp    Output current against output voltage
+* ============================================================================
+
+.include ../spice/pharb_analog.spice
+.include common.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference and controls
+* ----------------------------------------------------------------------------
+VDD    vdd    0 {vdd}
+VREFS  vrefs  0 {vref}
+RREF   vrefs  vref 1k
+XIDLE  vdd 0 rst repen strobe en bench_idle
+VTW    tw     0 {8/fclk}
+
+* ----------------------------------------------------------------------------
+* Code
+* ----------------------------------------------------------------------------
+VCODE  code   0 0
+VHALF  halfin 0 {vdd}
+XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
+
+* ----------------------------------------------------------------------------
+* PHARB and loads
+* ----------------------------------------------------------------------------
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half en en en en
++  ilna imix ivco ibb pharb_analog
+XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
+VPIN  ilna 0 0.2
+VMIX  imix nmix 0
+XLMIX nmix 0 bench_load
+XLVCO ivco 0 bench_load
+XLBB  ibb  0 bench_load
+
+.control
+* Target code
+* The LNA pin is forced, so the code search reads the MIX output.
+dc vcode 0 255 1
+let t_window = v(tw)[0]
+let v_ref = v(vrefs)[0]
+let v_top = v(vdd)[0] - 0.6
+let c_mim = @c.xa.xrep.xcal.c1[capacitance]
+let i_target = c_mim * v_ref / t_window
+let iout = i(vmix)
+let k = 0
+while k < 254
+  if iout[k+1] <= i_target
+    let k = k + 1
+  else
+    break
+  end
+end
+if iout[k+1] - i_target < i_target - iout[k]
+  let k = k + 1
+end
+let code = k
+alter vcode dc = code
+set v_top = $&v_top
+
+* Margins of the LNA path at the top of the range
+alter vpin dc = v_top
+op
+let lna_mirror_margin_mv = 1000 * (abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[vdsat]))
+let lna_cascode_margin_mv = 1000 * (abs(@m.xa.xout.xclna.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xout.xclna.msky130_fd_pr__pfet_01v8[vdsat]))
+
+* Output sweep
+dc vpin 0.2 $v_top 0.01
+let ipin = i(vpin)
+let i_low = ipin[0]
+let i_high = ipin[length(ipin) - 1]
+let delta_pct = 100 * (vecmax(ipin) - vecmin(ipin)) / i_low
+let i_low_ua = i_low * 1e6
+let i_high_ua = i_high * 1e6
+let code = dc1.code
+let lna_mirror_margin_mv = op1.lna_mirror_margin_mv
+let lna_cascode_margin_mv = op1.lna_cascode_margin_mv
+print delta_pct i_low_ua i_high_ua code lna_mirror_margin_mv lna_cascode_margin_mv
+.endc
+.end

@@ -1,0 +1,46 @@
+PHARB output pair matching
+* ============================================================================
+* match.sp    LNA against MIX output current at code 74
+* ============================================================================
+
+.include ../spice/pharb_analog.spice
+.include common.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference and controls
+* ----------------------------------------------------------------------------
+VDD    vdd    0 {vdd}
+VREFS  vrefs  0 {vref}
+RREF   vrefs  vref 1k
+XIDLE  vdd 0 rst repen strobe en bench_idle
+
+* ----------------------------------------------------------------------------
+* Code
+* ----------------------------------------------------------------------------
+VCODE  code   0 74
+VHALF  halfin 0 {vdd}
+XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
+
+* ----------------------------------------------------------------------------
+* PHARB and loads
+* ----------------------------------------------------------------------------
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half en en en en
++  ilna imix ivco ibb pharb_analog
+XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
+VLNA  ilna nlna 0
+XLLNA nlna 0 bench_load
+VMIX  imix nmix 0
+XLMIX nmix 0 bench_load
+XLVCO ivco 0 bench_load
+XLBB  ibb  0 bench_load
+
+.control
+op
+let i_lna = i(vlna)
+let i_mix = i(vmix)
+let pair_pct = 200 * (i_lna - i_mix) / (i_lna + i_mix)
+let gm_id_mirror = @m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[id])
+let i_lna_ua = i_lna * 1e6
+print pair_pct gm_id_mirror i_lna_ua
+.endc
+.end

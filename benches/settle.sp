@@ -1,0 +1,81 @@
+PHARB output settling after enable
+* ============================================================================
+* settle.sp    Output current after enable, trim held
+* ============================================================================
+
+.include ../spice/pharb_analog.spice
+.include common.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference and controls
+* ----------------------------------------------------------------------------
+VDD    vdd    0 {vdd}
+VREFS  vrefs  0 {vref}
+RREF   vrefs  vref 1k
+XIDLE  vdd 0 rst repen strobe en bench_idle
+VTW    tw     0 {8/fclk}
+
+* ----------------------------------------------------------------------------
+* LNA enable step
+* ----------------------------------------------------------------------------
+VENS   ens    0 PULSE(0 {vdd} 200n 1n 1n 10u 20u)
+RENS   ens    enr 1k
+XENB   enr 0 0 vdd vdd enlna sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Code
+* ----------------------------------------------------------------------------
+VCODE  code   0 0
+VHALF  halfin 0 {vdd}
+XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
+
+* ----------------------------------------------------------------------------
+* PHARB and loads
+* ----------------------------------------------------------------------------
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half enlna en en en
++  ilna imix ivco ibb pharb_analog
+XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
+VLNA  ilna nlna 0
+CLNA  nlna 0 2p
+XLLNA nlna 0 bench_load
+VMIX  imix nmix 0
+XLMIX nmix 0 bench_load
+XLVCO ivco 0 bench_load
+XLBB  ibb  0 bench_load
+
+.control
+* Target code
+* The LNA output is disabled at DC, so the code search reads the MIX output.
+dc vcode 0 255 1
+let t_window = v(tw)[0]
+let v_ref = v(vrefs)[0]
+let c_mim = @c.xa.xrep.xcal.c1[capacitance]
+let i_target = c_mim * v_ref / t_window
+let iout = i(vmix)
+let k = 0
+while k < 254
+  if iout[k+1] <= i_target
+    let k = k + 1
+  else
+    break
+  end
+end
+if iout[k+1] - i_target < i_target - iout[k]
+  let k = k + 1
+end
+let code = k
+alter vcode dc = code
+
+* Enable step
+tran 1n 2u
+let t_on = 0
+meas tran t_on when v(enlna)=0.9 rise=1
+let t_check = t_on + 300e-9
+meas tran i_check find i(vlna) at=$&t_check
+meas tran i_final avg i(vlna) from=1.5u to=2u
+let error_pct = 100 * abs(i_check - i_final) / i_final
+let i_final_ua = i_final * 1e6
+let code = dc1.code
+print error_pct i_final_ua code
+.endc
+.end

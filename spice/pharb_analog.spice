@@ -1,0 +1,38 @@
+* ============================================================================
+* pharb_analog.spice    Analog blocks of PHARB wired together
+* ============================================================================
+
+.subckt pharb_analog VDD VSS VREF CAP_RST REP_EN STROBE CMP B0 B1 B2 B3 B4 B5 B6
++ B7 HALF EN_LNA EN_MIX EN_VCO EN_BB I_LNA I_MIX I_VCO I_BB
+
+* ----------------------------------------------------------------------------
+* Reference and trim DAC
+* ----------------------------------------------------------------------------
+XBIAS  VDD VSS VBN pharb_bias
+XCORE  VDD VSS VBN VBP OUT D0 D1 D2 D3 D4 D5 D6 D7 DH DM DLNA DMIX DVCO DBB DREP
++      DC pharb_core
+XSW    VDD VSS D0 D1 D2 D3 D4 D5 D6 D7 DH B0 B1 B2 B3 B4 B5 B6 B7 HALF OUT DUMP
++      pharb_dac_switch
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+XOUT   VDD VSS VBP DM DLNA DMIX DVCO DBB DREP DC OUT EN_LNA EN_MIX EN_VCO EN_BB
++      REP_EN I_LNA I_MIX I_VCO I_BB IREP pharb_outputs
+
+* ----------------------------------------------------------------------------
+* Calibration replica and comparator
+* ----------------------------------------------------------------------------
+XREP   VSS IREP VCAP VREF CAP_RST pharb_replica
+XCMP   VDD VSS VCAP VREF STROBE CMP pharb_comparator
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ----------------------------------------------------------------------------
+CW1  VBN  VSS 100f
+CW2  VBP  VSS 100f
+CW3  OUT  VSS 100f
+CW4  VCAP VSS 20f
+CW5  VREF VSS 20f
+
+.ends pharb_analog
