@@ -9,11 +9,11 @@ PHARB reference positive-feedback loop gain
 * ----------------------------------------------------------------------------
 * Loop break
 * ----------------------------------------------------------------------------
-* The loop is broken at PG by an AC short to VDD, because a capacitor leaves
-* the operating point alone while it kills the pfet mirror's small signal,
-* which every path back to NG passes through. A test current into NG then
-* sees the closed-loop impedance with cbrk tiny and the open-loop one with
-* cbrk large, and T = 1 - Zol/Zcl.
+* The loop is broken at PG by an AC short to VDD. A capacitor leaves the
+* operating point alone, and every path from NG back to NG passes through
+* PG (the pfet mirror, and the start-up kick XS4), so a large cbrk opens the
+* loop for small signals only. A test current into NG sees Zcl with cbrk
+* tiny and Zol with cbrk large, and T = 1 - Zol/Zcl (Blackman).
 .param cbrk = 1e-18
 
 * ----------------------------------------------------------------------------
@@ -26,9 +26,9 @@ RREF   vrefs  vref   1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
 * ----------------------------------------------------------------------------
-* Typical trimmed code, 74 with the half step
+* Typical trimmed code, 70 with the half step
 * ----------------------------------------------------------------------------
-VCODE  codes  0      74
+VCODE  codes  0      70
 RCODE  codes  code   1k
 VHALF  halfs  0      {vdd}
 RHALF  halfs  halfin 1k

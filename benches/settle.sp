@@ -67,8 +67,10 @@ let code = k
 alter vcode dc = code
 
 * Enable step
+* Gear integration is used because trapezoidal steps ring point to point in
+* the ammeter current into the 2 pF load, by about 1% at the slow corner.
+option method=gear
 tran 1n 2u
-let t_on = 0
 meas tran t_on when v(enlna)=0.9 rise=1
 let t_check = t_on + 300e-9
 meas tran i_check find i(vlna) at=$&t_check

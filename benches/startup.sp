@@ -21,9 +21,11 @@ RREF   vrefs  vref   1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
 * ----------------------------------------------------------------------------
-* Typical trimmed code, 74 with the half step
+* Typical trimmed code, 70 with the half step
 * ----------------------------------------------------------------------------
-VCODE  codes  0      74
+* The code and half levels hold full VDD from the start, and the bit
+* buffers, powered from the ramping supply, follow it up.
+VCODE  codes  0      70
 RCODE  codes  code   1k
 VHALF  halfs  0      {vdd}
 RHALF  halfs  halfin 1k
@@ -59,7 +61,8 @@ let id_n1 = @m.xa.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 meas tran iref_fast avg id_n1 from=140u to=150u
 meas tran ilna_final avg i(vlna) from=145u to=150u
 
-* Ready once the output stays inside 0.1 % of its final value
+* Ready once the output stays inside 0.1 % of its final value, counted from
+* the end of the 10 us ramp
 let excess = abs(i(vlna) - ilna_final) - 1e-3 * abs(ilna_final)
 meas tran t_settled when excess=0 cross=last
 let t_ready_us = (t_settled - 10u) * 1e6

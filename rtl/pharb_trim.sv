@@ -3,7 +3,7 @@
 // ============================================================================
 
 module pharb_trim #(
-  parameter logic [7:0] RESET_CODE = 8'd74
+  parameter logic [7:0] RESET_CODE = 8'd70
 ) (
   input  logic       clk,
   input  logic       rst_n,

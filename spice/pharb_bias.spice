@@ -9,23 +9,23 @@
 * ----------------------------------------------------------------------------
 * Core pair, K = 8
 * ----------------------------------------------------------------------------
-* 20 units keep the 1.5 uA branch near IC = 0.1, so the current stays PTAT over R
-XN1  NG  NG  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=20  mult=20
-* 160 units, the K = 8 side
-XN2  PG  NG  NS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=160 mult=160
+* 36 units keep the 2.5 uA branch near IC = 0.1, so the current stays PTAT over R
+XN1  NG  NG  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=36  mult=36
+* 288 units, the K = 8 side
+XN2  PG  NG  NS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=288 mult=288
 
 * ----------------------------------------------------------------------------
-* Degeneration, 8 x 25 um of res_high_po
+* Degeneration, 6 x 18 um of res_high_po
 * ----------------------------------------------------------------------------
-* n*Vt*ln(8)/R sets about 1.5 uA at typical
-XR1  NS  R1  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR2  R1  R2  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR3  R2  R3  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR4  R3  R4  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR5  R4  R5  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR6  R5  R6  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR7  R6  R7  VSS sky130_fd_pr__res_high_po w=1.41 l=25
-XR8  R7  VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25
+* n*Vt*ln(8)/R sets about 2.5 uA at typical. The branch current is kept well
+* above 1 uA at the slow cold corner, where R is high and Vt low, and it sets
+* most of the output noise.
+XR1  NS  R1  VSS sky130_fd_pr__res_high_po w=1.41 l=18
+XR2  R1  R2  VSS sky130_fd_pr__res_high_po w=1.41 l=18
+XR3  R2  R3  VSS sky130_fd_pr__res_high_po w=1.41 l=18
+XR4  R3  R4  VSS sky130_fd_pr__res_high_po w=1.41 l=18
+XR5  R4  R5  VSS sky130_fd_pr__res_high_po w=1.41 l=18
+XR6  R5  VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18
 
 * ----------------------------------------------------------------------------
 * pfet mirror and DAC diode feed
@@ -33,8 +33,8 @@ XR8  R7  VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25
 * 2 units a branch
 XP1  NG  PG  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2  mult=2
 XP2  PG  PG  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2  mult=2
-* 14 units give the 10 uA DAC diode branch, so VBN settles in well under a microsecond
-XP3  VBN PG  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 mult=14
+* 8 units give the 10 uA DAC diode branch, so VBN settles in well under a microsecond
+XP3  VBN PG  VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  mult=8
 
 * ----------------------------------------------------------------------------
 * Start-up

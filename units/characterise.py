@@ -41,8 +41,10 @@ BIAS = {
 # Candidates and reference
 # ============================================================================
 
-FINGER_WIDTHS = (0.42, 0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0,
-                 4.0, 5.0, 6.0, 7.0, 8.0)
+# Narrower fingers were tried down to 0.42 um. At L = 2 um a 0.5 um nfet
+# passes only because it sits on a model bin edge, with +18% and -8% on
+# either side, so the search starts at 1.5 um.
+FINGER_WIDTHS = (1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0)
 FINGER_COUNTS = (1, 2, 4, 8)
 
 REFERENCE_FINGER_WIDTH = 5.0
