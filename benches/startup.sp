@@ -46,6 +46,9 @@ XLBB  ibb  0 bench_load
 .save v(vdd) i(vlna) @m.xa.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 
 .control
+* Gear integration: the trapezoidal rule rings on the ammeter current by
+* more than the 0.1% that t_ready resolves.
+option method=gear
 
 * Slow ramp, 1 ms then 0.2 ms held
 tran 1u 1.2m 0 1u
