@@ -9,7 +9,7 @@ CONFIG  := signoff/pharb.toml
 
 include rtl/rtl.mk
 
-.PHONY: all build units test cal signoff pending rounding beside clean
+.PHONY: all build units test cal signoff pending rounding powerup clean
 
 all: build
 
@@ -38,9 +38,15 @@ signoff: build
 pending:
 	@cat signoff/pending
 
-# Rounding case: C*V/T set 0.9 LSB above a code's trial current at tt
+# Rounding case at tt: C*V/T lies 0.9 LSB above the delivered current of
+# code 70, so the search must end on code 71.
+ROUNDING_VREF ?= 0.8067
 rounding: cosim
-	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) -j 1
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) -j 1 --out build/rounding
+
+# Calibration right after a 10 us supply ramp, CAL_EN 2 us after VDD valid
+powerup: cosim
+	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u -j 2 --out build/powerup
 
 clean:
 	rm -rf build

@@ -11,11 +11,15 @@ PHARB calibration at power-up with the trim logic acting
 * ----------------------------------------------------------------------------
 * Supply, clock and reference
 * ----------------------------------------------------------------------------
-.param tcal = 1.0125u
-VDD    vdd    0 {vdd}
+* tsupply = 0 starts from the operating point at full supply. A power-up run
+* sets tsupply to the ramp time, and CAL_EN then follows VDD valid by 2 us,
+* more than t_ready at every corner.
+.param tsupply = 0
+.param tcal    = {tsupply > 0 ? tsupply + 2.0125u : 1.0125u}
+VDD    vdd    0 PWL(0 {tsupply > 0 ? 0 : vdd} {tsupply + 1n} {vdd})
 VCLK   clks   0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 RCLK   clks   clk 100
-VRSTN  rstns  0 PULSE(0 {vdd} 100n 1n 1n 1 2)
+VRSTN  rstns  0 PULSE(0 {vdd} {tsupply + 100n} 1n 1n 1 2)
 RRSTN  rstns  rstn 1k
 VCAL   cals   0 PULSE(0 {vdd} {tcal} 1n 1n 1 2)
 RCAL   cals   calen 1k
@@ -23,9 +27,12 @@ VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
 VEN    ens    0 {vdd}
 REN    ens    en 1k
-* Window length 8/fclk and clock period, carried as voltages for the control block
+* Window length 8/fclk, clock period and run times, carried as voltages for
+* the control block
 VTW    tw     0 {8/fclk}
 VTC    tclk   0 {1/fclk}
+VTE    tcal   0 {tcal}
+VTS    tstop  0 {tcal + 6.6u}
 
 * ----------------------------------------------------------------------------
 * PHARB and loads
@@ -42,18 +49,22 @@ XLVCO nvco 0 bench_load
 XLBB  nbb  0 bench_load
 
 .save v(vdd) v(clk) v(calen) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
-+     i(vdd) i(vlna) i(vmix) i(vvco) i(vbb) v(tw) v(tclk) v(vrefs)
++     i(vdd) i(vlna) i(vmix) i(vvco) i(vbb) v(tw) v(tclk) v(vrefs) v(tcal) v(tstop)
 +     v(xtop.xa.vcap) v(vref) v(xtop.strobe) v(xtop.cap_rst) v(xtop.rep_en)
 
 .control
-tran 0.5n 7.6u 0 2n
+op
+let t_stop = v(tstop)
+tran 0.5n $&t_stop 0 2n
+let t_from = v(tcal)[0] - 0.3u
+let t_to = v(tcal)[0] - 0.05u
 
 * Untrimmed: reset code with the half element on, before calibration
-meas tran i0_lna avg i(vlna) from=0.7u to=0.95u
-meas tran i0_mix avg i(vmix) from=0.7u to=0.95u
-meas tran i0_vco avg i(vvco) from=0.7u to=0.95u
-meas tran i0_bb  avg i(vbb)  from=0.7u to=0.95u
-let half_vdd = v(vdd)[0] / 2
+meas tran i0_lna avg i(vlna) from=$&t_from to=$&t_to
+meas tran i0_mix avg i(vmix) from=$&t_from to=$&t_to
+meas tran i0_vco avg i(vvco) from=$&t_from to=$&t_to
+meas tran i0_bb  avg i(vbb)  from=$&t_from to=$&t_to
+let half_vdd = vecmax(v(vdd)) / 2
 meas tran t_enable when v(calen)=$&half_vdd rise=1
 meas tran t_done   when v(done)=$&half_vdd rise=1
 

@@ -18,6 +18,10 @@ The unit search first started at the kit's 0.42 um minimum width and chose a 0.5
 
 The first VCP generator used a single 1/4 pfet diode. At tt it put VCP at 0.16 V and the master mirror's source-drain voltage at 0.52 V, so an output pin at VDD - 0.6 V left its cascode with 60 mV (triode) and the VCO output lost current. The diode is now four 5/2 mirror units in series (W/L of 5/8). The mirror then keeps 0.27 V at tt, 0.19 V at ss_cold and 0.35 V at ff_hot, and the compliance row reads 0.08% at ss_cold.
 
+### 2.2 Output cascode squeezed at the top of the pin range
+
+The headroom bench at ss_cold, with the pins at VDD - 0.6 V and code 255 (30 uA), gave the output cascodes 47 mV above saturation, under the 50 mV that the plan keeps for every stack. The pin's transmission gate took most of the room, because its nfet is nearly off at that pin voltage and its 4 um pfet had only about 1.05 V of gate drive. The pfet is now 10 um wide, and the same bench gives the output cascodes 109 mV at code 255 and every stack at least 73 mV.
+
 ## 3 Comparator
 
 ### 3.1 Hysteresis from the SR latch
