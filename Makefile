@@ -44,7 +44,7 @@ ROUNDING_VREF ?= 0.8067
 rounding: cosim
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) -j 1 --out build/rounding
 
-# Calibration right after a 10 us supply ramp, CAL_EN 2 us after VDD valid
+# Calibration right after a 10 us supply ramp, CAL_EN 3 us after VDD valid
 powerup: cosim
 	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u -j 2 --out build/powerup
 

@@ -64,10 +64,20 @@ let id_n1 = @m.xa.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 meas tran iref_fast avg id_n1 from=140u to=150u
 meas tran ilna_final avg i(vlna) from=145u to=150u
 
-* Ready once the output stays inside 0.1 % of its final value, counted from
-* the end of the 10 us ramp
-let excess = abs(i(vlna) - ilna_final) - 1e-3 * abs(ilna_final)
-meas tran t_settled when excess=0 cross=last
+* Ready once every later 0.5 us average of the output stays inside 0.1% of
+* its final value, counted from the end of the 10 us ramp. Averages are used
+* because the solver's point-to-point noise on the ammeter current, at
+* reltol = 1e-4, is of the same order as the band.
+let t_settled = 10u
+let t_start = 10u
+while t_start < 144.5u
+  let t_end = t_start + 0.5u
+  meas tran i_window avg i(vlna) from=$&t_start to=$&t_end
+  if abs(i_window - ilna_final) > 1e-3 * abs(ilna_final)
+    let t_settled = t_end
+  end
+  let t_start = t_end
+end
 let t_ready_us = (t_settled - 10u) * 1e6
 let iref_fast_ua = iref_fast * 1e6
 let ilna_ua = ilna_final * 1e6

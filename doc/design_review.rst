@@ -29,13 +29,13 @@ The findings of the first review are listed below.
      - Calibration enabled before VBN settles ends near code 255.
      - High
      - 10 uA DAC diode branch. CAL_EN must follow VDD valid by at least t_ready.
-     - ``startup`` bench prints t_ready after a 10 us ramp. The power-up cal run from a supply ramp is not built yet.
-     - t_ready is 0.96 us at tt and 1.59 us at ss_cold, ``signoff sim signoff/pharb.toml startup --corner tt`` and ``--corner ss_cold``. The power-up cal run has not been run.
+     - ``startup`` bench prints t_ready after a 10 us ramp. ``make powerup`` calibrates right after a 10 us ramp at ss_cold and ff_hot, with CAL_EN 3 us after VDD valid.
+     - t_ready is 1.0 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot, ``signoff sim signoff/pharb.toml startup --corner CORNER``. The power-up runs end on the same codes and errors as the runs from an operating point (code 162, 0.61% at ss_cold and code 18, 0.82% at ff_hot).
    * - R3
      - Kickback on a lone VREF node gives about 8 mV of offset.
      - Medium
      - VREF is held on a MIM capacitor equal to the calibration capacitor.
-     - ``comparator`` bench with a 1 kOhm VREF source and real clock edges.
+     - ``comparator`` bench with a 1 kOhm VREF source and real clock edges, kept as the project row comparator_offset (within 4 mV).
      - Trip offset 0.0003 mV at tt, 0.0002 mV at ss_cold and 0.0004 mV at ff_hot, within 4 mV.
    * - R4
      - The search truncates, so the error runs from 0 to -1 LSB.
@@ -47,8 +47,8 @@ The findings of the first review are listed below.
      - No headroom under the pfet master at 1.62 V and -40 C, and a standard-VT latch needs more than VDD.
      - High
      - No DAC cascode, switches in triode, low-VT latch.
-     - ``headroom`` bench at ss_cold, codes 0, 128 and 255, pins at VDD - 0.6 V. ``comparator`` bench decision time at 1 mV.
-     - Smallest VDS - VDSAT is 73 mV (replica cascode, code 255). DAC groups at least 330 mV, mirrors at least 97 mV, output cascodes at least 109 mV, VCP sink at least 84 mV. Decision time 1.05 ns at ss_cold.
+     - ``headroom`` bench at ss_cold, codes 0, 128 and 255, pins at VDD - 0.6 V, kept as the project row stack_headroom (at least 50 mV). ``comparator`` bench decision time at 1 mV, kept as the project row comparator_decision (at most 25 ns).
+     - Smallest VDS - VDSAT at ss_cold is 73 mV (replica cascode, code 255). DAC groups at least 330 mV, mirrors at least 97 mV, output cascodes at least 109 mV, VCP sink at least 84 mV (table in the recorded runs, Section 3). Decision time 1.05 ns at ss_cold. At ff_hot the output cascodes leave saturation at code 255, which carries 63 uA there and is never the trimmed code.
    * - R6
      - Outputs sized for 0.7% give a pair sigma at the 1% limit.
      - Medium

@@ -41,19 +41,40 @@ spice/pharb_analog.spice wires the analog blocks together, spice/pharb_trim_io.s
 
 ## 2 Operation
 
-After CAL_EN is synchronised (two cycles) the search tries bits 7 to 0, ten cycles a trial: one reset cycle, eight charge cycles and one compare cycle, in which the comparator is strobed at the falling clock edge. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 83 cycles after CAL_EN. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 70. CAL_EN must come at least t_ready after VDD is valid (Section 3).
+After CAL_EN is synchronised (two cycles) the search tries bits 7 to 0, ten cycles a trial: one reset cycle, eight charge cycles and one compare cycle, in which the comparator is strobed at the falling clock edge. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 83 cycles after CAL_EN. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 70. CAL_EN must come at least t_ready after VDD is valid, which is 2 us at the slow cold corner (doc/results.md).
 
 ## 3 Results
 
 The figures below come from `signoff run signoff/pharb.toml` on the schematic (no layout is drawn yet), in the run recorded in doc/results.md. Each row is judged at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), unless the row names fewer corners.
 
-RESULTS_TABLE
+The main figures are listed below. doc/results.md has every row, and doc/design_review.rst the block figures that the design review asks for.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output error from C·V/T after trim, worst output | at most 5% | 0.87% | 0.61% | 0.82% |
+| Clock cycles from CAL_EN to DONE | at most 100 | 82.8 | 82.8 | 82.8 |
+| Output error at the reset code (untrimmed) | reported | 0.89% | 39.1% | 60.5% |
+| MIM capacitance of the calibration capacitor | reported | 10.00 pF | 11.21 pF | 8.85 pF |
+| Supply current less the outputs, after calibration | at most 120 uA | 67.3 uA | | |
+| Settling 300 ns after output enable | at most 1% | 0.0001% | 0.0000% | 0.0001% |
+| Output pair mismatch, sigma of 30 samples | at most 1% | 0.80% | | |
+| Compliance, 0.2 V to VDD - 0.6 V | at most 2% | | 0.072% | |
+| DAC DNL, nominal | within ±0.7 LSB | 0.016 LSB | 0.016 LSB | 0.017 LSB |
+| DAC DNL, worst of 30 mismatch samples | within ±0.7 LSB | -0.48 LSB | | |
+| DAC step at the trimmed code | at most 1.5% | 0.72% | 0.43% | 1.15% |
+| DAC span left at -40 and 85 C, worse end | at least 0 | 51 LSB | 92 LSB | 17.5 LSB |
+| Reference current after a 1 ms ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA |
+| Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB |
+| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 8.7 | 6.5 | 11.2, missed |
+| Model agreement, logic bench, reset test, flow | | not built | | |
+
+The stretch noise goal is missed at ff_hot, where the reference's own noise dominates.
 
 ## 4 Set-up and use
 
 Two commands set up and run everything on a machine with the tools of Section 5:
 
-    make cal     # builds the trim logic library and runs the calibration at the three corners
+    make cal     # builds the trim logic library and runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
 `make build` rebuilds the co-simulation library and the unit tables from source, `make signoff` runs the whole sign-off, and `make rounding` runs the rounding case of the design review. `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
@@ -66,7 +87,22 @@ PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with d_cosim, Verilator,
 
 Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`, on the schematic. The times include the tool's own set-up.
 
-BENCH_TIMES
+The times are listed below.
+
+| Bench | Runs at tt | Time |
+|---|---|---|
+| cal | 1 transient of 7.6 us with the logic | 16 s (ngspice alone) |
+| dac | 256-point DC sweep | 5 s (ngspice alone) |
+| settle | DC sweep and 2 us transient | 12 s |
+| match | operating point (a sample) | 2 s |
+| comply | DC sweeps | 7 s |
+| startup | 1.2 ms and 150 us transients | 7 s |
+| loop | two AC sweeps | 2 s |
+| noise | two .noise sweeps | 2 s |
+| comparator | 8.2 us transient | 24 s |
+| headroom | three operating points | 2 s |
+
+The whole CI job, with the unit characterisation, the 30-sample runs and the planted fault, took about 2 minutes on 8 cores.
 
 ## 7 Repository
 
