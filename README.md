@@ -102,7 +102,7 @@ The times are listed below.
 | comparator | 8.2 us transient | 24 s |
 | headroom | three operating points | 2 s |
 
-The whole CI job, with the unit characterisation, the 30-sample runs and the planted fault, took about 2 minutes on 8 cores.
+The whole CI job, with the unit characterisation, the 30-sample runs and the planted fault, took 1 minute 49 seconds on 8 cores.
 
 ## 7 Repository
 

@@ -4,7 +4,7 @@ Every figure here comes from the schematic. No layout is drawn yet, so nothing i
 
 ## 1 Sign-off run
 
-`bash .ci/run` on a fresh clone, which runs `signoff run signoff/pharb.toml -j 8`, ended SIGNOFF OPEN. Every row of the specification that has a bench was met, and the rows of the model and the logic stand in signoff/pending. The run's figures at each corner are listed below.
+`bash .ci/run` on a fresh clone with the locked limits beside it, which runs `signoff run signoff/pharb.toml -j 8`, ended SIGNOFF OPEN in 1 minute 49 seconds on 8 cores. The lock, rebuilt-view and planted-fault checks passed. Every row of the specification that has a bench was met, and the rows of the model and the logic stand in signoff/pending. The run's figures at each corner are listed below.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -33,8 +33,6 @@ Every figure here comes from the schematic. No layout is drawn yet, so nothing i
 | comparator_decision (ns) | at most 25 | 0.71 | 1.05 | 0.59 |
 | stack_headroom (mV) | at least 50 | | 73 | |
 | model_agreement, logic rows | | not built | | |
-
-The comparator and headroom rows were added after that run. Their figures come from `signoff sim signoff/pharb.toml comparator` and `signoff sim signoff/pharb.toml headroom --corner ss_cold`.
 
 ## 2 Start-up
 
