@@ -2,7 +2,7 @@
 PHARB design review
 =======================
 
-The plan of PHARB was reviewed twice before design work, by reading the specification, the locked limits and the plan, with hand numbers from the kit's model files and no simulation. Each finding below gives its failing case, its severity, the fix now in the design or the reason for none, the test or run that covers it and its result now. Figures are from the schematic. Each names the ``signoff sim`` or ``signoff run`` call that made it, at the corner given.
+Two reviews of the plan found the cases below by reading the specification, the locked limits and the plan, with no simulation. Each case below gives its failing case, its severity, the fix now in the design or the reason for none, the test or run that covers it and its result now. Figures are from the schematic. Each names the ``signoff sim`` or ``signoff run`` call that made it, at the corner given.
 
 1 First review
 ==============
