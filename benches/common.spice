@@ -3,6 +3,12 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
+* Typical code
+* ----------------------------------------------------------------------------
+* The typical corner's trimmed code, also RESET_CODE of rtl/pharb_trim.sv
+.param code_typical = 70
+
+* ----------------------------------------------------------------------------
 * Code drivers
 * ----------------------------------------------------------------------------
 * The code arrives as a level on CODE (volts = code), so one DC sweep steps

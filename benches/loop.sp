@@ -26,9 +26,9 @@ RREF   vrefs  vref   1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
 * ----------------------------------------------------------------------------
-* Typical trimmed code, 70 with the half step
+* Typical trimmed code, with the half step
 * ----------------------------------------------------------------------------
-VCODE  codes  0      70
+VCODE  codes  0      {code_typical}
 RCODE  codes  code   1k
 VHALF  halfs  0      {vdd}
 RHALF  halfs  halfin 1k

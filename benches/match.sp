@@ -1,6 +1,6 @@
 PHARB output pair matching
 * ============================================================================
-* match.sp    LNA against MIX output current at code 70
+* match.sp    LNA against MIX output current at the typical code
 * ============================================================================
 
 .include ../spice/pharb_analog.spice
@@ -17,7 +17,7 @@ XIDLE  vdd 0 rst repen strobe en bench_idle
 * ----------------------------------------------------------------------------
 * Code
 * ----------------------------------------------------------------------------
-VCODE  code   0 70
+VCODE  code   0 {code_typical}
 VHALF  halfin 0 {vdd}
 XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 

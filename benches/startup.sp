@@ -21,11 +21,11 @@ RREF   vrefs  vref   1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
 * ----------------------------------------------------------------------------
-* Typical trimmed code, 70 with the half step
+* Typical trimmed code, with the half step
 * ----------------------------------------------------------------------------
 * The code and half levels hold full VDD from the start, and the bit
 * buffers, powered from the ramping supply, follow it up.
-VCODE  codes  0      70
+VCODE  codes  0      {code_typical}
 RCODE  codes  code   1k
 VHALF  halfs  0      {vdd}
 RHALF  halfs  halfin 1k
