@@ -2,19 +2,14 @@
 # test_units.py    Tests of the unit transistor characteriser
 # ============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import pytest
+from conftest import ROOT, load_script
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "units"
 
-specification = importlib.util.spec_from_file_location(
-    "characterise", ROOT / "units" / "characterise.py")
-characterise = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(characterise)
+characterise = load_script("characterise", "units/characterise.py")
 
 Size = characterise.Size
 SpiceOutputError = characterise.SpiceOutputError
@@ -137,3 +132,34 @@ def test_wrong_header_raises():
         characterise.read_wrdata(CASES / "known_nfet_l1.dat",
                                  characterise.vector_names("pfet", 2),
                                  KNOWN_ROWS)
+
+
+# ============================================================================
+# Kit location
+# ============================================================================
+
+def test_known_deck_reproduces_its_output(tmp_path):
+    # The known-answer deck names the kit through $PDK_ROOT, so running it
+    # again on this machine must give the committed rows.
+    deck = tmp_path / "known_nfet_l1.cir"
+    deck.write_text((CASES / "known_nfet_l1.cir").read_text())
+    characterise.run_ngspice(deck, tmp_path / "known.log")
+    fresh = characterise.read_wrdata(tmp_path / "known_nfet_l1.dat",
+                                     KNOWN_NAMES, KNOWN_ROWS)
+    committed = characterise.read_wrdata(CASES / "known_nfet_l1.dat",
+                                         KNOWN_NAMES, KNOWN_ROWS)
+    assert fresh.keys() == committed.keys()
+    for name in committed:
+        assert fresh[name] == pytest.approx(committed[name], rel=1e-6)
+
+
+def test_unset_kit_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        characterise.check_kit()
+
+
+def test_wrong_kit_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="no model library"):
+        characterise.check_kit()

@@ -1,5 +1,5 @@
 * Known-answer sweep, sky130_fd_pr__nfet_01v8 L=1 um
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 vg g 0 0
