@@ -12,10 +12,10 @@ PHARB calibration at power-up with the trim logic acting
 * Supply, clock and reference
 * ----------------------------------------------------------------------------
 * tsupply = 0 starts from the operating point at full supply. A power-up run
-* sets tsupply to the ramp time, and CAL_EN then follows VDD valid by 3 us,
-* more than t_ready (2 us at most) at every corner.
+* sets tsupply to the ramp time, and CAL_EN then follows VDD valid by 8 us,
+* more than t_ready (6 us at most) at every corner.
 .param tsupply = 0
-.param tcal    = {tsupply > 0 ? tsupply + 3.0125u : 1.0125u}
+.param tcal    = {tsupply > 0 ? tsupply + 8.0125u : 1.0125u}
 VDD    vdd    0 PWL(0 {tsupply > 0 ? 0 : vdd} {tsupply + 1n} {vdd})
 VCLK   clks   0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 RCLK   clks   clk 100
@@ -32,7 +32,7 @@ REN    ens    en 1k
 VTW    tw     0 {8/fclk}
 VTC    tclk   0 {1/fclk}
 VTE    tcal   0 {tcal}
-VTS    tstop  0 {tcal + 6.6u}
+VTS    tstop  0 {tcal + 8u}
 
 * ----------------------------------------------------------------------------
 * PHARB and loads

@@ -6,7 +6,7 @@
 * Typical code
 * ----------------------------------------------------------------------------
 * The typical corner's trimmed code, also RESET_CODE of rtl/pharb_trim.sv
-.param code_typical = 70
+.param code_typical = 67
 
 * ----------------------------------------------------------------------------
 * Code drivers

@@ -66,6 +66,11 @@ Xreplica 0 irep vcap vref_node 0  pharb_replica
 Xdut     vdd 0 vcap vref_node clk out  pharb_comparator
 Xload    out 0 0 vdd vdd out_b  sky130_fd_sc_hd__inv_1
 
+* The ramp's span and turning points, for the checks below
+Vpar_span    par_span    0  {span}
+Vpar_turn    par_turn    0  {tturn}
+Vpar_stop    par_stop    0  {tstop}
+
 .tran 0.1n {tstop}
 
 * ----------------------------------------------------------------------------
@@ -79,6 +84,13 @@ Xload    out 0 0 vdd vdd out_b  sky130_fd_sc_hd__inv_1
 run
 
 let vhalf = v(supply)[0]/2
+let span_mv = v(par_span)[0]*1e3
+let tturn_s = v(par_turn)[0]
+let tstop_s = v(par_stop)[0]
+* a failed measure leaves a name as it was, so the checks start failed
+let bracket_up = 0
+let bracket_down = 0
+let bracket_ok = 0
 let vdiff = v(vcap) - v(vref_node)
 
 meas tran clk_set   when v(clk)=$&vhalf rise=2
@@ -115,10 +127,29 @@ let trip_down_mv = (diff_down_after + diff_down_before)/2*1e3
 let offset_mv = (trip_up_mv + trip_down_mv)/2
 let hysteresis_mv = trip_up_mv - trip_down_mv
 
-echo "offset_mv = $&offset_mv"
-echo "trip_up_mv = $&trip_up_mv"
-echo "trip_down_mv = $&trip_down_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
+* A trip point counts only where the flip came on its own ramp and the input
+* moved across it by one strobe step. Outside the span, or with a measure
+* that found nothing, offset_mv prints as failed, never as a stale or
+* partial value, and signoff voids the run.
+let bracket_up = (before_up gt ramp_start - strobe_period) * (strobe_up lt tturn_s)
+let bracket_up = bracket_up * (diff_up_after gt diff_up_before)
+let bracket_down = (before_down gt tturn_s - strobe_period) * (strobe_down lt tstop_s)
+let bracket_down = bracket_down * (diff_down_after lt diff_down_before)
+let bracket_ok = bracket_up * bracket_down
+if bracket_ok > 0.5
+  echo "offset_mv = $&offset_mv"
+  echo "trip_up_mv = $&trip_up_mv"
+  echo "trip_down_mv = $&trip_down_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+else
+  echo "Error: no trip point found within the ramps of +-$&span_mv mV"
+  echo "offset_mv = failed"
+  echo "hysteresis_mv = failed"
+end
+
+* Under mismatch an offset beyond 1 mV leaves strobes 1 and 2 undecided, and
+* the edges found are those of the ramps, tens of strobes later, so tdec_ns
+* then reads far above 25 ns; it is judged only at the nominal corners.
 echo "tdec_ns = $&tdec_ns"
 echo "tdec_rise_ns = $&tdec_rise_ns"
 echo "tdec_fall_ns = $&tdec_fall_ns"

@@ -1,6 +1,6 @@
 PHARB output pair matching
 * ============================================================================
-* match.sp    LNA against MIX output current at the typical code
+* match.sp    LNA against MIX output current at the trimmed code
 * ============================================================================
 
 .include ../spice/pharb_analog.spice
@@ -14,10 +14,12 @@ VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
+VTW    tw     0 {8/fclk}
+
 * ----------------------------------------------------------------------------
 * Code
 * ----------------------------------------------------------------------------
-VCODE  code   0 {code_typical}
+VCODE  code   0 0
 VHALF  halfin 0 {vdd}
 XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 
@@ -35,12 +37,36 @@ XLVCO ivco 0 bench_load
 XLBB  ibb  0 bench_load
 
 .control
+* Trimmed code
+* The code nearest C*V/T with the half element on, as the search delivers it
+dc vcode 0 255 1
+let t_window = v(tw)[0]
+let v_ref = v(vrefs)[0]
+let c_mim = @c.xa.xrep.xcal.c1[capacitance]
+let i_target = c_mim * v_ref / t_window
+let iout = i(vlna)
+let k = 0
+while k < 254
+  if iout[k+1] <= i_target
+    let k = k + 1
+  else
+    break
+  end
+end
+if iout[k+1] - i_target < i_target - iout[k]
+  let k = k + 1
+end
+let code = k
+alter vcode dc = code
+
+* Pair at that code
 op
 let i_lna = i(vlna)
 let i_mix = i(vmix)
 let pair_pct = 200 * (i_lna - i_mix) / (i_lna + i_mix)
 let gm_id_mirror = @m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[id])
 let i_lna_ua = i_lna * 1e6
-print pair_pct gm_id_mirror i_lna_ua
+let code = dc1.code
+print pair_pct gm_id_mirror i_lna_ua code
 .endc
 .end

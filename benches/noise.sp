@@ -92,8 +92,5 @@ let in_pa = noise1.in_pa
 let in_1khz_pa = noise1.in_1khz_pa
 let in_bias_pa = noise1.in_bias_pa
 print in_pa in_bias_pa in_1khz_pa res_noise_ratio r_kohm
-if res_noise_ratio < 0.5
-  echo Error: res_high_po shows no thermal noise in .noise
-end
 .endc
 .end

@@ -3,7 +3,7 @@
 // ============================================================================
 
 module pharb_trim #(
-  parameter logic [7:0] RESET_CODE = 8'd70
+  parameter logic [7:0] RESET_CODE = 8'd67
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,14 +17,29 @@ module pharb_trim #(
   output logic       done
 );
 
-  localparam logic [3:0] LAST_CHARGE = 4'd8;
-  localparam logic [3:0] COMPARE     = 4'd9;
-
   logic [2:0] cal_sync;
   logic       start;
   logic       busy;
   logic [3:0] phase;
   logic [7:0] trial;
+  logic [3:0] first_charge;
+  logic [3:0] last_charge;
+  logic [3:0] compare;
+
+  // Reset cycles of each trial
+  // The master settles after each code step with a time constant of about
+  // 130 ns at the slow cold corner, so a trial waits in proportion to its
+  // step: four cycles after the steps of 61 and 64 codes into the first two
+  // trials, down to one cycle once the step is 8 codes or less.
+  always_comb begin
+    if (trial[7] || trial[6]) first_charge = 4'd4;
+    else if (trial[5])        first_charge = 4'd3;
+    else if (trial[4])        first_charge = 4'd2;
+    else                      first_charge = 4'd1;
+  end
+
+  assign last_charge = first_charge + 4'd7;
+  assign compare     = first_charge + 4'd8;
 
   // Enable synchroniser and edge detect
   always_ff @(posedge clk or negedge rst_n)
@@ -34,8 +49,8 @@ module pharb_trim #(
   assign start = cal_sync[1] & ~cal_sync[2];
 
   // Trial sequencer
-  // Phase 0 resets the capacitor, phases 1 to 8 charge it and phase 9
-  // compares. The switch controls are registered so they cannot glitch.
+  // The first phases reset the capacitor, the next eight charge it and the
+  // last compares. The switch controls are registered so they cannot glitch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy    <= 1'b0;
@@ -56,10 +71,10 @@ module pharb_trim #(
       rep_en  <= 1'b0;
       done    <= 1'b0;
     end else if (busy) begin
-      if (phase != COMPARE) begin
+      if (phase != compare) begin
         phase   <= phase + 4'd1;
-        cap_rst <= 1'b0;
-        rep_en  <= phase != LAST_CHARGE;
+        cap_rst <= phase + 4'd1 < first_charge;
+        rep_en  <= phase + 4'd1 >= first_charge && phase != last_charge;
       end else begin
         phase <= '0;
         trial <= trial >> 1;
@@ -82,6 +97,6 @@ module pharb_trim #(
   // Comparator strobe, second half of the compare phase
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) strobe <= 1'b0;
-    else        strobe <= busy && phase == COMPARE;
+    else        strobe <= busy && phase == compare;
 
 endmodule

@@ -10,18 +10,21 @@
 * ----------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------
-* The pair sets the offset. With about 4.7 mV um for the difference of two
-* nfet_01v8 thresholds, 10 um by 0.5 um gives a sigma near 2.1 mV, and the
-* latch devices behind it add a few tenths of a millivolt.
+* The pair sets the offset. The kit draws each nfet_01v8 threshold with
+* 3.356 mV um / sqrt(W L), times a length factor of about 1.05 at L = 1 um,
+* so 32 um by 1 um gives about 0.86 mV for the pair's difference, and the
+* latch behind it adds about 0.3 mV. The pair's gate capacitance adds to the
+* calibration capacitor, so the pair is no larger than the offset budget
+* needs: 64 um2 a side cost 1.4% of trim at tt.
 
 * tail switch, sized for fast discharge at ss
 Xtail   tail     CLK      VSS      VSS   sky130_fd_pr__nfet_01v8
-+ w=4    l=0.15 nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
-* input pair, long channel for matching
++ w=8    l=0.15 nf=4 ad=1.16   as=1.74   pd=9.16  ps=13.74
+* input pair, 32 um2 each, 8 um fingers
 Xinp    drain_p  INP      tail     VSS   sky130_fd_pr__nfet_01v8
-+ w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16
++ w=32   l=1    nf=4 ad=4.64   as=6.96   pd=33.16 ps=49.74
 Xinn    drain_n  INN      tail     VSS   sky130_fd_pr__nfet_01v8
-+ w=10   l=0.5  nf=2 ad=1.45   as=2.9    pd=10.58 ps=21.16
++ w=32   l=1    nf=4 ad=4.64   as=6.96   pd=33.16 ps=49.74
 
 * ----------------------------------------------------------------------------
 * Regenerative latch
@@ -29,16 +32,16 @@ Xinn    drain_n  INN      tail     VSS   sky130_fd_pr__nfet_01v8
 * Low-VT devices keep the cross-coupled stack regenerating at 1.62 V, ss
 * and -40 C.
 
-* nmos half, minimum length for gain
+* nmos half, 2 um2 each for 3.9 mV, seen at the input times 0.056: 0.31 mV
 Xlatch_np latch_p latch_n drain_p  VSS   sky130_fd_pr__nfet_01v8_lvt
-+ w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
++ w=4    l=0.5  nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
 Xlatch_nn latch_n latch_p drain_n  VSS   sky130_fd_pr__nfet_01v8_lvt
-+ w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-* pmos half, minimum lvt length
++ w=4    l=0.5  nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
+* pmos half, 2 um2 each for 7.7 mV, seen at the input times under 0.01
 Xlatch_pp latch_p latch_n VDD      VDD   sky130_fd_pr__pfet_01v8_lvt
-+ w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
++ w=4    l=0.5  nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
 Xlatch_pn latch_n latch_p VDD      VDD   sky130_fd_pr__pfet_01v8_lvt
-+ w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
++ w=4    l=0.5  nf=2 ad=0.58   as=1.16   pd=4.58  ps=9.16
 
 * ----------------------------------------------------------------------------
 * Precharge
@@ -51,10 +54,13 @@ Xreset_lp latch_p CLK     VDD      VDD   sky130_fd_pr__pfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xreset_ln latch_n CLK     VDD      VDD   sky130_fd_pr__pfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* drain switches, 0.5 um long: at 0.15 um the kit's short-channel factor
+* gave them 46 mV sigma, and as they still conduct while CLK rises it
+* reached the input at 0.006 mV per mV; at 0.5 um they no longer show
 Xreset_dp drain_p CLK     VDD      VDD   sky130_fd_pr__pfet_01v8
-+ w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
++ w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xreset_dn drain_n CLK     VDD      VDD   sky130_fd_pr__pfet_01v8
-+ w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
++ w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Buffers and SR latch

@@ -71,7 +71,7 @@ XSHD DH   BNH  DUMP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * ----------------------------------------------------------------------------
 * A pfet diode like the master holds DUMP near OUT, so a group keeps its drain
 * voltage when it is steered and kicks little charge onto VBN.
-XLOAD  DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 mult=18
+XLOAD  DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48 mult=48
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
