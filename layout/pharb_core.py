@@ -1,0 +1,484 @@
+# ============================================================================
+# pharb_core.py    Drawn matched unit array of PHARB
+# ============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+# ============================================================================
+# Layers
+# ============================================================================
+
+NWELL      = (64, 20)
+DIFF       = (65, 20)
+TAP        = (65, 44)
+POLY       = (66, 20)
+LICON      = (66, 44)
+NPC        = (95, 20)
+NSDM       = (93, 44)
+PSDM       = (94, 20)
+LI1        = (67, 20)
+MCON       = (67, 44)
+MET1       = (68, 20)
+VIA1       = (68, 44)
+MET2       = (69, 20)
+VIA2       = (69, 44)
+MET3       = (70, 20)
+MET3_LABEL = (70, 5)
+
+# ============================================================================
+# Rules and spacings (nm, every value on the 5 nm grid)
+# ============================================================================
+
+GRID          = 5
+SOURCE_DRAIN  = 290    # diffusion past the gate, kept equal to as = 0.29*w of the schematic
+CONTACT       = 170    # licon.1, mcon.1
+CONTACT_PITCH = 360    # mcon.2 spacing of 190 sets it, licon follows so the two stack
+CONTACT_GATE  = 55     # licon.11
+DIFF_CONTACT  = 60     # licon.5c, diffusion around a contact
+LI_END        = 80     # li.5, li1 past a contact at a strip's end
+M1_CONTACT    = 30     # m1 around mcon on the long sides
+M1_END        = 60     # m1 around mcon at the ends
+POLY_END      = 130    # poly.8
+GATE_CONTACT  = 260    # licon.14 asks 190 and licon.9 235 to p diffusion
+POLY_AROUND   = 80     # licon.8a
+NPC_AROUND    = 100    # npc around the poly contact
+GATE_LI       = 160    # li1 past the poly contact, for li.6 area
+GATE_M1       = 90     # met1 past the gate mcon, for m1.6 area
+IMPLANT       = 135    # nsdm and psdm past diffusion (125 asked); the two implants meet here
+STUB          = 300    # met1 stub, a via1 with 75 each side
+M1_SPACE      = 140    # m1.2
+VIA1_SIZE     = 150
+VIA1_END      = 85     # via.5a and m2 alike, on the long side of a stub or track
+VIA2_SIZE     = 200
+TRACK         = 300    # met2 track, holds via1 and via2 with room
+TRACK_PITCH   = 440    # m2.2 spacing of 140
+DRAIN_PITCH   = 600    # nfet drain tracks, 300 apart to halve their coupling
+FIRST_TRACK   = 580    # lowest track centre, so a drain stub clears the source pad by m1.2
+SHIELDED_DRAIN = 2480  # first drain track of a shielded array, 40 past the gate poly
+TAP_HEIGHT    = 340
+TAP_GAP       = 300    # difftap.3 asks 270 from the unit's diffusion
+TAP_CONTACT   = 500    # contact pitch along a tap strip
+TAP_END       = 200    # licon.7 asks 120 of tap past its last contact
+TAP_IMPLANT   = 125    # psdm and nsdm past a tap strip
+BODY_LEFT     = 600    # tap strip past the first unit's poly end
+BODY_RIGHT    = 700    # tap strip past the last unit's diffusion, beyond its poly head
+RAIL_BOTTOM   = -615
+RAIL_TOP      = -105   # one m1 space below the source pad
+STRAP         = 600
+STRAP_PITCH   = 1200   # m3.2 is 300
+STRAP_GAP     = 1000   # between the array's last shape and its first strap
+WELL_AROUND   = 600    # nwell past ntap and pdiff (180 asked)
+ARRAY_GAP     = 12000  # between the nfet straps and the pfet straps
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def box(layer_shapes, left, bottom, right, top):
+    layer_shapes.insert(db.Box(snap(left), snap(bottom), snap(right), snap(top)))
+
+
+# ============================================================================
+# Unit transistor
+# ============================================================================
+# Channel along y, source at the bottom and drain at the top. Each unit
+# holds its own diffusion, gate contact and contact pads, and every unit is
+# placed in the same orientation, so the halo-implanted source always faces
+# the tap strip below it.
+
+@dataclass
+class Unit:
+    cell: db.Cell
+    width: int
+    pitch_x: int
+    drain_stub: tuple
+    gate_stub: tuple
+    source_pad: tuple
+    drain_pad: tuple
+    gate_pad: tuple
+
+
+def draw_unit(layout, name, width, length, pfet):
+    cell = layout.create_cell(name)
+    shapes = {layer: cell.shapes(layout.layer(*layer)) for layer in (DIFF, POLY, LICON, NPC, NSDM, PSDM, LI1, MCON, MET1)}
+    height = 2 * SOURCE_DRAIN + length
+    gate_bottom, gate_top = SOURCE_DRAIN, SOURCE_DRAIN + length
+
+    box(shapes[DIFF], 0, 0, width, height)
+    box(shapes[PSDM if pfet else NSDM], -IMPLANT, -IMPLANT, width + IMPLANT, height + IMPLANT)
+
+    # Gate, contacted beside the diffusion
+    contact_left = width + GATE_CONTACT
+    contact_bottom = snap((gate_bottom + gate_top - CONTACT) / 2)
+    box(shapes[POLY], -POLY_END, gate_bottom, contact_left + CONTACT + POLY_AROUND, gate_top)
+    box(shapes[LICON], contact_left, contact_bottom, contact_left + CONTACT, contact_bottom + CONTACT)
+    box(shapes[NPC], contact_left - NPC_AROUND, contact_bottom - NPC_AROUND,
+        contact_left + CONTACT + NPC_AROUND, contact_bottom + CONTACT + NPC_AROUND)
+    box(shapes[LI1], contact_left, contact_bottom - GATE_LI, contact_left + CONTACT, contact_bottom + CONTACT + GATE_LI)
+    box(shapes[MCON], contact_left, contact_bottom, contact_left + CONTACT, contact_bottom + CONTACT)
+    gate_centre = contact_left + CONTACT // 2
+    gate_stub = (gate_centre - STUB // 2, gate_centre + STUB // 2)
+    gate_pad = (gate_stub[0], contact_bottom - GATE_M1, gate_stub[1], contact_bottom + CONTACT + GATE_M1)
+    box(shapes[MET1], *gate_pad)
+
+    # Source and drain contact rows
+    count = (width - 2 * DIFF_CONTACT + CONTACT_PITCH - CONTACT) // CONTACT_PITCH
+    first = snap((width - (count * CONTACT_PITCH - (CONTACT_PITCH - CONTACT))) / 2)
+    columns = [first + index * CONTACT_PITCH for index in range(count)]
+    source_row = gate_bottom - CONTACT_GATE - CONTACT
+    drain_row = gate_top + CONTACT_GATE
+    for row in (source_row, drain_row):
+        for left in columns:
+            box(shapes[LICON], left, row, left + CONTACT, row + CONTACT)
+        box(shapes[LI1], columns[0] - LI_END, row, columns[-1] + CONTACT + LI_END, row + CONTACT)
+
+    # Source and drain pads over every contact
+    for row in (source_row, drain_row):
+        for left in columns:
+            box(shapes[MCON], left, row, left + CONTACT, row + CONTACT)
+    source_pad = (columns[0] - M1_END, source_row - M1_CONTACT, columns[-1] + CONTACT + M1_END, source_row + CONTACT + M1_CONTACT)
+    drain_pad = (columns[0] - M1_END, drain_row - M1_CONTACT, columns[-1] + CONTACT + M1_END, drain_row + CONTACT + M1_CONTACT)
+    box(shapes[MET1], *source_pad)
+    box(shapes[MET1], *drain_pad)
+    drain_centre = snap((drain_pad[0] + drain_pad[2]) / 2)
+    drain_stub = (drain_centre - STUB // 2, drain_centre + STUB // 2)
+
+    # One micron past the diffusion leaves 360 from the poly head to the
+    # next unit's poly (poly.2 asks 210) and 400 in met1.
+    pitch_x = width + 1000
+    return Unit(cell, width, pitch_x, drain_stub, gate_stub, source_pad, drain_pad, gate_pad)
+
+
+# ============================================================================
+# Groups and dealing of slots
+# ============================================================================
+# A quarter slot stands for its four mirror images about both centre lines,
+# so every group of a multiple of four units has its centroid exactly on
+# the array's centre. The groups marked near_centre take the innermost
+# quarter slots. The rest are dealt outwards by distance from the centre,
+# each slot to the group furthest behind its share, so that every group has
+# close to its share of each ring of distance and a quadratic gradient
+# averages out as well as a linear one. Slots left over at the outside are
+# fillers.
+
+@dataclass
+class Group:
+    name: str
+    units: int
+    drain: str
+    near_centre: bool = False
+
+
+@dataclass
+class Array:
+    name: str
+    pfet: bool
+    columns: int           # inner slots, without the dummy ring
+    rows: int
+    groups: list
+    rail: str
+    gate: str
+    shield: bool = False   # the gate track and the gates lie under rail metal
+    unit: Unit | None = None
+    pitch_y: int = 0
+    slots: dict = field(default_factory=dict)   # (row, column) inner: (group, position)
+
+
+NFET_FULL = [Group("diode", 592, "VBN"), Group("base", 544, "DB"),
+             Group("bit0", 8, "D0", near_centre=True), Group("bit1", 16, "D1", near_centre=True),
+             Group("bit2", 32, "D2", near_centre=True), Group("bit3", 64, "D3", near_centre=True),
+             Group("bit4", 128, "D4"), Group("bit5", 256, "D5"),
+             Group("bit6", 512, "D6"), Group("bit7", 1024, "D7"), Group("half", 4, "DH", near_centre=True)]
+PFET_FULL = [Group("master", 48, "DM"), Group("lna", 48, "DLNA"), Group("mix", 48, "DMIX"),
+             Group("vco", 48, "DVCO"), Group("bb", 48, "DBB"), Group("replica", 48, "DREP"),
+             Group("copy", 4, "DC", near_centre=True)]
+
+
+def arrays(small):
+    if small:
+        nfet = [Group(one.name, 4, one.drain, near_centre=one.near_centre) for one in NFET_FULL]
+        pfet = [Group(one.name, 4, one.drain, one.near_centre) for one in PFET_FULL]
+        return (Array("nfet", False, 8, 6, nfet, "VSS", "VBN", shield=True),
+                Array("pfet", True, 6, 6, pfet, "VDD", "VBP"))
+    return (Array("nfet", False, 64, 50, NFET_FULL, "VSS", "VBN", shield=True),
+            Array("pfet", True, 20, 16, PFET_FULL, "VDD", "VBP"))
+
+
+def deal(array):
+    half_columns, half_rows = array.columns // 2, array.rows // 2
+    pitch_x, pitch_y = array.unit.pitch_x, array.pitch_y
+    quarter = sorted(((row, column) for row in range(half_rows) for column in range(half_columns)),
+                     key=lambda slot: (((slot[1] + 0.5) * pitch_x) ** 2 + ((slot[0] + 0.5) * pitch_y) ** 2, slot))
+    wanted = {group.name: group.units // 4 for group in array.groups}
+    if any(group.units % 4 for group in array.groups) or sum(wanted.values()) > len(quarter):
+        sys.exit(f"{array.name}: the groups do not fill whole quarter slots")
+
+    owner = {}
+    free = list(quarter)
+    for group in array.groups:
+        if group.near_centre:
+            for _ in range(wanted[group.name]):
+                owner[free.pop(0)] = group.name
+    spread = [group for group in array.groups if not group.near_centre]
+    total = sum(wanted[group.name] for group in spread)
+    given = {group.name: 0 for group in spread}
+    for dealt, slot in enumerate(free[:total]):
+        name = max(spread, key=lambda group: (wanted[group.name] * (dealt + 1) / total - given[group.name], group.units)).name
+        given[name] += 1
+        owner[slot] = name
+
+    for (row, column), name in owner.items():
+        images = [(half_rows - 1 - row, half_columns - 1 - column), (half_rows + row, half_columns + column),
+                  (half_rows - 1 - row, half_columns + column), (half_rows + row, half_columns - 1 - column)]
+        for place in images:
+            array.slots[place] = (name, "unit")
+
+
+def centroids(array):
+    offsets = {}
+    for group in array.groups:
+        places = [place for place, (name, _) in array.slots.items() if name == group.name]
+        rows = sum(row for row, _ in places) / len(places)
+        columns = sum(column for _, column in places) / len(places)
+        offsets[group.name] = ((columns - (array.columns - 1) / 2) * array.unit.pitch_x / 1000,
+                               (rows - (array.rows - 1) / 2) * array.pitch_y / 1000)
+    return offsets
+
+
+# ============================================================================
+# Array drawing
+# ============================================================================
+# Rows are the inner rows with one dummy row below and above, and every row
+# carries one dummy unit at each end. Below each row runs a tap strip under
+# the supply rail in met1; one more strip closes the top. Each inner row has
+# one met2 track a net: the gate, then each group's drain. A unit reaches its tracks through met1 stubs over its own area.
+# Rails and tracks run on past the array to the met3 straps at both edges.
+#
+# A drain track is drawn only in the rows that hold its group. Every step of
+# the search moves the switched drain tracks between OUT and DUMP, about
+# 45 mV apart at the slow cold corner, and the charge lands on the master,
+# so bits 0 to 3 and the half element keep to the rows at the centre.
+#
+# In the nfet array VBN is shielded. Its gate capacitance of about 100 pF
+# settles in half a microsecond through the DAC diode, so a drain track that
+# moves with the code couples a trial's step straight into the next trial's
+# current: 2.7 pF from the base track beside VBN cost 6% of trim at tt. The
+# rail is doubled in met2, a met2 plate on the rail net covers the gates
+# above the VBN track, and the drain tracks start above the gate poly, so
+# no drain stub crosses a gate.
+
+def track_nets(array):
+    # The diode's drain is the gate net, so it shares the gate track
+    nets = [array.gate] + [group.drain for group in array.groups]
+    return list(dict.fromkeys(nets))
+
+
+def track_places(array):
+    gate, *others = track_nets(array)
+    first, pitch = (SHIELDED_DRAIN, DRAIN_PITCH) if array.shield else (FIRST_TRACK + TRACK_PITCH, TRACK_PITCH)
+    return {gate: FIRST_TRACK, **{net: first + index * pitch for index, net in enumerate(others)}}
+
+
+def row_nets(array, row):
+    """The tracks of an inner row: the gate, and the drain of each group in it."""
+    drains = {group.name: group.drain for group in array.groups}
+    held = {drains[name] for (slot_row, _), (name, _) in array.slots.items() if slot_row == row - 1}
+    return [net for net in track_nets(array) if net == array.gate or net in held]
+
+
+def shield_span():
+    """The met2 plate between the gate track and the first drain track."""
+    return (FIRST_TRACK + TRACK // 2 + M1_SPACE, SHIELDED_DRAIN - TRACK // 2 - M1_SPACE)
+
+
+def row_pitch(array):
+    last = max(track_places(array).values())
+    return (last + VIA1_SIZE // 2 + VIA1_END + M1_SPACE - RAIL_BOTTOM + 99) // 100 * 100
+
+
+def via1(shapes, x, y):
+    half = VIA1_SIZE // 2
+    box(shapes[VIA1], x - half, y - half, x + half, y + half)
+
+
+def via2(shapes, x, y):
+    half = VIA2_SIZE // 2
+    box(shapes[VIA2], x - half, y - half, x + half, y + half)
+
+
+def draw_array(layout, top, array, origin_x, origin_y):
+    unit = array.unit
+    layers = (NWELL, TAP, NSDM, PSDM, LICON, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3, MET3_LABEL)
+    shapes = {layer: top.shapes(layout.layer(*layer)) for layer in layers}
+    nets = track_nets(array)
+    track_y = track_places(array)
+    all_rows, all_columns = array.rows + 2, array.columns + 2
+    pitch_x, pitch_y = unit.pitch_x, array.pitch_y
+
+    body_left = origin_x - BODY_LEFT
+    body_right = origin_x + (all_columns - 1) * pitch_x + unit.width + BODY_RIGHT
+    straps = [array.rail] + nets
+    strap_span = len(straps) * STRAP_PITCH
+    left_straps = body_left - STRAP_GAP - strap_span
+    right_straps = body_right + STRAP_GAP
+    wire_left, wire_right = left_straps, right_straps + strap_span
+    tap_implant = NSDM if array.pfet else PSDM
+
+    # Tap strips and rails
+    for row in range(all_rows + 1):
+        base = origin_y + row * pitch_y
+        tap_bottom, tap_top = base - TAP_GAP - TAP_HEIGHT, base - TAP_GAP
+        box(shapes[TAP], body_left, tap_bottom, body_right, tap_top)
+        box(shapes[tap_implant], body_left - TAP_IMPLANT, tap_bottom - TAP_IMPLANT, body_right + TAP_IMPLANT, base - IMPLANT)
+        contact_bottom = snap((tap_bottom + tap_top - CONTACT) / 2)
+        positions = range(body_left + TAP_END, body_right - TAP_END - CONTACT + 1, TAP_CONTACT)
+        for left in positions:
+            box(shapes[LICON], left, contact_bottom, left + CONTACT, contact_bottom + CONTACT)
+            box(shapes[MCON], left, contact_bottom, left + CONTACT, contact_bottom + CONTACT)
+        box(shapes[LI1], positions[0] - LI_END, contact_bottom, positions[-1] + CONTACT + LI_END, contact_bottom + CONTACT)
+        box(shapes[MET1], wire_left, base + RAIL_BOTTOM, wire_right, base + RAIL_TOP)
+        if array.shield:
+            box(shapes[MET2], wire_left, base + RAIL_BOTTOM, wire_right, base + RAIL_TOP)
+            for column in range(all_columns - 1):
+                via1(shapes, origin_x + column * pitch_x + (unit.width + pitch_x) // 2, base + (RAIL_BOTTOM + RAIL_TOP) // 2)
+
+    # Units and their stubs
+    drawn = {}
+    for row in range(all_rows):
+        for column in range(all_columns):
+            x, y = origin_x + column * pitch_x, origin_y + row * pitch_y
+            top.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(db.Vector(x, y))))
+            role = array.slots.get((row - 1, column - 1)) if 0 < row <= array.rows and 0 < column <= array.columns else None
+            name, position = role if role else ("", "dummy")
+            group = next((one for one in array.groups if one.name == name), None)
+            drawn[name] = drawn.get(name, 0) + 1
+            wire_unit(shapes, unit, x, y, position, group, array, track_y)
+
+    # Tracks over the inner rows
+    for row in range(1, array.rows + 1):
+        base = origin_y + row * pitch_y
+        for net in row_nets(array, row):
+            centre = base + track_y[net]
+            box(shapes[MET2], wire_left, centre - TRACK // 2, wire_right, centre + TRACK // 2)
+        if array.shield:
+            box(shapes[MET2], wire_left, base + shield_span()[0], wire_right, base + shield_span()[1])
+
+    # Straps at both edges
+    strap_bottom = origin_y + RAIL_BOTTOM
+    strap_top = origin_y + all_rows * pitch_y + RAIL_TOP
+    for side, start in (("left", left_straps), ("right", right_straps)):
+        for index, net in enumerate(straps):
+            left = start + index * STRAP_PITCH + (STRAP_PITCH - STRAP) // 2
+            centre = left + STRAP // 2
+            box(shapes[MET3], left, strap_bottom, left + STRAP, strap_top)
+            if net == array.rail:
+                for row in range(all_rows + 1):
+                    middle = origin_y + row * pitch_y + (RAIL_BOTTOM + RAIL_TOP) // 2
+                    via1(shapes, centre, middle)
+                    box(shapes[MET2], left, middle - TRACK // 2, left + STRAP, middle + TRACK // 2)
+                    via2(shapes, centre, middle)
+                    if array.shield and 0 < row <= array.rows:
+                        via2(shapes, centre, origin_y + row * pitch_y + sum(shield_span()) // 2)
+            else:
+                for row in range(1, array.rows + 1):
+                    if net in row_nets(array, row):
+                        via2(shapes, centre, origin_y + row * pitch_y + track_y[net])
+            if side == "left":
+                text = db.Text(net, db.Trans(db.Vector(centre, (strap_bottom + strap_top) // 2)))
+                shapes[MET3_LABEL].insert(text)
+
+    if array.pfet:
+        box(shapes[NWELL], body_left - WELL_AROUND, origin_y - TAP_GAP - TAP_HEIGHT - WELL_AROUND,
+            body_right + WELL_AROUND, origin_y + all_rows * pitch_y - TAP_GAP + WELL_AROUND)
+
+    width = (wire_right - wire_left) / 1000
+    height = (strap_top - strap_bottom) / 1000
+    return wire_left, wire_right, width, height, drawn.get("", 0)
+
+
+def wire_unit(shapes, unit, x, y, position, group, array, track_y):
+    """Stubs of one unit. A stub runs from the unit's pad to the via on its track."""
+
+    def stub(columns, pad, net):
+        centre = y + track_y[net]
+        bottom = min(y + pad[1], centre - VIA1_SIZE // 2 - VIA1_END)
+        top = max(y + pad[3], centre + VIA1_SIZE // 2 + VIA1_END)
+        box(shapes[MET1], x + columns[0], bottom, x + columns[1], top)
+        via1(shapes, x + (columns[0] + columns[1]) // 2, centre)
+
+    # Source onto the rail
+    source = unit.source_pad
+    box(shapes[MET1], x + source[0], y + RAIL_BOTTOM, x + source[2], y + source[3])
+    if position == "dummy":
+        # Every terminal to the rail: drain stub down onto the source pad,
+        # gate stub down onto the rail.
+        box(shapes[MET1], x + unit.drain_stub[0], y + source[1], x + unit.drain_stub[1], y + unit.drain_pad[3])
+        box(shapes[MET1], x + unit.gate_stub[0], y + RAIL_BOTTOM, x + unit.gate_stub[1], y + unit.gate_pad[3])
+        return
+    stub(unit.gate_stub, unit.gate_pad, array.gate)
+    stub(unit.drain_stub, unit.drain_pad, group.drain)
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def off_grid(layout, top):
+    for index in layout.layer_indexes():
+        for polygon in db.Region(top.begin_shapes_rec(index)).each():
+            if any(point.x % GRID or point.y % GRID for point in polygon.each_point_hull()):
+                yield layout.get_info(index)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--small", action="store_true", help="a few units a group, for checking the drawing")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pharb_core")
+    nfet, pfet = arrays(args.small)
+    nfet.unit = draw_unit(layout, "pharb_core_nunit", 4000, 2000, pfet=False)
+    pfet.unit = draw_unit(layout, "pharb_core_punit", 5000, 2000, pfet=True)
+    for array in (nfet, pfet):
+        array.pitch_y = row_pitch(array)
+        deal(array)
+
+    # The pfet array sits right of the nfet straps, centred on the nfet rows
+    failed, origin_x, origin_y = False, 0, 0
+    for array in (nfet, pfet):
+        left, right, width, height, dummies = draw_array(layout, top, array, origin_x, origin_y)
+        units = sum(group.units for group in array.groups)
+        ring = 2 * (array.columns + array.rows) + 4
+        print(f"{array.name}: {array.columns + 2} x {array.rows + 2} units at {array.unit.pitch_x / 1000:.2f} x "
+              f"{array.pitch_y / 1000:.2f} um, {width:.2f} x {height:.2f} um with straps")
+        print(f"{array.name}: {units} units, {dummies} dummies ({ring} ring, {dummies - ring} filler)")
+        for name, (dx, dy) in centroids(array).items():
+            far = abs(dx) > array.unit.pitch_x / 1000 or abs(dy) > array.pitch_y / 1000
+            failed |= far
+            print(f"  {name:<8} centroid offset x {dx:+.3f} um, y {dy:+.3f} um" + ("  MORE THAN ONE PITCH" if far else ""))
+        if array is nfet:
+            origin_x = right + ARRAY_GAP + BODY_LEFT + STRAP_GAP + (len(track_nets(pfet)) + 1) * STRAP_PITCH
+            spare = (nfet.rows + 2) * nfet.pitch_y - (pfet.rows + 2) * pfet.pitch_y
+            origin_y = spare // 200 * 100
+
+    if wrong := sorted(set(f"{info.layer}/{info.datatype}" for info in off_grid(layout, top))):
+        print(f"off the {GRID} nm grid: {' '.join(wrong)}")
+        failed = True
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.out))
+    print(f"wrote {args.out}")
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,8 @@
+* tiny, extracted by Magic
+.subckt tiny VDD VSS VBN VBP DA DB DP
+X0 DA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.1 pd=8.6 ps=8.5
+X1 VSS VBN DA VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.1 as=1.2 pd=8.5 ps=8.6
+X2 DA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
++ ad=1.2 as=1.1 pd=8.6 ps=8.5
+X3 DB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X4 a_10_20# VBP V
