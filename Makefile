@@ -2,25 +2,41 @@
 # Makefile    Build, test and sign-off targets of PHARB
 # ============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-JOBS    ?= $(shell nproc)
-CONFIG  := signoff/pharb.toml
+PYTHON         ?= python3
+SIGNOFF        ?= signoff
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+JOBS           ?= $(shell nproc)
+CONFIG         := signoff/pharb.toml
 
 include rtl/rtl.mk
 
-.PHONY: all build units test cal signoff pending rounding powerup clean
+.PHONY: all build units layout extracted picture test cal signoff pending rounding powerup crossings clean
 
 all: build
 
 # ----------------------------------------------------------------------------
 # Build from source
 # ----------------------------------------------------------------------------
-build: cosim units
+build: cosim units layout extracted
 
 # The committed unit tables are rebuilt here and compared by sign-off.
 units:
 	$(PYTHON) units/characterise.py --out build/units --jobs 3
+
+# The drawn unit array, from its klayout.db script
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/pharb_core.py --out build/layout/pharb_core.gds
+
+# Picture of the drawn array for the documentation
+picture: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py --gds build/layout/pharb_core.gds --out doc/pharb_core_layout.png
+
+# Magic's C-only extraction of the array, with each group's parallel units
+# merged into one device, so the whole-circuit benches stay fast
+extracted: layout
+	$(SIGNOFF) extract signoff/pharb_core.toml pharb_core
+	$(PYTHON) layout/merge_extracted.py --extracted build/extracted/pharb_core.spice --out build/extracted/pharb_core_merged.spice
 
 # ----------------------------------------------------------------------------
 # Tests and runs
@@ -29,7 +45,7 @@ test:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-cal: cosim
+cal: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) cal -j 3
 
 signoff: build
@@ -38,15 +54,26 @@ signoff: build
 pending:
 	@cat signoff/pending
 
-# Rounding case at tt: C*V/T lies 0.9 LSB above the delivered current of
-# code 70, so the search must end on code 71.
+# Rounding case at tt: C*V/T lies 0.9 LSB above the static delivered
+# current of code 67
 ROUNDING_VREF ?= 0.8067
-rounding: cosim
-	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) -j 1 --out build/rounding
+rounding: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) --samples 0 -j 1 --out build/rounding
 
-# Calibration right after a 10 us supply ramp, CAL_EN 3 us after VDD valid
-powerup: cosim
-	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u -j 2 --out build/powerup
+# Calibration right after a 10 us supply ramp, CAL_EN 8 us after VDD valid
+powerup: cosim extracted
+	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u --samples 0 -j 2 --out build/powerup
+
+# Each block's shorter benches where the specification's ranges cross,
+# nominal and with 30 mismatch samples
+CROSSINGS := ss_cold,ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
+# nominal and with 30 mismatch samples. Both runs go ahead when one misses
+# a row, and the target fails at the end.
+crossings: cosim extracted
+	status=0; \
+	$(SIGNOFF) sim sweeps/crossings.toml loop startup headroom comply settle comparator cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/nominal || status=1; \
+	$(SIGNOFF) sim sweeps/crossings.toml dac match --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out build/crossings/mismatch || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

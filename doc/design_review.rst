@@ -2,7 +2,7 @@
 PHARB design review
 =======================
 
-Two reviews of the plan found the cases below by reading the specification, the locked limits and the plan, with no simulation. Each case below gives its failing case, its severity, the fix now in the design or the reason for none, the test or run that covers it and its result now. Figures are from the schematic. Each names the ``signoff sim`` or ``signoff run`` call that made it, at the corner given.
+Two reviews of the plan found the cases in Sections 1 and 2 by reading the specification, the locked limits and the plan, with no simulation. A review of the first cut of the whole circuit found the cases in Section 3 from its netlists, its benches and runs with 30 mismatch samples. Each case below gives its failing case, its severity, the fix now in the design or the reason for none, the test or run that covers it and its result now. Figures come from the extracted array of pharb_core inside the schematic of the other blocks, unless a row says schematic. The runs are ``signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot`` with ``--samples 30`` where a row gives a mismatch figure, and the make targets named in the row.
 
 1 First review
 ==============
@@ -23,56 +23,56 @@ The findings of the first review are listed below.
      - A strong-inversion reference needs a trim gain of 0.45 to 2.3, beyond the DAC's 2.18.
      - High
      - Weak-inversion beta multiplier, K = 8, about IC = 0.1, so the current is PTAT over R. DAC of 68 + code elements with 25% spare at each end.
-     - ``dac`` bench, row dac_span at -40 and 85 C at every corner.
-     - Met. The nearer end of the code range is at least 17.5 LSB away (ff_hot at 85 C), ``signoff sim signoff/pharb.toml dac``.
+     - ``dac`` bench, row dac_span at -40 and 85 C at every corner. ``make crossings``.
+     - Met. The nearer end of the code range is at least 15.8 LSB away (ff_hot at 85 C), and at least 23.9 LSB at the crossings, whose trimmed codes lie between 25 and 160.
    * - R2
      - Calibration enabled before VBN settles ends near code 255.
      - High
      - 10 uA DAC diode branch. CAL_EN must follow VDD valid by at least t_ready.
-     - ``startup`` bench prints t_ready after a 10 us ramp. ``make powerup`` calibrates right after a 10 us ramp at ss_cold and ff_hot, with CAL_EN 3 us after VDD valid.
-     - t_ready is 1.0 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot, ``signoff sim signoff/pharb.toml startup --corner CORNER``. The power-up runs end on the same codes and errors as the runs from an operating point (code 162, 0.61% at ss_cold and code 18, 0.82% at ff_hot).
+     - ``startup`` bench prints t_ready after a 10 us ramp. ``make powerup`` calibrates right after a 10 us ramp at ss_cold and ff_hot, with CAL_EN 8 us after VDD valid.
+     - t_ready is 2.5 us at tt, 6 us at ss_cold and 1.5 us at ff_hot, and at most 6 us at the crossings. The array's larger VBN capacitance (8-unit elements) tripled it at ss_cold. The power-up runs end on code 160 (1.60%) at ss_cold and on code 17 (1.59%) at ff_hot, as the runs from an operating point do.
    * - R3
      - Kickback on a lone VREF node gives about 8 mV of offset.
      - Medium
      - VREF is held on a MIM capacitor equal to the calibration capacitor.
-     - ``comparator`` bench with a 1 kOhm VREF source and real clock edges, kept as the project row comparator_offset (within 4 mV).
-     - Trip offset 0.0003 mV at tt, 0.0002 mV at ss_cold and 0.0004 mV at ff_hot, within 4 mV.
+     - ``comparator`` bench with a 1 kOhm VREF source and real clock edges, project rows comparator_offset (nominal) and comparator_offset_mismatch (mean and three sigma of 30 samples), each within 4 mV.
+     - Nominal offset at most 0.002 mV. Under mismatch mean and three sigma lie within -2.9 and +3.1 mV at the three corners (schematic; the comparator is not drawn).
    * - R4
      - The search truncates, so the error runs from 0 to -1 LSB.
      - High
      - Rounding with the half-LSB element, applied as corrected in case 1 of Section 2.
-     - ``make rounding``: C·V/T 0.9 LSB above the delivered current of code 70 at tt (VREF = 0.8067 V).
-     - The search ends on code 71, the upper code. The output is 0.75% above C·V/T, of which about 0.68% is the systematic offset of Section 3.
+     - ``make rounding``: C·V/T 0.9 LSB above the delivered current of code 67 at tt (VREF = 0.8067 V).
+     - The search ends on code 69 (1.16%), one code above the upper code, because every trial reads about 0.7 LSB below the static DAC (Section 4).
    * - R5
      - No headroom under the pfet master at 1.62 V and -40 C, and a standard-VT latch needs more than VDD.
      - High
      - No DAC cascode, switches in triode, low-VT latch.
      - ``headroom`` bench at ss_cold, codes 0, 128 and 255, pins at VDD - 0.6 V, kept as the project row stack_headroom (at least 50 mV). ``comparator`` bench decision time at 1 mV, kept as the project row comparator_decision (at most 25 ns).
-     - Smallest VDS - VDSAT at ss_cold is 73 mV (replica cascode, code 255). DAC groups at least 330 mV, mirrors at least 97 mV, output cascodes at least 109 mV, VCP sink at least 84 mV (table in the recorded runs, Section 3). Decision time 1.05 ns at ss_cold. At ff_hot the output cascodes leave saturation at code 255, which carries 63 uA there and is never the trimmed code.
+     - Smallest VDS - VDSAT at ss_cold is 94 mV. Decision time 1.21 ns at ss_cold (schematic). At ff_hot the output cascodes still leave saturation at code 255, which carries over twice the trimmed current there.
    * - R6
      - Outputs sized for 0.7% give a pair sigma at the 1% limit.
      - Medium
-     - 18 units of 5/2 pfet (180 um2) an output.
-     - ``match`` bench, 30 samples at tt, prints the mirror's gm/ID.
-     - Pair sigma 0.80% at tt. gm/ID of the mirror is 13.4 at tt and 17.7 at ss_cold, where no samples are run.
+     - 48 units of 5/2 pfet (480 um2) a group, sized at the trimmed code of the slow cold corner (Section 3, C1).
+     - ``match`` bench, 30 samples at tt (locked row) and at ss_cold and ff_hot (project row output_mismatch_corners), printing the mirror's gm/ID.
+     - Pair sigma 0.59% at tt, 0.72% at ss_cold and 0.52% at ff_hot. The mirror's gm/ID is 16.3, 19.8 and 14.4.
    * - R7
      - An extracted core of over 3,000 devices makes CI too slow.
      - Medium
-     - Each group is one kit device with m = mult = N on the schematic.
-     - Bench run times at tt in the README. The cal deck on a flat 800-device netlist is not built yet.
-     - Run times recorded. The extracted-core timing waits for the layout.
+     - Each group is one kit device with m = mult = N on the schematic. After Magic's C-only extraction, layout/merge_extracted.py merges each group's parallel units into one device with the schematic's name, keeping every wire capacitance, and signoff simulates that netlist.
+     - Cal deck at tt timed on Magic's flat extraction (3,828 units) and on the merged netlist.
+     - The flat extraction took 12 minutes 45 seconds in ngspice alone and the merged netlist 10 seconds, with the same error to five digits.
    * - R8
      - VCP from the untrimmed reference lets the cascodes leave saturation.
      - High
      - VCP is generated from a trimmed copy (DC) of the master.
-     - ``comply`` bench at ss_cold at the trimmed code.
-     - Compliance 0.072% at ss_cold. The crossing run with high and low passives has not been run.
+     - ``comply`` bench at ss_cold at the trimmed code. ``make crossings`` with high and low passives.
+     - Compliance 0.073% at ss_cold, and at most 0.077% at the crossings, where the mirror keeps at least 114 mV and the cascode 191 mV above saturation.
    * - R9
      - A model with the kit's C misses agreement at ff_hot.
      - Medium
      - The model takes an effective capacitance and window from a replica bench.
      - Model bench at ff_hot, with and without 100 fF on VCAP.
-     - Not built yet. Section 3 measures the offset that it must carry.
+     - Not built yet. Section 4 measures the offset that it must carry.
 
 2 Second review
 ===============
@@ -94,21 +94,85 @@ The cases of the second review are listed below.
      - High
      - The half-LSB element is off during the trials and on from DONE, held with the code. The logic's reset state has it on too, so the untrimmed figure is taken like the trimmed one.
      - ``make rounding``. The cal bench at every corner.
-     - Held, and fixed as suggested. The rounding case ends on the upper code, and the trimmed error is 0.87% at tt, 0.60% at ss_cold and 0.82% at ff_hot (``signoff sim signoff/pharb.toml cal --corner CORNER``).
+     - Held, and fixed as suggested. The trimmed error is 0.54% at tt, 1.60% at ss_cold and 1.59% at ff_hot.
    * - 2
      - Steering disturbs VBN after a large code step, so the bit-6 trial reads high and the search ends one code low.
      - High
-     - DUMP ends in a pfet diode of 18 mirror units, so it tracks OUT and a steered group keeps its drain voltage.
+     - DUMP ends in a pfet diode like the master, VBN lies under rail metal in the drawn array, and the first trials wait longer (Section 3, C8).
      - Cal runs at tt with C·V/T just beside the trial currents of codes 64 and 128, kept as the project row trim_error_beside_msb (at most 2%).
-     - Held in part. The 63 to 64 transition needs 0.37% more C·V/T, and the 127 to 128 transition 0.29% less, than the static DAC (from ``dac`` at tt with the half element off) predicts, about 0.5 LSB each. The error stays between -0.04% and +1.21% on both sides of both transitions.
+     - Met. The error stays between 0.96% and 1.63% on both sides of both transitions, and within 1.64% at the crossings.
    * - 3
      - One multi-finger device a group can't be common-centroid with every source on one side.
      - Medium
-     - The layout will draw interleaved units in their own diffusions with one source side, and merge parallel units after the C-only extraction.
-     - Layout, not built yet. The rule stands in the layout row of signoff/pending.
-     - Not built yet.
+     - layout/pharb_core.py draws every unit in its own diffusion with its source towards the tap below it, deals the units of each group in mirror-image quadruples about the array's centre, and merges parallel units after the C-only extraction.
+     - signoff/pharb_core.toml: DRC, LVS, and core_dac_dnl on the extracted array at three corners. The whole-circuit benches on the merged extraction.
+     - Drawn, 3,180 nfet and 292 pfet units, every group's centroid on the centre. DRC and LVS pass, DNL of the array alone within 0.015 LSB.
 
-3 Systematic offset of the trim
+3 Review of the first cut
+=========================
+
+The findings of the review of the first cut are listed below, with C8 found while the array was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 20 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - C1
+     - The match bench held code 70 at every corner, so at ss_cold the pair was measured at 13.5 uA, not at the trimmed 22.4 uA. At the trimmed code the 18-unit mirrors gave 0.92% (schematic), close to the 1% limit.
+     - High
+     - The match bench finds the corner's trimmed code as settle.sp does. Each mirror group is 48 units in parallel. Series pairs reached 0.67% but slowed the master (doc/failures.md, Section 6).
+     - Project row output_mismatch_corners: 30 samples, sigma, at ss_cold and ff_hot, at most 1%.
+     - Met: 0.72% at ss_cold and 0.52% at ff_hot, a little above the 0.7% aimed at for ss_cold.
+   * - C2
+     - The trimmed error was signed off without mismatch, and the worst of 30 samples reached 3.24% at tt.
+     - Medium
+     - None needed in the circuit; the matching of C1 and C7 gives the margin.
+     - Project row trim_error_mismatch: 30 samples at tt, ss_cold and ff_hot, every output of every sample within 5%.
+     - Met. Worst output 2.81% at tt, 2.77% at ss_cold and 2.86% at ff_hot. Mean and sigma per corner are in the recorded runs, Section 2.
+   * - C3
+     - The resistor-noise check echoed a message that nothing judged.
+     - Low
+     - The ratio of one res_high_po segment's .noise to 4kTR is printed as noise.res_noise_ratio.
+     - Project row resistor_noise, 0.9 to 1.1 at every corner.
+     - Met: 1.000 at the three corners.
+   * - C4
+     - The comparator offset was judged only nominally, with a hand sigma of 2.1 mV.
+     - Medium
+     - Input pair 32/1, latch devices 4/0.5, drain precharge switches 1/0.5 (doc/failures.md, Section 3). The pair is no larger than the budget needs because its gate capacitance adds to the calibration capacitor.
+     - Project row comparator_offset_mismatch: mean and three sigma of 30 samples within 4 mV at the three corners.
+     - Met. Sigma 0.98 mV at tt, 0.97 mV at ss_cold and 1.00 mV at ff_hot, from 2.7 mV before (schematic).
+   * - C5
+     - The characteriser and its known-answer case named the kit by a fixed path.
+     - Low
+     - Both name the models through $PDK_ROOT, which ngspice expands, and the characteriser fails with a clear message when it is unset or wrong.
+     - The rebuilt tables are compared with the committed ones by sign-off. Tests rerun the known-answer deck and try an unset kit and the made-up kit nokit.
+     - Met. The rebuilt tables equal the committed ones.
+   * - C6
+     - The outputs carry each trial's current while the search runs, up to 1.4 times the final current.
+     - Low
+     - The outputs are valid from DONE, as the README states. They are not held, because the replica and the outputs share the master.
+     - The cal run's waveform.
+     - Stated. The timing diagram waits for the datasheet.
+   * - C7
+     - The DAC's worst DNL of 30 samples was -0.48 LSB at tt and about -0.6 LSB at the cold corners.
+     - High
+     - DAC elements of 8 units (64 um2) in parallel (doc/failures.md, Section 1).
+     - Project rows dac_dnl_high_mismatch_corners, dac_dnl_low_mismatch_corners and dac_monotonic_mismatch_corners: 30 samples at ss_cold and ff_hot. ``make crossings``.
+     - Met. Worst DNL -0.34 LSB at tt, -0.44 LSB at ss_cold and -0.29 LSB at ff_hot, and at most 0.44 LSB in size at the crossings.
+   * - C8
+     - On the extracted array the search ended on code 63 at tt (-4.6%) and 2.5% high at ss_cold. Drain tracks coupled 2.7 pF into VBN, and every step moved the switched drain tracks, 3.7 to 5.6 pF each, between OUT and DUMP.
+     - High
+     - VBN lies under rail metal, drain tracks run only in the rows of their group with bits 0 to 3 at the centre, and the trials of bits 7 to 4 wait 4, 4, 3 and 2 reset cycles (doc/failures.md, Section 7). DONE rises 92 cycles after CAL_EN.
+     - trim_error and trim_error_beside_msb on the extracted array.
+     - Met: 0.54% at tt, 1.60% at ss_cold and 1.59% at ff_hot, 91.8 cycles.
+
+4 Systematic offset of the trim
 ===============================
 
-Every cal run at tt delivers 0.3% to 1.2% more than C·V/T. The transitions of the search show why. The search moves from code 70 to code 71 at VREF = 0.80439 V, where C·V/T is 20.10 uA, while the ``dac`` bench at tt gives 20.24 uA for code 71 with the half element off. The replica's trial therefore reads 0.68% below the current that the outputs deliver at the same code, and every calibrated output sits about 0.68% above C·V/T, on top of the rounding error of ±0.35%. About 0.3% of it is the capacitance on VCAP beyond the MIM (the replica's wiring, reset switch and comparator input). The rest is the charge window and the replica's switching, which the model's replica bench must measure.
+Every calibrated output sits above C·V/T, by 0.54% at tt and 1.6% at ss_cold in the nominal runs, and by 0.9% to 1.3% on average under mismatch. Two parts were measured in a copy of the cal deck at ss_cold with an ammeter in series with the replica's strap. The charge that the replica delivers over each window, against VCAP's rise, gives 11.318 pF, while the MIM capacitor is 11.207 pF, so about 1% of the calibration capacitance is VCAP's wiring, the reset switch and the comparator's input. In the same run, made before the drain tracks of bits 0 to 3 were shortened, the replica's current in the trials after a single reset cycle was 1% to 3% below its static value, because the master was still settling. The static replica current equals the outputs' within 0.1% for VCAP between 0.05 and 1.0 V. The model must carry the effective capacitance and the settling, as the replica bench will measure them.

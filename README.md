@@ -30,7 +30,7 @@ The blocks are listed below.
 | Block | File | Function |
 |---|---|---|
 | pharb_bias | spice/pharb_bias.spice | weak-inversion beta multiplier on res_high_po (K = 8), start-up branch, 10 uA feed of the DAC diode |
-| pharb_core | spice/pharb_core.spice | matched unit array: DAC diode, 68 base elements, 8 binary groups, half-LSB element, pfet master, outputs, replica and copy |
+| pharb_core | spice/pharb_core.spice, layout/pharb_core.py | matched unit array: DAC diode, 68 base elements, 8 binary groups, half-LSB element, pfet master, outputs, replica and copy, drawn |
 | pharb_dac_switch | spice/pharb_dac_switch.spice | steering pairs to OUT or to a dump held near OUT |
 | pharb_outputs | spice/pharb_outputs.spice | wide-swing master, VCP generator fed by the trimmed copy, cascodes, output and replica steering |
 | pharb_replica | spice/pharb_replica.spice | 10 pF calibration MIM, equal VREF hold MIM, reset switch |
@@ -39,70 +39,76 @@ The blocks are listed below.
 
 spice/pharb_analog.spice wires the analog blocks together, spice/pharb_trim_io.spice holds the logic's bridges and kit buffers, and spice/pharb_top.spice joins the two.
 
+A DAC element is 8 nfet units of 4/2 um in parallel and a mirror group is 48 pfet units of 5/2 um. The array is drawn by layout/pharb_core.py with klayout.db: every unit is its own diffusion with its source towards the tap strip below it, and the units of each group are dealt in mirror-image quadruples about the array's centre, so every group's centroid lies on it. Bits 0 to 3 and the half element take the slots at the centre, a ring of dummy units surrounds each array, and each row carries a met2 track for every group that it holds, strapped at both edges. VBN runs under rail metal, away from the drain tracks. The nfet array is 361 by 458 um and the whole cell 242,000 um2 (doc/pharb_core_layout.png, made by `make picture`).
+
 ## 2 Operation
 
-After CAL_EN is synchronised (two cycles) the search tries bits 7 to 0, ten cycles a trial: one reset cycle, eight charge cycles and one compare cycle, in which the comparator is strobed at the falling clock edge. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 83 cycles after CAL_EN. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 70. CAL_EN must come at least t_ready after VDD is valid, which is 2 us at the slow cold corner (doc/results.md).
+After CAL_EN is synchronised (two cycles) the search tries bits 7 to 0. Each trial holds the capacitor in reset while the master settles to the trial code, charges it for eight cycles and compares in one more cycle, strobing the comparator at the falling clock edge. The trials of bits 7 and 6 reset for four cycles, bit 5 for three, bit 4 for two and bits 3 to 0 for one, because the master's settling error grows with the code step. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 91.8 cycles after CAL_EN in the cal bench, within the 100 that the specification allows. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 67. CAL_EN must come at least t_ready after VDD is valid, which is 6 us at the slow cold corner (doc/results.md).
+
+The outputs are valid from DONE. While the search runs they carry each trial's current, which reaches about 1.4 times the final current in the first trial at tt, so a radio block biased from PHARB must not rely on its bias before DONE. The outputs are not held at the previous code during calibration, because the replica and the four outputs share the master and its gate node VBP, and a held output would need a second DAC and master of its own. A block that must never see the trial currents can keep its enable low until DONE, which steers the output to its dump.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/pharb.toml` on the schematic (no layout is drawn yet), in the run recorded in doc/results.md. Each row is judged at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), unless the row names fewer corners.
+The figures below come from `signoff run signoff/pharb.toml`, in the run recorded in doc/results.md Section 1. pharb_core is simulated from its extracted layout, with each group's parallel units merged, inside the schematic of the other blocks. Each row is judged at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), unless the row names fewer corners.
 
-The main figures are listed below. doc/results.md has every row, and doc/design_review.rst the block figures that the design review asks for.
+The main figures are listed below. doc/results.md has every row and the mismatch statistics, and doc/design_review.rst the block figures that the design review asks for.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output error from C·V/T after trim, worst output | at most 5% | 0.87% | 0.61% | 0.82% |
-| Clock cycles from CAL_EN to DONE | at most 100 | 82.8 | 82.8 | 82.8 |
-| Output error at the reset code (untrimmed) | reported | 0.89% | 39.1% | 60.5% |
+| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.60% | 1.59% |
+| The same, worst of 30 mismatch samples | at most 5% | 2.81% | 2.77% | 2.86% |
+| Clock cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 |
+| Output error at the reset code (untrimmed) | reported | 0.64% | 39.3% | 60.3% |
 | MIM capacitance of the calibration capacitor | reported | 10.00 pF | 11.21 pF | 8.85 pF |
-| Supply current less the outputs, after calibration | at most 120 uA | 67.3 uA | | |
-| Settling 300 ns after output enable | at most 1% | 0.0001% | 0.0000% | 0.0001% |
-| Output pair mismatch, sigma of 30 samples | at most 1% | 0.80% | | |
-| Compliance, 0.2 V to VDD - 0.6 V | at most 2% | | 0.072% | |
-| DAC DNL, nominal | within ±0.7 LSB | 0.016 LSB | 0.016 LSB | 0.017 LSB |
-| DAC DNL, worst of 30 mismatch samples | within ±0.7 LSB | -0.48 LSB | | |
-| DAC step at the trimmed code | at most 1.5% | 0.72% | 0.43% | 1.15% |
-| DAC span left at -40 and 85 C, worse end | at least 0 | 51 LSB | 92 LSB | 17.5 LSB |
+| Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | |
+| Settling 300 ns after output enable | at most 1% | 0.0001% | 0.0004% | 0.0001% |
+| Output pair mismatch, sigma of 30 samples | at most 1% | 0.59% | 0.72% | 0.52% |
+| Compliance, 0.2 V to VDD - 0.6 V | at most 2% | | 0.073% | |
+| DAC DNL, nominal | within ±0.7 LSB | 0.015 LSB | 0.012 LSB | -0.015 LSB |
+| DAC DNL, worst of 30 mismatch samples | within ±0.7 LSB | -0.34 LSB | -0.44 LSB | -0.29 LSB |
+| DAC DNL of the drawn array alone (pharb_core.toml) | within ±0.7 LSB | below 0.00001 LSB | | |
+| DAC step at the trimmed code | at most 1.5% | 0.73% | 0.44% | 1.17% |
+| DAC span left at -40 and 85 C, worse end | at least 0 | 48.8 LSB | 89.0 LSB | 15.8 LSB |
 | Reference current after a 1 ms ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA |
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB |
-| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 8.7 | 6.5 | 11.2, missed |
+| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 |
 | Model agreement, logic bench, reset test, flow | | not built | | |
 
-The stretch noise goal is missed at ff_hot, where the reference's own noise dominates.
+The drawn array passes the kit's KLayout DRC deck, Magic's full rules and LVS in `signoff run signoff/pharb_core.toml`, and its planted fault (20 bit-7 units wired to the bit-6 track) is caught by LVS.
 
 ## 4 Set-up and use
 
 Two commands set up and run everything on a machine with the tools of Section 5:
 
-    make cal     # builds the trim logic library and runs the calibration benches at their corners
+    make cal     # builds the logic library and the drawn array, then runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
-`make build` rebuilds the co-simulation library and the unit tables from source, `make signoff` runs the whole sign-off, and `make rounding` runs the rounding case of the design review. `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make build` rebuilds the co-simulation library, the unit tables, the array's GDS and its merged extraction from source, and `make signoff` runs the whole sign-off. Longer runs are make targets whose results are recorded in doc/results.md: `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## 5 Tools
 
-PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with d_cosim, Verilator, GNU make, g++ and Python 3.11 with numpy and pytest. Sign-off uses `signoff`, the project's sign-off command, which is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with d_cosim, Verilator, GNU make, g++, Python 3.11 with numpy and pytest, and a Python with the klayout module as $PYTHON_EXE for the layout script. Sign-off uses `signoff`, the project's sign-off command, which is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 6 Simulation time
 
-Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`, on the schematic. The times include the tool's own set-up.
+Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`. The times include the tool's own set-up, about 18 s of which is Magic's extraction of the array, made again for every call to check the merged netlist's capacitance.
 
 The times are listed below.
 
 | Bench | Runs at tt | Time |
 |---|---|---|
-| cal | 1 transient of 7.6 us with the logic | 16 s (ngspice alone) |
-| dac | 256-point DC sweep | 5 s (ngspice alone) |
-| settle | DC sweep and 2 us transient | 12 s |
-| match | operating point (a sample) | 2 s |
-| comply | DC sweeps | 7 s |
-| startup | 1.2 ms and 150 us transients | 7 s |
-| loop | two AC sweeps | 2 s |
-| noise | two .noise sweeps | 2 s |
-| comparator | 8.2 us transient | 24 s |
-| headroom | three operating points | 2 s |
+| cal | 5 transients of 9 us with the logic (VREF = 0.8 V and the four points beside codes 64 and 128) | 80 s, 10 s for one transient in ngspice alone |
+| dac | 256-point DC sweep at 27, -40 and 85 C | 36 s |
+| settle | DC sweep and 2 us transient | 25 s |
+| match | DC sweep and operating point | 24 s |
+| comply | DC sweeps | 30 s |
+| startup | 1.2 ms and 150 us transients | 22 s |
+| loop | two AC sweeps | 20 s |
+| noise | two .noise sweeps | 20 s |
+| comparator | 8.2 us transient | 14 s |
+| headroom | three operating points | 21 s |
 
-The whole CI job, with the unit characterisation, the 30-sample runs and the planted fault, took 1 minute 49 seconds on 8 cores.
+The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds.
 
 ## 7 Repository
 
@@ -111,9 +117,11 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | block subcircuits and the top levels |
+| layout/ | drawing of the unit array, its picture and the merge of its extraction |
 | rtl/ | trim logic and its d_cosim build |
 | benches/ | ngspice benches, one a figure group |
 | units/ | unit characteriser and its generated tables |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit-characteriser tests, their cases and the planted faults |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| sweeps/ | configuration of the crossing corners, outside CI |
+| tests/ | tests of the unit characteriser and the extraction merge, their cases and the planted faults |
 | doc/ | design review, design failures and recorded runs |

@@ -1,6 +1,6 @@
 # PHARB design failures
 
-Each design failure met while building PHARB is kept here with its cause and its fix. Figures come from the schematic, run with `signoff sim signoff/pharb.toml BENCH` at the corner named.
+Each design failure met while building PHARB is kept here with its cause and its fix. Figures come from `signoff sim signoff/pharb.toml BENCH` at the corner named, with `--samples 30` where a note gives a mismatch figure. They are on the schematic unless a note says that they come from the extracted array of pharb_core inside the schematic of the other blocks.
 
 ## 1 Trim DAC
 
@@ -8,7 +8,11 @@ Each design failure met while building PHARB is kept here with its cause and its
 
 The first DAC steered every group through the same 1/0.15 nfet switch. The dac bench at tt gave a DNL of -0.57 LSB at the code 127 to 128 step, and -0.71 LSB at ff_hot, with every other step within 0.02 LSB. Bit 7 carries 17 uA, so its switch dropped about 12 mV more than the small groups' switches, and an L = 2 um element in weak inversion loses about 0.4% of its current for every 10 mV of drain voltage (gm/gds of 62 in the unit tables). The switch widths now follow the group currents from bit 3 upwards (0.5 to 8 um), so every group drops 1.5 mV or less. The same bench then gave a DNL within 0.016 LSB at all three corners.
 
-### 1.2 Unit on a model bin edge
+### 1.2 DNL under mismatch at the cold corners
+
+The first DAC element was 4 units (32 um2). With 30 mismatch samples the dac bench gave a worst DNL of -0.48 LSB at tt and -0.62 LSB at ss_cold (`--samples 30`), where the units' gm/ID rises with 1/T. The DNL at the MSB step has a sigma of sqrt(255) times one element's current sigma, so the element needs about twice the area. Elements of 8 units in series were considered, because they raise the inversion level at the same area, but their middle nodes cannot be merged by LVS unless every position of a group is wired together across the array. Elements are now 8 units in parallel (64 um2). The same seeds give -0.45 LSB at ss_cold, and the k = 12 variant that was also run gave -0.37 LSB.
+
+### 1.3 Unit on a model bin edge
 
 The unit search first started at the kit's 0.42 um minimum width and chose a 0.5 um nfet at L = 2 um. That width passed the 5% density test only because it sits on a model bin edge: 0.42 um was 18% off and 0.6 um was 8% off, and nothing from 0.6 to 3 um passed. The search now starts at 1.5 um and chooses 4 um (3.7% off), the unit that the DAC uses.
 
@@ -28,6 +32,18 @@ The headroom bench at ss_cold, with the pins at VDD - 0.6 V and code 255 (30 uA)
 
 The first comparator drove NAND gates straight from the StrongARM latch nodes. The loading of the two nodes then depended on the stored state, and the comparator bench found 2.6 mV of hysteresis each way, so a 1 mV input could be decided wrongly. Equal inverters now buffer both latch nodes ahead of an SR latch of NOR gates, and the hysteresis is below the bench's 0.06 mV step at all three corners.
 
+### 3.2 Offset under mismatch
+
+The first input pair (10/0.5) gave an offset sigma of 2.7 mV in 30 samples, so mean plus three sigma reached 8.4 mV against the 4 mV of the calibration budget, and 2 of 30 samples fell outside the bench's ramp of 5 mV. The pair's share is larger than the hand estimate because the kit scales the threshold mismatch of short devices up (a factor of 1.12 at L = 0.5 um). The pair is now 32/1 with four fingers, the latch devices 4/0.5, and the drain precharge switches 1/0.5. At L = 0.15 um the precharge switches' threshold sigma tripled, and because they still conduct as CLK rises their mismatch reached the input. The offset sigma is now 0.97 to 1.0 mV at the three corners.
+
+### 3.3 Input pair capacitance on VCAP
+
+A 64/1 pair held the offset sigma at 0.7 mV, but its gate capacitance adds to the calibration capacitor's, and the trimmed current rose by 1.4% at tt. The pair is now half that area, which the 4 mV budget allows.
+
+### 3.4 Comparison operators in ngspice's control language
+
+Inside `.control`, `let x = (a > b)` takes `>` as output redirection, writes stray files and fails. The bench uses `gt` and `lt` in `let` lines.
+
 ## 4 Reference
 
 ### 4.1 Reference current close to the start-up limit
@@ -39,3 +55,31 @@ The first reference ran at 1.42 uA a branch at tt. The startup bench gave 1.035 
 ### 5.1 No reset at time zero in co-simulation
 
 Verilator starts every input at 0, so a reset held low from time zero gave no falling edge and the logic's outputs stayed at 0 until the first clock. The library is built with `--x-initial-edge`, which fires that first edge and applies the reset at once.
+
+## 6 Matching and speed of the mirrors
+
+### 6.1 Output pair at the trimmed code of the slow cold corner
+
+The match bench first held code 70 at every corner, so at ss_cold it measured the pair at 13.5 uA rather than at the trimmed 22.4 uA. Run at the trimmed code with 30 samples, the 18-unit mirrors gave a pair sigma of 0.92% at ss_cold, close to the 1% limit. Each group is now 48 units (480 um2), which gives 0.72% at ss_cold, 0.59% at tt and 0.52% at ff_hot on the extracted array.
+
+### 6.2 Series mirror units slowed the search
+
+Groups of 18 elements of two units in series gave a pair sigma of 0.67% at ss_cold, because the series pair lowers gm/ID. They also doubled the gate capacitance on VBP and lowered the master's gm, so the master settled more slowly after each code step, and the replica ran out of headroom with VCAP at 1.13 V in the case beside code 128 at tt. With the extracted array the search then ended 3.5% high there. The mirrors are now single units in parallel (Section 6.1).
+
+## 7 Drawn array
+
+### 7.1 Drain tracks beside VBN
+
+All figures of this section come from the extracted array. The first drawing ran the base group's drain track (OUT) beside the VBN track in every row, with 2.7 pF between them. VBN carries about 100 pF of gate and settles through the DAC diode in half a microsecond, so each trial's step on OUT moved the next trial's DAC current. The cal bench at tt ended on code 63 with a 4.6% error. Removing the coupling capacitors one group at a time from the extracted netlist showed that both the coupling into VBN and the drain tracks' own capacitance on OUT were needed for the failure. VBN now lies under rail metal: the VSS rail is doubled in met2, a met2 plate on VSS covers the gates above the VBN track, and the drain tracks start above the gate poly. The coupling into VBN fell to about 1 pF in all.
+
+### 7.2 Charge of the switched drain tracks
+
+Every step of the search moves the switched drain tracks between OUT and DUMP, which sit about 45 mV apart at ss_cold, because DUMP carries the off current and OUT the on current. Each track held 3.7 to 5.6 pF, since it ran through every row, and its charge landed on the master. The master then settled with a time constant of about 130 ns, which more than doubled the schematic's, and the trials after a one-cycle reset read 1% to 3% low. The cal bench at ss_cold ended 2.5% high on code 162, against the static code 157. Three changes fixed it. A drain track is now drawn only in the rows that hold its group, bits 0 to 3 and the half element sit at the centre, and the drain tracks are 300 nm apart. The trials of bits 7 and 6 now wait four reset cycles, bit 5 three and bit 4 two (92 cycles to DONE). The same bench then ends on code 160 with a 1.6% error. With six reset cycles on every trial it ends on code 159 (1.15%), so little settling error remains.
+
+### 7.3 Wire loads in the drawn block's schematic
+
+The estimated wire capacitors were still in spice/pharb_core.spice when the array was first drawn, and signoff's LVS refuses a schematic that holds ideal elements, so the lvs and fault checks of signoff/pharb_core.toml failed. A drawn block is simulated from its extraction, so the estimates were removed.
+
+### 7.4 One misrouted unit is below LVS's tolerance
+
+A planted fault that moved a single bit-7 unit onto the bit-6 track was not caught, because it changes bit 6 by 0.2%, inside LVS's 1% tolerance on merged widths, and the DNL by 0.25 LSB. The planted fault moves the 20 bit-7 units of the lowest inner row.

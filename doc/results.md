@@ -1,74 +1,133 @@
 # PHARB recorded runs
 
-Every figure here comes from the schematic. No layout is drawn yet, so nothing is extracted, and the model is not built yet. Each section names the command that made its figures.
+The figures here come from the drawn array of pharb_core, extracted by Magic with capacitance only and merged by group (layout/merge_extracted.py), inside the schematic of the other blocks, unless a section says otherwise. The model is not built yet. Each section names the command that made its figures.
 
 ## 1 Sign-off run
 
-`bash .ci/run` on a fresh clone with the locked limits beside it, which runs `signoff run signoff/pharb.toml -j 8`, ended SIGNOFF OPEN in 1 minute 49 seconds on 8 cores. The lock, rebuilt-view and planted-fault checks passed. Every row of the specification that has a bench was met, and the rows of the model and the logic stand in signoff/pending. The run's figures at each corner are listed below.
+The figures below were made by `signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot` for every bench of signoff/pharb.toml, with `--samples 30` for the rows that have samples, and by `signoff run signoff/pharb_core.toml`. The CI run of Section 8 repeats them. `--corner` runs every row at the three corners, and the table keeps each row's own corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| calibrated_tt (%) | at most 5 | 0.87 | | |
-| trim_error (%) | at most 5 | 0.87 | 0.61 | 0.82 |
-| cal_cycles | at most 100 | 82.8 | 82.8 | 82.8 |
-| untrimmed_error (%) | reported | 0.89 | 39.1 | 60.5 |
+| calibrated_tt (%) | at most 5 | 0.54 | | |
+| trim_error (%) | at most 5 | 0.54 | 1.60 | 1.59 |
+| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.81 | 2.77 | 2.86 |
+| cal_cycles | at most 100 | 91.8 | 91.8 | 91.8 |
+| untrimmed_error (%) | reported | 0.64 | 39.3 | 60.3 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
-| supply_current (uA) | at most 120 | 67.3 | | |
-| settling (%) | at most 1 | 0.00005 | 0.0000 | 0.00006 |
-| output_mismatch, sigma of 30 samples (%) | at most 1 | 0.80 | | |
-| compliance (%) | at most 2 | | 0.072 | |
-| dac_dnl_high (LSB) | at most 0.7 | 0.016 | 0.016 | 0.017 |
-| dac_dnl_low (LSB) | at least -0.7 | -0.015 | -0.014 | -0.016 |
-| dac_monotonic (LSB) | at least 0 | 0.985 | 0.986 | 0.984 |
-| dac_dnl_high_mismatch, worst of 30 (LSB) | at most 0.7 | 0.38 | | |
-| dac_dnl_low_mismatch, worst of 30 (LSB) | at least -0.7 | -0.48 | | |
-| dac_monotonic_mismatch, worst of 30 (LSB) | at least 0 | 0.52 | | |
-| dac_step (%) | at most 1.5 | 0.72 | 0.43 | 1.15 |
-| dac_span, worse of -40 and 85 C (LSB) | at least 0 | 51 | 92 | 17.5 |
+| supply_current (uA) | at most 120 | 67.1 | | |
+| settling (%) | at most 1 | 0.0001 | 0.0004 | 0.0001 |
+| output_mismatch and output_mismatch_corners, sigma of 30 samples (%) | at most 1 | 0.59 | 0.72 | 0.52 |
+| compliance (%) | at most 2 | | 0.073 | |
+| dac_dnl_high (LSB) | at most 0.7 | 0.015 | 0.012 | 0.013 |
+| dac_dnl_low (LSB) | at least -0.7 | -0.013 | -0.011 | -0.015 |
+| dac_monotonic (LSB) | at least 0 | 0.987 | 0.989 | 0.985 |
+| dac_dnl_high_mismatch and _corners, worst of 30 (LSB) | at most 0.7 | 0.28 | 0.35 | 0.23 |
+| dac_dnl_low_mismatch and _corners, worst of 30 (LSB) | at least -0.7 | -0.34 | -0.44 | -0.29 |
+| dac_monotonic_mismatch and _corners, worst of 30 (LSB) | at least 0 | 0.66 | 0.56 | 0.71 |
+| dac_step (%) | at most 1.5 | 0.73 | 0.44 | 1.17 |
+| dac_span, worse of -40 and 85 C (LSB) | at least 0 | 48.8 | 89.0 | 15.8 |
 | startup (uA) | at least 1 | 2.58 | 1.87 | 3.48 |
 | bias_loop (dB) | at most -3 | -9.3 | -8.8 | -9.6 |
-| output_noise, stretch (pA/rtHz) | at most 10 | 8.7 | 6.5 | 11.2 (missed) |
-| trim_error_beside_msb, worst of four (%) | at most 2 | 1.23 | | |
-| comparator_offset (mV) | from -4 to 4 | 0.0003 | 0.0002 | 0.0004 |
-| comparator_decision (ns) | at most 25 | 0.71 | 1.05 | 0.59 |
-| stack_headroom (mV) | at least 50 | | 73 | |
+| output_noise, stretch (pA/rtHz) | at most 10 | 5.8 | 4.3 | 7.5 |
+| resistor_noise (ratio to 4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 |
+| trim_error_beside_msb, worst of four (%) | at most 2 | 1.63 | | |
+| comparator_offset (mV) | from -4 to 4 | 0.001 | 0.001 | 0.002 |
+| comparator_offset_mismatch, mean and three sigma (mV) | from -4 to 4 | -2.83 to 3.08 | -2.80 to 3.03 | -2.88 to 3.11 |
+| comparator_decision (ns) | at most 25 | 0.88 | 1.21 | 0.74 |
+| stack_headroom (mV) | at least 50 | | 94 | |
+| core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | 0.000001 | 0.000003 | -0.000003 |
 | model_agreement, logic rows | | not built | | |
 
-## 2 Start-up
+The comparator is not drawn, so its rows come from its schematic.
 
-`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. It is 1.0 us at tt, 2.0 us at ss_cold and 1.0 us at ff_hot, so CAL_EN must follow VDD valid by at least 2 us.
+## 2 Trimmed error under mismatch
 
-`make powerup` calibrates right after a 10 us ramp, with CAL_EN 3 us after VDD valid. At ss_cold it ends on code 162 with a 0.61% error, and at ff_hot on code 18 with 0.82%, the same as the runs from an operating point.
+`signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` gives the signed error of each output from C·V/T after trim. The model will be checked against these figures.
 
-## 3 Headroom at the slow cold corner
+| Corner | Output | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
+|---|---|---|---|---|---|
+| tt | LNA | 1.29 | 0.71 | -0.35 | 2.81 |
+| tt | MIX | 1.18 | 0.66 | -1.05 | 2.12 |
+| tt | VCO | 1.14 | 0.70 | -0.26 | 2.51 |
+| tt | BB | 1.16 | 0.63 | 0.12 | 2.58 |
+| ss_cold | LNA | 1.35 | 0.79 | -0.32 | 2.77 |
+| ss_cold | MIX | 1.23 | 0.73 | -0.83 | 2.60 |
+| ss_cold | VCO | 1.18 | 0.86 | -0.64 | 2.73 |
+| ss_cold | BB | 1.20 | 0.72 | -0.14 | 2.49 |
+| ff_hot | LNA | 0.95 | 0.81 | -0.28 | 2.86 |
+| ff_hot | MIX | 0.86 | 0.73 | -0.96 | 2.38 |
+| ff_hot | VCO | 0.82 | 0.77 | -0.46 | 2.10 |
+| ff_hot | BB | 0.84 | 0.72 | -0.57 | 2.16 |
 
-`signoff sim signoff/pharb.toml headroom --corner ss_cold` gives VDS - VDSAT in mV of every stack, with the output pins at VDD - 0.6 V. Groups of the same kind are merged in the table below.
+The trimmed code of the 30 samples spans 61 to 77 at tt (sigma 4.2), 143 to 180 at ss_cold (sigma 9.5) and 13 to 21 at ff_hot (sigma 2.1).
 
-| Devices | Code 0 | Code 128 | Code 255 |
+## 3 Block statistics under mismatch
+
+The figures below come from the same 30 fixed-seed samples of each corner, from `signoff sim signoff/pharb.toml dac match comparator --corner tt,ss_cold,ff_hot --samples 30`.
+
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| DAC base and half-LSB elements | 421 | 365 | 333 |
-| DAC bits 0 to 7, worst | 348 | 363 | 330 |
-| DAC diode | 501 | 501 | 501 |
-| Master mirror | 100 | 120 | 135 |
-| Output and replica mirrors | 97 | 115 | 128 |
-| Cascode bias copy | 977 | 907 | 865 |
-| Master cascode | 942 | 921 | 898 |
-| Output cascodes | 311 | 190 | 109 |
-| Replica cascode | 414 | 173 | 73 |
-| VCP sink | 280 | 161 | 84 |
+| Output pair difference, mean and sigma (%) | -0.10, 0.59 | -0.12, 0.72 | -0.09, 0.52 |
+| gm/ID of an output mirror (1/V) | 16.3 | 19.8 | 14.4 |
+| Largest DNL, mean and sigma (LSB) | 0.13, 0.08 | 0.17, 0.09 | 0.11, 0.06 |
+| Smallest DNL, mean and sigma (LSB) | -0.15, 0.10 | -0.20, 0.13 | -0.13, 0.08 |
+| Comparator offset, mean and sigma (mV) | 0.13, 0.98 | 0.11, 0.97 | 0.12, 1.00 |
+| Comparator offset, worst sample (mV) | 2.32 | 2.25 | 2.38 |
 
-The same bench at ff_hot takes the output cascodes out of saturation at code 255 (-73 mV) and leaves them 46 mV at code 128. Those codes carry 44 to 63 uA at ff_hot, where the trimmed code is 18.
+The comparator figures come from its schematic.
 
-## 4 Search transitions at tt
+## 4 Start-up
 
-Each calibration at tt was repeated with VREF moved by bisection (`signoff sim signoff/pharb.toml cal --corner tt --at vref=V`) to find where the search changes its code. The static trial currents come from the dac bench at tt with the half-LSB element off.
+`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. It is 2.5 us at tt, 6 us at ss_cold and 1.5 us at ff_hot, and at most 6 us at the crossings of Section 9, so CAL_EN must follow VDD valid by at least 6 us. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
 
-| Transition | VREF | C·V/T over the static trial current |
-|---|---|---|
-| code 63 to 64 | 0.76700 to 0.76750 V | +0.37% against the 70 to 71 transition |
-| code 70 to 71 | 0.80438 to 0.80441 V | reference |
-| code 127 to 128 | 1.12550 to 1.12569 V | -0.29% against the 70 to 71 transition |
+## 5 Power-up calibration
 
-The 70 to 71 transition puts C·V/T 0.68% below the static trial current of code 71, which is the systematic offset discussed in the design review. The trims either side of the 63 to 64 and 127 to 128 transitions end between -0.04% and +1.21%.
+`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid. At ss_cold it ends on code 160 with a 1.60% error, and at ff_hot on code 17 with 1.59%, the same as the runs from an operating point.
 
-`make rounding` sets VREF = 0.8067 V, so that C·V/T lies 0.9 LSB above the delivered current of code 70. The search ends on code 71 with a 0.75% error.
+## 6 Rounding and the search
+
+`make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). The search ends on code 69 with a 1.16% error, one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4).
+
+The extracted array first made the search fail, and the cause was found with runs of the cal bench at ss_cold (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.8`) on logic builds with other reset lengths. With one reset cycle for every trial the search ended on code 162 (2.47%), with three on code 160 (1.60%) and with six on code 159 (1.15%), against the static code 157. The schedule now in the logic (4, 4, 3, 2, 1, 1, 1, 1 reset cycles for bits 7 to 0) ends on code 160, once the drain tracks of bits 0 to 3 were shortened (doc/failures.md, Section 7.2).
+
+## 7 Simulation time of the extracted array
+
+The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extraction of pharb_core (3,828 units and their wiring), from a configuration without the merged netlist, and once on the merged netlist, each deck then run again in ngspice alone on one thread. The flat run did not finish within the bench's 10 minutes under signoff, and took 12 minutes 45 seconds in ngspice alone. The merged netlist took 10.1 seconds. Both gave an error of 0.53941%. CI therefore simulates the merged netlist.
+
+## 8 CI run
+
+CI's run of `bash .ci/run` is recorded in the README, Section 6.
+
+## 9 Crossings
+
+`make crossings` runs each block's shorter benches at the corners where the specification's ranges cross, from sweeps/crossings.toml. Its first command (nominal runs) was run by the target. The target then stopped on a row missed in that command, so its second command (dac and match with 30 samples) was run on its own with the same arguments, and the target now runs both before it fails. The corners are listed below.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot_low | ff | 1.62 V | 85 C | low |
+| ss_low_cold | ss | 1.62 V | -40 C | low |
+| ss_low_hot | ss | 1.62 V | 85 C | low |
+| ff_high_cold | ff | 1.62 V | -40 C | high |
+| ff_high_hot | ff | 1.62 V | 85 C | high |
+
+The figures at the crossings are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_low_cold | ss_low_hot | ff_high_cold | ff_high_hot |
+|---|---|---|---|---|---|---|
+| Trimmed error, worst output (%) | 1.60 | 1.37 | 0.83 | 1.43 | 1.33 | 0.95 |
+| Trimmed code | 160 | 25 | 63 | 25 | 159 | 90 |
+| Supply current less the outputs (uA) | 47.5 | 85.3 | 62.2 | 85.2 | 47.5 | 65.5 |
+| Settling (%) | 0.0004 | 0.0000 | 0.0013 | 0.0001 | 0.0003 | 0.0001 |
+| Compliance (%) | 0.073 | 0.049 | 0.077 | 0.049 | 0.065 | 0.048 |
+| Mirror and cascode above saturation at VDD - 0.6 V (mV) | 121, 199 | 172, 219 | 114, 231 | 161, 214 | 130, 251 | 181, 191 |
+| Reference current (uA) | 1.87 | 3.35 | 2.55 | 3.39 | 1.85 | 2.49 |
+| t_ready (us) | 6 | 1 | 4 | 2.5 | 5.5 | 3 |
+| Reference loop gain (dB) | -8.8 | -9.4 | -8.8 | -9.4 | -8.9 | -9.5 |
+| Smallest stack headroom, codes 0, 128 and 255 (mV) | 94 | 5.8 | 37.3 | -27.8 | 103 | 69.7 |
+| Comparator decision time (ns) | 1.21 | 0.85 | 1.21 | 1.15 | 0.84 | 0.85 |
+| Output pair sigma, 30 samples (%) | 0.72 | 0.53 | 0.75 | 0.52 | 0.72 | 0.51 |
+| Worst DNL of 30 samples (LSB) | -0.44 | -0.29 | -0.44 | -0.26 | -0.44 | -0.30 |
+| DAC span left, worse of -40 and 85 C (LSB) | 89.0 | 24.0 | 23.9 | 23.9 | 89.0 | 89.0 |
+
+Every row of signoff/pharb.toml holds at the crossings but stack_headroom, whose own corner is ss_cold. At ss_low_hot, ff_hot_low and ss_low_cold its smallest margin falls to -27.8, 5.8 and 37.3 mV, in the output and replica cascodes at code 255, which carries 2.7 times the trimmed current at the hot corners. The trimmed code there is near 25, and the compliance bench at that code holds within 0.077% at every crossing. The case is listed in signoff/pending.
