@@ -4,7 +4,7 @@ The figures here come from the drawn array of pharb_core, extracted by Magic wit
 
 ## 1 Sign-off run
 
-The figures below were made by `signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot` for every bench of signoff/pharb.toml, with `--samples 30` for the rows that have samples, and by `signoff run signoff/pharb_core.toml`. The CI run of Section 8 repeats them. `--corner` runs every row at the three corners, and the table keeps each row's own corners.
+The figures below come from the CI run of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml. The same benches were run before it by `signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot`, with `--samples 30` for the rows that have samples, and gave the same figures but one. The untrimmed error at ff_hot read 60.3% there and 59.7% in CI, from a reset-code current 0.4% higher before CAL_EN, and the cause of that difference was not found. The trimmed figures agree to five digits. Rows with fewer corners were also run at the others by `--corner`, and the table keeps each row's own corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ The figures below were made by `signoff sim signoff/pharb.toml BENCH --corner tt
 | trim_error (%) | at most 5 | 0.54 | 1.60 | 1.59 |
 | trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.81 | 2.77 | 2.86 |
 | cal_cycles | at most 100 | 91.8 | 91.8 | 91.8 |
-| untrimmed_error (%) | reported | 0.64 | 39.3 | 60.3 |
+| untrimmed_error (%) | reported | 0.64 | 39.3 | 59.7 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
 | supply_current (uA) | at most 120 | 67.1 | | |
 | settling (%) | at most 1 | 0.0001 | 0.0004 | 0.0001 |
@@ -96,7 +96,7 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-CI's run of `bash .ci/run` is recorded in the README, Section 6.
+`bash .ci/run` was run on a fresh clone of the project, with the locked files beside it, an empty HOME and CI=true, and took 11 minutes 19 seconds on 8 cores. The 27 tests passed. signoff/pharb.toml ended SIGNOFF OPEN, with lock, rebuilt and faults passing and 28 of 34 spec items met; the 6 open items are the model and logic rows listed in signoff/pending. signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and faults passing. The docs were brought up to this run's figures in the commit after it, which changed no source.
 
 ## 9 Crossings
 
