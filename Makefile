@@ -65,10 +65,9 @@ powerup: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u --samples 0 -j 2 --out build/powerup
 
 # Each block's shorter benches where the specification's ranges cross,
-# nominal and with 30 mismatch samples
-CROSSINGS := ss_cold,ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
 # nominal and with 30 mismatch samples. Both runs go ahead when one misses
 # a row, and the target fails at the end.
+CROSSINGS := ss_cold,ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
 crossings: cosim extracted
 	status=0; \
 	$(SIGNOFF) sim sweeps/crossings.toml loop startup headroom comply settle comparator cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/nominal || status=1; \

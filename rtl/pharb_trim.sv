@@ -28,7 +28,7 @@ module pharb_trim #(
 
   // Reset cycles of each trial
   // The master settles after each code step with a time constant of about
-  // 130 ns at the slow cold corner, so a trial waits in proportion to its
+  // 100 ns at the slow cold corner, so a trial waits in proportion to its
   // step: four cycles after the steps of 61 and 64 codes into the first two
   // trials, down to one cycle once the step is 8 codes or less.
   always_comb begin
