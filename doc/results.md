@@ -96,7 +96,7 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run on a fresh clone of the project, with the locked files beside it, an empty HOME and CI=true, and took 11 minutes 19 seconds on 8 cores. The 27 tests passed. signoff/pharb.toml ended SIGNOFF OPEN, with lock, rebuilt and faults passing and 28 of 34 spec items met; the 6 open items are the model and logic rows listed in signoff/pending. signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and faults passing. The docs were brought up to this run's figures in the commit after it, which changed no source.
+`bash .ci/run` was run on a fresh clone of the project, with the locked files beside it, an empty HOME and CI=true, and took 11 minutes 19 seconds on 8 cores. The 27 tests passed. signoff/pharb.toml ended SIGNOFF OPEN, with lock, rebuilt and faults passing and 28 of 34 spec items met; the 6 open items are the model and logic rows listed in signoff/pending. signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and faults passing. The docs were brought up to this run's figures in the commit after it, and a later commit changed only comments in the Makefile and the trim logic.
 
 ## 9 Crossings
 
