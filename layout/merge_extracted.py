@@ -215,9 +215,7 @@ def merge(schematic, extracted):
         raise MergeError(f"{len(unplaced)} drawn groups match no schematic device, "
                          f"for example {sample.name} on {' '.join(sample.nodes)}")
 
-    merged, counts = [], {}
-    for wanted, group in placed.values():
-        counts[wanted.name] = counts.get(wanted.name, 0) + len(group)
+    merged = []
     for wanted in schematic.devices:
         units = [device for other, group in placed.values() if other is wanted for device in group]
         expected = round(wanted.values.get("m", 1))

@@ -39,7 +39,7 @@ The blocks are listed below.
 
 spice/pharb_analog.spice wires the analog blocks together, spice/pharb_trim_io.spice holds the logic's bridges and kit buffers, and spice/pharb_top.spice joins the two.
 
-A DAC element is 8 nfet units of 4/2 um in parallel and a mirror group is 48 pfet units of 5/2 um. The array is drawn by layout/pharb_core.py with klayout.db: every unit is its own diffusion with its source towards the tap strip below it, and the units of each group are dealt in mirror-image quadruples about the array's centre, so every group's centroid lies on it. Bits 0 to 3 and the half element take the slots at the centre, a ring of dummy units surrounds each array, and each row carries a met2 track for every group that it holds, strapped at both edges. VBN runs under rail metal, away from the drain tracks. The nfet array is 361 by 458 um and the whole cell 242,000 um2 (doc/pharb_core_layout.png, made by `make picture`).
+A DAC element is 8 nfet units of 4/2 um in parallel and a mirror group is 48 pfet units of 5/2 um. The array is drawn by layout/pharb_core.py with klayout.db: every unit is its own diffusion with its source towards the tap strip below it, and the units of each group are dealt in mirror-image quadruples about the array's centre, so every group's centroid lies on it. Bits 0 to 3 and the half element take the slots at the centre, a ring of dummy units surrounds each array, and each row carries a met2 track for every group that it holds, strapped at both edges. VBN runs under rail metal, away from the drain tracks. The nfet array is 361 by 458 um, as layout/pharb_core.py prints it, and the whole cell 242,000 um2, as `signoff run signoff/pharb_core.toml` reports it (doc/pharb_core_layout.png, made by `make picture`).
 
 ## 2 Operation
 
@@ -91,7 +91,7 @@ PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with d_cosim, Verilator,
 
 ## 6 Simulation time
 
-Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`. The times include the tool's own set-up, about 18 s of which is Magic's extraction of the array, made again for every call to check the merged netlist's capacitance.
+Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`, with the extracted array of pharb_core inside the schematic of the other blocks. The times include the tool's own set-up, about 18 s of which is Magic's extraction of the array, made again for every call to check the merged netlist's capacitance.
 
 The times are listed below.
 

@@ -83,3 +83,12 @@ The estimated wire capacitors were still in spice/pharb_core.spice when the arra
 ### 7.4 One misrouted unit is below LVS's tolerance
 
 A planted fault that moved a single bit-7 unit onto the bit-6 track was not caught, because it changes bit 6 by 0.2%, inside LVS's 1% tolerance on merged widths, and the DNL by 0.25 LSB. The planted fault moves the 20 bit-7 units of the lowest inner row.
+
+### 7.5 Rounding case one code high
+
+`make rounding` puts C·V/T 0.9 LSB above the static delivered current of code 67 at tt, and the search ends on code 69 (1.16%) instead of 68. Every trial reads about 0.7 LSB below the static DAC, from the capacitance on VCAP beyond the MIM capacitor and the master's settling (design review, Section 4), so the search's rounding point sits that much lower. No fix is made in the circuit; the offset keeps every trimmed output within 3% under mismatch, and the model must carry it.
+
+### 7.6 Stack headroom at the hot crossings
+
+`make crossings` found the output and replica cascodes below saturation at code 255 at three crossings, -27.8 mV at worst (ss, 1.62 V, 85 C, low resistors and capacitors). Code 255 carries 2.7 times the trimmed current there, and the trimmed code is near 25, where compliance holds within 0.077%. No fix is made; the case is listed in signoff/pending.
+
