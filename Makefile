@@ -17,7 +17,7 @@ all: build
 # ----------------------------------------------------------------------------
 # Build from source
 # ----------------------------------------------------------------------------
-build: cosim units layout extracted
+build: gates units layout extracted
 
 # The committed unit tables are rebuilt here and compared by sign-off.
 units:
@@ -45,7 +45,7 @@ test:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-cal: cosim extracted
+cal: gates extracted
 	$(SIGNOFF) sim $(CONFIG) cal -j 3
 
 signoff: build
@@ -57,18 +57,18 @@ pending:
 # Rounding case at tt: C*V/T lies 0.9 LSB above the static delivered
 # current of code 67
 ROUNDING_VREF ?= 0.8067
-rounding: cosim extracted
+rounding: gates extracted
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) --samples 0 -j 1 --out build/rounding
 
 # Calibration right after a 10 us supply ramp, CAL_EN 8 us after VDD valid
-powerup: cosim extracted
+powerup: gates extracted
 	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u --samples 0 -j 2 --out build/powerup
 
 # Each block's shorter benches where the specification's ranges cross,
 # nominal and with 30 mismatch samples. Both runs go ahead when one misses
 # a row, and the target fails at the end.
 CROSSINGS := ss_cold,ff_hot_low,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot
-crossings: cosim extracted
+crossings: gates extracted
 	status=0; \
 	$(SIGNOFF) sim sweeps/crossings.toml loop startup headroom comply settle comparator cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/nominal || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml dac match --corner $(CROSSINGS) --samples 30 -j $(JOBS) --out build/crossings/mismatch || status=1; \

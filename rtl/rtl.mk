@@ -1,28 +1,15 @@
 # ============================================================================
-# rtl.mk    Build of the trim logic co-simulation library
+# rtl.mk    Gate netlist of the trim logic for the SPICE benches
 # ============================================================================
 
-NGSPICE     ?= ngspice
-RTL_BUILD   := build/rtl
-RTL_SOURCES := rtl/pharb_trim.sv rtl/pharb_trim_cosim.v
-COSIM_LIB   := $(RTL_BUILD)/pharb_trim_cosim.so
+YOSYS      ?= yosys
+RTL_BUILD  := build/rtl
+GATES      := $(RTL_BUILD)/pharb_trim_gates.spice
 
-# Verilator starts every input at 0, so a reset held low from time 0 gives
-# no negedge and the outputs stay 0 until the first clock. --x-initial-edge
-# fires that first edge and applies the reset at once.
-VERILATOR_ARGS := --top-module pharb_trim_cosim --x-initial-edge \
-                  --build-jobs 2 $(addprefix $(CURDIR)/,$(RTL_SOURCES))
+.PHONY: gates
+gates: $(GATES)
 
-.PHONY: cosim
-cosim: $(COSIM_LIB)
-
-# vlnggen names the library after the first .v file and writes it, with its
-# object folder, into the working directory. It refuses to run beside stray
-# header files, so the old object folder is removed first. ngspice reads its
-# own options up to the "--" and exits 0 even when the build fails, hence
-# the final check.
-$(COSIM_LIB): $(RTL_SOURCES) rtl/rtl.mk
-	rm -rf $(RTL_BUILD)/pharb_trim_cosim_obj_dir $@
+$(GATES): rtl/pharb_trim.sv rtl/synth_gates.ys rtl/gates_to_spice.py rtl/rtl.mk
 	mkdir -p $(RTL_BUILD)
-	cd $(RTL_BUILD) && $(NGSPICE) -n -- vlnggen $(VERILATOR_ARGS) </dev/null
-	test -f $@
+	$(YOSYS) -q -l $(RTL_BUILD)/synth_gates.log rtl/synth_gates.ys
+	$(PYTHON) rtl/gates_to_spice.py --netlist $(RTL_BUILD)/pharb_trim_gates.json --out $@

@@ -2,9 +2,11 @@
 * pharb_trim_io.spice    Trim logic bridges and switch drivers
 * ============================================================================
 *
-* The trim logic runs as Verilator code in a d_cosim instance. Its vector
-* ports are wired MSB first (see rtl/pharb_trim_cosim.v). Every bridge
-* keeps the XSPICE default delay of 1 ns.
+* Every bridge keeps the XSPICE default delay of 1 ns. The trim logic is its
+* synthesised gate netlist as XSPICE flops and gates (make gates), which roll
+* back with a rejected analog timestep where a d_cosim instance cannot.
+
+.include ../build/rtl/pharb_trim_gates.spice
 
 .subckt pharb_trim_io VDD VSS CLK RST_N CAL_EN CMP B0 B1 B2 B3 B4 B5 B6 B7
 + HALF CAP_RST REP_EN STROBE DONE
@@ -21,12 +23,11 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_EN VSS) %vd(CMP VSS)]
 * ----------------------------------------------------------------------------
 * Trim logic
 * ----------------------------------------------------------------------------
+* Synthesised gates of rtl/pharb_trim.sv
 
-alogic [clk_d rst_n_d cal_en_d cmp_d]
-+      [b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+       half_d cap_rst_d rep_en_d strobe_d done_d] trim_logic
-
-.model trim_logic d_cosim simulation="$ROOT/build/rtl/pharb_trim_cosim.so"
+xlogic clk_d rst_n_d cal_en_d cmp_d
++      b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
++      half_d cap_rst_d rep_en_d strobe_d done_d pharb_trim_gates
 
 * ----------------------------------------------------------------------------
 * Output bridges
