@@ -6,11 +6,14 @@ PYTHON         ?= python3
 SIGNOFF        ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS           ?= $(shell nproc)
+comma          := ,
 CONFIG         := signoff/pharb.toml
 
 include rtl/rtl.mk
+include benches/logic/logic.mk
+include flow/flow.mk
 
-.PHONY: all build units layout extracted picture test cal signoff pending rounding powerup crossings clean
+.PHONY: all build units layout extracted picture test cal model yield signoff pending rounding powerup crossings clean
 
 all: build
 
@@ -47,6 +50,15 @@ test:
 
 cal: gates extracted
 	$(SIGNOFF) sim $(CONFIG) cal -j 3
+
+# The model bench at the three corners, and its parts drawn with mismatch
+MODEL_CORNERS := tt,ss_cold,ff_hot
+YIELD_PARTS   ?= 10000
+model: gates extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model
+
+yield: model
+	$(PYTHON) model/pharb_model.py yield $(foreach corner,$(subst $(comma), ,$(MODEL_CORNERS)),build/model/spec/model/$(corner)/parameters.json) --parts $(YIELD_PARTS) --seed 1 | tee build/model/yield.txt
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

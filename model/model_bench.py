@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py    Model parameters from block runs, against transistors
+# ============================================================================
+"""Simulate the blocks at one corner, fit the model, run the transistor
+calibration and print how far the two calibrated currents lie apart.
+
+Run by signoff as the command of bench model, which sets SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner's parameters.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pharb_model as model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+CELL_FILES = {f"pharb_{name}.spice" for name in
+              ("bias", "core", "dac_switch", "outputs", "replica", "comparator")}
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"^\s*\S+\s+failed!|unable to open", re.I | re.M)
+
+# Input-referred noise is read in the thermal floor of the decision phase
+NOISE_FREQUENCY = 1e8
+
+HEADER = os.environ.get("SIGNOFF_HEADER", "header.spice")
+NETLIST = os.environ.get("SIGNOFF_NETLIST", "cells.spice")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Running decks
+# ----------------------------------------------------------------------------
+
+def values(text, names):
+    """The last value printed for each name; a name missing or not a number
+    is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match[1]] = match[2]
+    result = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{name} was not printed")
+        try:
+            result[name] = float(found[name])
+        except ValueError:
+            raise BenchError(f"{name} printed as {found[name]!r}, not a number") from None
+        if not np.isfinite(result[name]):
+            raise BenchError(f"{name} printed as {found[name]}")
+    return result
+
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / f"{name}.log").write_text(done.stdout)
+    failure = FAILURE.search(done.stdout)
+    if done.returncode != 0 or failure:
+        reason = failure[0].strip() if failure else f"exit code {done.returncode}"
+        raise BenchError(f"{name}.sp failed ({reason}); see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def template(name, **fields):
+    text = (DECKS / f"{name}.sp").read_text()
+    return Template(text).safe_substitute(root=ROOT, header=HEADER, netlist=NETLIST, **fields)
+
+
+def adapted(bench, extra_lines=()):
+    """A bench deck of the project with the corner's header and the cells
+    of this run in place of its own includes."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match:
+            path = (ROOT / "benches" / match[1]).resolve()
+            if path.name in CELL_FILES:
+                continue
+            line = f".include {path}"
+        body.append(line)
+    head = [lines[0], f".include {HEADER}", f".include {NETLIST}", *extra_lines]
+    return "\n".join(head + body) + "\n"
+
+
+def columns(path, count):
+    """The value columns of a wrdata file (every second column)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns, "
+                         f"expected {2 * count} columns")
+    return data[:, 1::2]
+
+
+# ----------------------------------------------------------------------------
+# Fitting
+# ----------------------------------------------------------------------------
+
+def fit_transfer(currents):
+    """DAC base current and bit weights from the current of every code."""
+    codes = np.arange(len(currents))
+    if len(codes) != model.TOP + 1:
+        raise BenchError(f"the DAC transfer has {len(codes)} codes, not {model.TOP + 1}")
+    bits = (codes[:, None] >> np.arange(model.BITS)) & 1
+    design = np.hstack([np.ones((len(codes), 1)), bits])
+    solution, *_ = np.linalg.lstsq(design, currents, rcond=None)
+    return float(solution[0]), tuple(float(weight) for weight in solution[1:])
+
+
+def ratio(numerator, denominator):
+    """Least-squares ratio through the origin."""
+    return float(np.dot(numerator, denominator) / np.dot(denominator, denominator))
+
+
+def corner_parameters(folder, environment, cvcap_extra):
+    vdd = float(environment["SIGNOFF_VDD"])
+    v_ref = float(environment["SIGNOFF_VREF"])
+    fclk = float(environment["SIGNOFF_FCLK"])
+
+    # DAC transfer, mirror ratios, supply
+    text = run(folder, "blocks", template("blocks", vdd=vdd, vdd_high=vdd + 0.05))
+    found = values(text, ["half_on_a", "mid_a", "mid_high_a", "gm_id_dac", "gm_id_mirror", "c_mim"])
+    table = columns(folder / "transfer.txt", 6)
+    dac, outputs, replica_dc = table[:, 0], table[:, 1:5], table[:, 5]
+    i_base, weights = fit_transfer(dac)
+
+    corner = model.Corner(
+        name=environment.get("SIGNOFF_CORNER", "?"),
+        i_base=i_base, bit_weights=weights, i_half=found["half_on_a"] - dac[0],
+        ratio_out=tuple(ratio(outputs[:, index], dac) for index in range(4)),
+        ratio_rep=ratio(replica_dc, dac),
+        c_eff=found["c_mim"], t_window=8.0 / fclk, c_mim=found["c_mim"], v_ref=v_ref,
+        t_nominal=8.0 / fclk,
+        supply_slope=(found["mid_high_a"] / found["mid_a"] - 1.0) / 0.05,
+        gm_id_dac=found["gm_id_dac"], gm_id_mirror=found["gm_id_mirror"])
+
+    # Effective capacitance and window, at the code that the kit's capacitor
+    # alone would give
+    code = int(model.calibrate(corner)[0])
+    text = run(folder, "replica", template("replica", code=code, cvcap_extra=cvcap_extra))
+    found = values(text, ["c_eff", "t_window", "i_rep", "c_mim"])
+    ratio_rep = found["i_rep"] / float(model.dac_current(corner, code))
+
+    # Comparator offset, decision time and noise
+    text = run(folder, "comparator", adapted("comparator.sp"))
+    offset = values(text, ["offset_mv", "tdec_ns"])
+    run(folder, "noise", template("noise"))
+    spectrum = columns(folder / "inoise.txt", 1)
+    frequency = np.loadtxt(folder / "inoise.txt", ndmin=2)[:, 0]
+    density = float(np.interp(np.log10(NOISE_FREQUENCY), np.log10(frequency), spectrum[:, 0]))
+    bandwidth = 1.0 / (2.0 * offset["tdec_ns"] * 1e-9)
+
+    return replace(
+        corner, ratio_rep=ratio_rep, c_eff=found["c_eff"], t_window=found["t_window"],
+        c_mim=found["c_mim"], offset=offset["offset_mv"] * 1e-3,
+        noise=density * np.sqrt(bandwidth),
+        extra={"code_probe": code, "ratio_rep_dc": ratio(replica_dc, dac),
+               "noise_density": density, "tdec_ns": offset["tdec_ns"],
+               "cvcap_extra": cvcap_extra})
+
+
+def transistor_calibration(folder, cvcap_extra):
+    extra = [f".param cvcap_extra = {cvcap_extra}",
+             "CXTRA xtop.xa.vcap 0 {cvcap_extra + 1e-18}"]
+    text = run(folder, "cal", adapted("cal.sp", extra))
+    names = [f"i1_{output}" for output in model.OUTPUTS]
+    found = values(text, names + ["code", "c_pf", "target_ua"])
+    return np.array([found[name] for name in names]), found
+
+
+def agreement(model_currents, transistor_currents, nominal):
+    """Distance of the model's calibrated currents from the transistors', in
+    percent of nominal, one an output."""
+    return 100.0 * np.abs(np.asarray(model_currents) - np.asarray(transistor_currents)) / nominal
+
+
+def main():
+    environment = os.environ
+    missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                               "SIGNOFF_VREF", "SIGNOFF_FCLK") if key not in environment]
+    if missing:
+        sys.exit(f"model_bench: {', '.join(missing)} not set; run it as the command of a signoff bench")
+    folder = Path(environment["SIGNOFF_DIR"])
+
+    cvcap_extra = float(environment.get("SIGNOFF_CVCAP_EXTRA", "0"))
+    try:
+        corner = corner_parameters(folder, environment, cvcap_extra)
+        code, currents = model.calibrate(corner)
+        measured, found = transistor_calibration(folder, cvcap_extra)
+    except BenchError as error:
+        sys.exit(f"model_bench: {error}")
+
+    nominal = corner.target
+    record = {key: value for key, value in vars(corner).items()}
+    record["model_code"] = int(code)
+    record["transistor_code"] = found["code"]
+    (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
+
+    for value in agreement(currents, measured, nominal):
+        print(f"agree_pct = {value:.4f}")
+    print(f"code_model = {int(code)}")
+    print(f"code_transistor = {found['code']:.0f}")
+    print(f"target_ua = {nominal * 1e6:.4f}")
+    print(f"c_eff_pf = {corner.c_eff * 1e12:.4f}")
+    print(f"c_mim_pf = {corner.c_mim * 1e12:.4f}")
+    print(f"t_window_ns = {corner.t_window * 1e9:.3f}")
+    print(f"ratio_rep = {corner.ratio_rep:.5f}")
+    print(f"rep_mismatch_pct = {100 * (corner.ratio_rep / np.mean(corner.ratio_out) - 1):.4f}")
+    print(f"i_unit_na = {corner.i_unit * 1e9:.4f}")
+    print(f"offset_mv = {corner.offset * 1e3:.4f}")
+    print(f"noise_mv = {corner.noise * 1e3:.4f}")
+    print(f"supply_pct_per_v = {100 * corner.supply_slope:.4f}")
+    print(f"gm_id_dac = {corner.gm_id_dac:.3f}")
+    print(f"gm_id_mirror = {corner.gm_id_mirror:.3f}")
+
+
+if __name__ == "__main__":
+    main()

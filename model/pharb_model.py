@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+# ============================================================================
+# pharb_model.py    Behavioural model of the PHARB calibration
+# ============================================================================
+"""Calibration of PHARB as equations, with parameters from block simulations.
+
+A trial of code k charges the calibration capacitor with the replica current
+
+    I_rep(k) = r_rep * I_dac(k),   I_dac(k) = I_0 + sum of the set bits' weights
+
+for the window t_w, and the comparator reports the trial too high when
+
+    I_rep(k) * t_w / C_eff > V_REF + V_os + v_n.
+
+The search keeps the largest code whose trial is not too high and then adds
+the half element, so output i delivers r_i * (I_dac(k) + I_h). The design
+values are I_0 = 68 I_u, a weight of 2^b I_u for bit b and I_h = I_u / 2.
+"""
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+BASE = 68
+BITS = 8
+TOP = 2 ** BITS - 1
+OUTPUTS = ("lna", "mix", "vco", "bb")
+
+# Unit devices and their group sizes (spice/pharb_core.spice)
+NFET_AVT = 3.356e-3 * 1e-6   # V m, kit threshold mismatch of nfet_01v8
+PFET_AVT = 5.856e-3 * 1e-6   # V m, kit threshold mismatch of pfet_01v8
+NFET_AREA = 4e-6 * 2e-6      # m2, DAC unit
+PFET_AREA = 5e-6 * 2e-6      # m2, mirror unit
+ELEMENT_UNITS = 8
+MIRROR_UNITS = 48
+DIODE_UNITS = 592
+HALF_UNITS = 4
+
+# Comparator pair (spice/pharb_comparator.spice)
+PAIR_AREA = 32e-6 * 1e-6
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    i_base: float                   # A, I_dac at code 0, half element off
+    bit_weights: tuple              # A, bit 0 first
+    i_half: float                   # A
+    ratio_out: tuple                # output / DAC, one per output
+    ratio_rep: float                # replica / DAC while charging
+    c_eff: float                    # F, VCAP slope with every load on it
+    t_window: float                 # s, effective charging time to the strobe
+    c_mim: float                    # F, the MIM capacitor alone
+    v_ref: float                    # V
+    t_nominal: float                # s, eight clock periods
+    offset: float = 0.0             # V, comparator offset of the nominal netlist
+    noise: float = 0.0              # V rms, comparator input noise
+    supply_slope: float = 0.0       # fraction of I_dac per volt of VDD
+    gm_id_dac: float = 0.0          # 1/V, DAC units
+    gm_id_mirror: float = 0.0       # 1/V, mirror units
+    gm_id_pair: float = 0.0         # 1/V, comparator pair
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def i_unit(self):
+        return (self.i_base + sum(self.bit_weights)) / (BASE + TOP)
+
+    @property
+    def target(self):
+        return self.c_mim * self.v_ref / self.t_nominal
+
+
+def dac_current(corner, code, half=False, supply=0.0):
+    code = np.asarray(code)
+    weights = np.asarray(corner.bit_weights)
+    bits = (code[..., None] >> np.arange(BITS)) & 1
+    current = corner.i_base + bits @ weights + (corner.i_half if half else 0.0)
+    return current * (1.0 + corner.supply_slope * supply)
+
+
+def trial_voltage(corner, code):
+    return corner.ratio_rep * dac_current(corner, code) * corner.t_window / corner.c_eff
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def search(too_high, parts=()):
+    """Successive approximation from bit 7 down: a trial judged too high
+    clears its bit. too_high(code, bit) takes and returns arrays."""
+    code = np.zeros(parts, dtype=int)
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        code = np.where(too_high(trial, bit), code, trial)
+    return code
+
+
+def calibrate(corner, offset=None, noise_draws=None):
+    """Trimmed code and delivered output currents. offset and noise_draws
+    (one column a bit, in volts) may carry one row a part."""
+    offset = np.asarray(corner.offset if offset is None else offset)
+    parts = offset.shape if noise_draws is None else np.shape(noise_draws)[:-1]
+
+    def too_high(code, bit):
+        noise = 0.0 if noise_draws is None else noise_draws[..., bit]
+        return trial_voltage(corner, code) > corner.v_ref + offset + noise
+
+    code = search(too_high, parts)
+    delivered = dac_current(corner, code, half=True)
+    outputs = np.multiply.outer(delivered, np.asarray(corner.ratio_out))
+    return code, outputs
+
+
+# ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+
+def unit_sigma(gm_id, avt, area):
+    """Relative current sigma of one unit from its threshold mismatch."""
+    return gm_id * avt / np.sqrt(area)
+
+
+def draw_parts(corner, parts, seed):
+    """Calibrated output currents of parts drawn with unit mismatch,
+    comparator offset and noise. Each group's sigma falls with the square
+    root of its unit count."""
+    rng = np.random.default_rng(seed)
+    dac = unit_sigma(corner.gm_id_dac, NFET_AVT, NFET_AREA)
+    mirror = unit_sigma(corner.gm_id_mirror, PFET_AVT, PFET_AREA)
+
+    def group(units, *shape):
+        return 1.0 + rng.standard_normal((parts, *shape)) * dac / np.sqrt(units)
+
+    base = group(BASE * ELEMENT_UNITS)
+    bits = np.stack([group(ELEMENT_UNITS << bit) for bit in range(BITS)], axis=1)
+    half = group(HALF_UNITS)
+    diode = group(DIODE_UNITS)
+    master, replica = (1.0 + rng.standard_normal((2, parts)) * mirror / np.sqrt(MIRROR_UNITS))
+    outputs = 1.0 + rng.standard_normal((parts, len(OUTPUTS))) * mirror / np.sqrt(MIRROR_UNITS)
+    offset = corner.offset + rng.standard_normal(parts) * np.sqrt(2) * NFET_AVT / np.sqrt(PAIR_AREA)
+    noise = rng.standard_normal((parts, BITS)) * corner.noise
+
+    weights = np.asarray(corner.bit_weights) * bits / diode[:, None]
+    i_base = corner.i_base * base / diode
+    i_half = corner.i_half * half / diode
+
+    def dac_parts(code):
+        return i_base + np.sum(weights * ((code[:, None] >> np.arange(BITS)) & 1), axis=1)
+
+    def too_high(code, bit):
+        volts = corner.ratio_rep * replica / master * dac_parts(code) * corner.t_window / corner.c_eff
+        return volts > corner.v_ref + offset + noise[:, bit]
+
+    code = search(too_high, (parts,))
+    delivered = (dac_parts(code) + i_half) / master
+    return code, delivered[:, None] * np.asarray(corner.ratio_out) * outputs
+
+
+def summary(error):
+    """Statistics of output errors in percent, one row a part and one
+    column an output. A part is within the limit only if every output is."""
+    error = np.asarray(error, dtype=float)
+    return {
+        "parts": error.shape[0],
+        "mean_pct": float(np.mean(error)),
+        "sigma_pct": float(np.std(error)),
+        "worst_pct": float(np.max(np.abs(error))),
+        "within_5_pct": float(100.0 * np.mean(np.all(np.abs(error) <= 5.0, axis=1))),
+    }
+
+
+def yield_figures(corner, parts, seed):
+    code, currents = draw_parts(corner, parts, seed)
+    found = summary(100.0 * (currents / corner.target - 1.0))
+    return found | {"code_min": int(code.min()), "code_max": int(code.max())}
+
+
+def load_corner(path):
+    try:
+        record = json.loads(Path(path).read_text())
+        fields = {name: record[name] for name in Corner.__dataclass_fields__}
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    except KeyError as error:
+        raise ModelError(f"{path}: parameter {error.args[0]} is missing") from None
+    fields["bit_weights"] = tuple(fields["bit_weights"])
+    fields["ratio_out"] = tuple(fields["ratio_out"])
+    if len(fields["bit_weights"]) != BITS or len(fields["ratio_out"]) != len(OUTPUTS):
+        raise ModelError(f"{path}: {len(fields['bit_weights'])} bit weights and "
+                         f"{len(fields['ratio_out'])} output ratios")
+    return Corner(**fields)
+
+
+# ----------------------------------------------------------------------------
+# Logic vectors
+# ----------------------------------------------------------------------------
+
+def ideal_code(target_units):
+    """The code that an exact comparator keeps for a target in units of I_u:
+    the largest code whose trial, 68 + code units, does not exceed it."""
+    return int(np.clip(np.floor(target_units) - BASE, 0, TOP))
+
+
+def logic_vectors():
+    """Targets either side of every trial current, and beyond both ends,
+    with the code that the search must end on."""
+    rows = []
+    for code in range(TOP + 1):
+        for target in (BASE + code - 0.25, BASE + code + 0.25):
+            rows.append((target, ideal_code(target)))
+    rows += [(BASE - 10.0, 0), (BASE + TOP + 10.0, TOP)]
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    vectors = commands.add_parser("vectors", help="targets and codes for the logic testbench")
+    vectors.add_argument("--out", required=True)
+    draws = commands.add_parser("yield", help="calibrated currents of parts drawn with mismatch")
+    draws.add_argument("parameters", nargs="+", help="parameters.json of each corner's model run")
+    draws.add_argument("--parts", type=int, default=10000)
+    draws.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args()
+
+    if args.command == "yield":
+        print(f"{'corner':<10} {'parts':>6} {'mean %':>8} {'sigma %':>8} {'worst %':>8} "
+              f"{'within 5 %':>10} {'codes':>9}")
+        for number, path in enumerate(args.parameters):
+            corner = load_corner(path)
+            found = yield_figures(corner, args.parts, args.seed + number)
+            print(f"{corner.name:<10} {found['parts']:>6} {found['mean_pct']:>8.3f} "
+                  f"{found['sigma_pct']:>8.3f} {found['worst_pct']:>8.3f} "
+                  f"{found['within_5_pct']:>10.2f} {found['code_min']:>4}-{found['code_max']:<4}")
+
+    if args.command == "vectors":
+        lines = [f"{target:.3f} {code}" for target, code in logic_vectors()]
+        Path(args.out).write_text("\n".join(lines) + "\n")
+        print(f"{len(lines)} vectors written to {args.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        sys.exit(f"pharb_model: {error}")

@@ -1,0 +1,145 @@
+# ============================================================================
+# test_model.py    Known answers and failure paths of the model
+# ============================================================================
+
+import sys
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, load_script
+
+sys.path.insert(0, str(ROOT / "model"))
+model = load_script("pharb_model", "model/pharb_model.py")
+bench = load_script("model_bench", "model/model_bench.py")
+
+UNIT = 100e-9
+
+
+def ideal(**changes):
+    """Exact DAC of 100 nA units, equal mirrors and C*V/T = 20 uA = 200 units."""
+    corner = model.Corner(
+        name="ideal", i_base=model.BASE * UNIT,
+        bit_weights=tuple(UNIT * 2 ** bit for bit in range(model.BITS)), i_half=UNIT / 2,
+        ratio_out=(1.0, 1.0, 1.0, 1.0), ratio_rep=1.0, c_eff=10e-12, t_window=400e-9,
+        c_mim=10e-12, v_ref=0.8, t_nominal=400e-9)
+    return replace(corner, **changes)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target, code", [(168.5, 100), (168.25, 100), (167.75, 99),
+                                          (68.25, 0), (67.0, 0), (323.5, 255), (400.0, 255)])
+def test_search_keeps_the_largest_code_not_above_the_target(target, code):
+    found = model.search(lambda trial, bit: model.BASE + trial > target, ())
+    assert int(found) == code == model.ideal_code(target)
+
+
+def test_calibration_delivers_half_a_step_above_the_kept_trial():
+    code, currents = model.calibrate(ideal())
+    assert int(code) == 132
+    assert currents == pytest.approx([200.5 * UNIT] * 4, rel=1e-12)
+
+
+@pytest.mark.parametrize("side, code", [(-0.01, 99), (0.01, 100)])
+def test_either_side_of_the_rounding_point(side, code):
+    # C*V/T just below and just above the trial current of code 100
+    corner = ideal(v_ref=(model.BASE + 100 + side) * UNIT * 400e-9 / 10e-12)
+    found, currents = model.calibrate(corner)
+    assert int(found) == code
+    assert abs(currents[0] / corner.target - 1) <= 0.5 * UNIT / corner.target + 1e-12
+
+
+@pytest.mark.parametrize("parameter", ["c_eff", "t_window", "v_ref", "ratio_rep", "ratio_out"])
+def test_a_factor_of_two_in_a_parameter_moves_the_calibration(parameter):
+    corner = ideal()
+    value = getattr(corner, parameter)
+    doubled = replace(corner, **{parameter: tuple(2 * one for one in value) if isinstance(value, tuple) else 2 * value})
+    _, reference = model.calibrate(corner)
+    _, moved = model.calibrate(doubled)
+    assert np.max(bench.agreement(moved, reference, corner.target)) > 2.5
+
+
+@pytest.mark.parametrize("parameter", ["i_base", "bit_weights"])
+def test_a_factor_of_two_in_the_dac_moves_the_code(parameter):
+    # The search absorbs the DAC's scale, so the code carries the error
+    corner = ideal()
+    value = getattr(corner, parameter)
+    doubled = replace(corner, **{parameter: tuple(2 * one for one in value) if isinstance(value, tuple) else 2 * value})
+    assert abs(int(model.calibrate(doubled)[0]) - int(model.calibrate(corner)[0])) >= 60
+
+
+def test_offset_raises_the_comparison_level():
+    # One code is 4 mV of VCAP here, so 40 mV of offset is 10 codes
+    code, _ = model.calibrate(ideal(), offset=0.04)
+    assert int(code) == 142
+
+
+# ----------------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rows", [[[1.0, -6.0], [2.0, 0.0]], [[2.0, 0.0], [-6.0, 1.0]]])
+def test_summary_takes_the_worst_in_either_order(rows):
+    found = model.summary(rows)
+    assert found["worst_pct"] == 6.0
+    assert found["within_5_pct"] == 50.0
+
+
+@pytest.mark.parametrize("model_currents, transistor_currents",
+                         [([20.1e-6, 19.9e-6], [20.0e-6, 20.0e-6]),
+                          ([20.0e-6, 20.0e-6], [20.1e-6, 19.9e-6])])
+def test_agreement_counts_both_signs(model_currents, transistor_currents):
+    assert bench.agreement(model_currents, transistor_currents, 20e-6) == pytest.approx([0.5, 0.5])
+
+
+def test_parts_drawn_with_fixed_seed_repeat():
+    corner = ideal(gm_id_dac=25.0, gm_id_mirror=15.0, noise=0.5e-3)
+    first = model.yield_figures(corner, 500, 7)
+    assert first == model.yield_figures(corner, 500, 7)
+    assert 0 < first["sigma_pct"] < 2
+
+
+# ----------------------------------------------------------------------------
+# Simulation output
+# ----------------------------------------------------------------------------
+
+def test_a_missing_figure_is_an_error():
+    with pytest.raises(bench.BenchError, match="c_eff was not printed"):
+        bench.values("t_window = 4e-07\n", ["c_eff", "t_window"])
+
+
+@pytest.mark.parametrize("text", ["c_eff = nan\n", "c_eff = failed\n", "c_eff = 1.2.3\n"])
+def test_a_garbled_figure_is_an_error(text):
+    with pytest.raises(bench.BenchError, match="c_eff printed as"):
+        bench.values(text, ["c_eff"])
+
+
+def test_a_short_transfer_is_an_error(tmp_path):
+    path = tmp_path / "transfer.txt"
+    path.write_text("0 1e-5 0 1e-5\n1 1.01e-5 1 1.01e-5\n")
+    with pytest.raises(bench.BenchError, match="expected 12 columns"):
+        bench.columns(path, 6)
+
+
+def test_a_transfer_without_every_code_is_an_error():
+    with pytest.raises(bench.BenchError, match="has 100 codes"):
+        bench.fit_transfer(np.linspace(1e-5, 2e-5, 100))
+
+
+def test_the_fit_recovers_the_bit_weights():
+    corner = ideal()
+    currents = model.dac_current(corner, np.arange(256))
+    base, weights = bench.fit_transfer(currents)
+    assert base == pytest.approx(corner.i_base)
+    assert weights == pytest.approx(corner.bit_weights)
+
+
+def test_a_parameter_file_without_a_field_is_an_error(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"name": "tt"}')
+    with pytest.raises(model.ModelError, match="is missing"):
+        model.load_corner(path)
