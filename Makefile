@@ -20,7 +20,7 @@ all: build
 # ----------------------------------------------------------------------------
 # Build from source
 # ----------------------------------------------------------------------------
-build: gates units layout extracted
+build: gates cosim units layout extracted
 
 # The committed unit tables are rebuilt here and compared by sign-off.
 units:

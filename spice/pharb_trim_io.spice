@@ -2,11 +2,10 @@
 * pharb_trim_io.spice    Trim logic bridges and switch drivers
 * ============================================================================
 *
-* Every bridge keeps the XSPICE default delay of 1 ns. The trim logic is its
-* synthesised gate netlist as XSPICE flops and gates (make gates), which roll
-* back with a rejected analog timestep where a d_cosim instance cannot.
-
-.include ../build/rtl/pharb_trim_gates.spice
+* Every bridge keeps the XSPICE default delay of 1 ns. The deck supplies
+* pharb_trim_logic, as the synthesised gate netlist in XSPICE flops and gates
+* (build/rtl/pharb_trim_gates.spice) or as the RTL in d_cosim
+* (spice/pharb_trim_cosim.spice).
 
 .subckt pharb_trim_io VDD VSS CLK RST_N CAL_EN CMP B0 B1 B2 B3 B4 B5 B6 B7
 + HALF CAP_RST REP_EN STROBE DONE
@@ -23,11 +22,10 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_EN VSS) %vd(CMP VSS)]
 * ----------------------------------------------------------------------------
 * Trim logic
 * ----------------------------------------------------------------------------
-* Synthesised gates of rtl/pharb_trim.sv
 
 xlogic clk_d rst_n_d cal_en_d cmp_d
 +      b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+      half_d cap_rst_d rep_en_d strobe_d done_d pharb_trim_gates
++      half_d cap_rst_d rep_en_d strobe_d done_d pharb_trim_logic
 
 * ----------------------------------------------------------------------------
 * Output bridges

@@ -1,0 +1,121 @@
+* ============================================================================
+* calibration.spice    Calibration transient shared by the cal decks
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supply, clock and reference
+* ----------------------------------------------------------------------------
+* tsupply = 0 starts from the operating point at full supply. A power-up run
+* sets tsupply to the ramp time, and CAL_EN then follows VDD valid by 8 us,
+* more than t_ready (6 us at most) at every corner.
+.param tsupply = 0
+.param tcal    = {tsupply > 0 ? tsupply + 8.0125u : 1.0125u}
+VDD    vdd    0 PWL(0 {tsupply > 0 ? 0 : vdd} {tsupply + 1n} {vdd})
+VCLK   clks   0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
+RCLK   clks   clk 100
+VRSTN  rstns  0 PULSE(0 {vdd} {tsupply + 100n} 1n 1n 1 2)
+RRSTN  rstns  rstn 1k
+VCAL   cals   0 PULSE(0 {vdd} {tcal} 1n 1n 1 2)
+RCAL   cals   calen 1k
+VREFS  vrefs  0 {vref}
+RREF   vrefs  vref 1k
+VEN    ens    0 {vdd}
+REN    ens    en 1k
+* Window length 8/fclk, clock period and run times, carried as voltages for
+* the control block
+VTW    tw     0 {8/fclk}
+VTC    tclk   0 {1/fclk}
+VTE    tcal   0 {tcal}
+VTS    tstop  0 {tcal + 8u}
+
+* ----------------------------------------------------------------------------
+* PHARB and loads
+* ----------------------------------------------------------------------------
+XTOP vdd 0 clk rstn calen vref en en en en done t0 t1 t2 t3 t4 t5 t6 t7
++    ilna imix ivco ibb pharb_top
+VLNA  ilna nlna 0
+VMIX  imix nmix 0
+VVCO  ivco nvco 0
+VBB   ibb  nbb  0
+XLLNA nlna 0 bench_load
+XLMIX nmix 0 bench_load
+XLVCO nvco 0 bench_load
+XLBB  nbb  0 bench_load
+
+.save v(vdd) v(clk) v(calen) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
++     i(vdd) i(vlna) i(vmix) i(vvco) i(vbb) v(tw) v(tclk) v(vrefs) v(tcal) v(tstop)
++     v(xtop.xa.vcap) v(vref) v(xtop.strobe) v(xtop.cap_rst) v(xtop.rep_en)
+
+.control
+op
+let t_stop = v(tstop)
+tran 0.5n $&t_stop 0 2n
+let t_from = v(tcal)[0] - 0.3u
+let t_to = v(tcal)[0] - 0.05u
+
+* Untrimmed: reset code with the half element on, before calibration
+meas tran i0_lna avg i(vlna) from=$&t_from to=$&t_to
+meas tran i0_mix avg i(vmix) from=$&t_from to=$&t_to
+meas tran i0_vco avg i(vvco) from=$&t_from to=$&t_to
+meas tran i0_bb  avg i(vbb)  from=$&t_from to=$&t_to
+let half_vdd = vecmax(v(vdd)) / 2
+meas tran t_enable when v(calen)=$&half_vdd rise=1
+meas tran t_done   when v(done)=$&half_vdd rise=1
+
+let t_window = v(tw)[0]
+let t_clock = v(tclk)[0]
+let v_ref = v(vrefs)[0]
+let c_mim = @c.xtop.xa.xrep.xcal.c1[capacitance]
+let i_target = c_mim * v_ref / t_window
+
+* Trimmed: from 1 us after DONE, once the half element and VBP have settled
+let t_from = t_done + 1u
+let t_to = t_done + 1.5u
+meas tran i1_lna avg i(vlna) from=$&t_from to=$&t_to
+meas tran i1_mix avg i(vmix) from=$&t_from to=$&t_to
+meas tran i1_vco avg i(vvco) from=$&t_from to=$&t_to
+meas tran i1_bb  avg i(vbb)  from=$&t_from to=$&t_to
+* Supply less the outputs, after the replica has starved on the capacitor
+let t_from = t_done + 2u
+let t_to = t_done + 2.4u
+meas tran idd avg i(vdd) from=$&t_from to=$&t_to
+let i_outputs = i(vlna) + i(vmix) + i(vvco) + i(vbb)
+meas tran iout avg i_outputs from=$&t_from to=$&t_to
+let idd_ua = (-idd - iout) * 1e6
+
+let cycles = (t_done - t_enable) / t_clock
+let c_pf = c_mim * 1e12
+let target_ua = i_target * 1e6
+let code = 0
+let weight = 1
+foreach bit t0 t1 t2 t3 t4 t5 t6 t7
+  meas tran level_$bit find v($bit) at=$&t_to
+  if level_$bit > half_vdd
+    let code = code + weight
+  end
+  let weight = 2 * weight
+end
+
+* One figure for each output
+let err_lna_pct = 100 * (i1_lna - i_target) / i_target
+let err_mix_pct = 100 * (i1_mix - i_target) / i_target
+let err_vco_pct = 100 * (i1_vco - i_target) / i_target
+let err_bb_pct  = 100 * (i1_bb  - i_target) / i_target
+let error_pct = abs(err_lna_pct)
+print error_pct
+let error_pct = abs(err_mix_pct)
+print error_pct
+let error_pct = abs(err_vco_pct)
+print error_pct
+let error_pct = abs(err_bb_pct)
+print error_pct
+let untrimmed_pct = 100 * abs(i0_lna - i_target) / i_target
+print untrimmed_pct
+let untrimmed_pct = 100 * abs(i0_mix - i_target) / i_target
+print untrimmed_pct
+let untrimmed_pct = 100 * abs(i0_vco - i_target) / i_target
+print untrimmed_pct
+let untrimmed_pct = 100 * abs(i0_bb - i_target) / i_target
+print untrimmed_pct
+print cycles code c_pf target_ua idd_ua err_lna_pct err_mix_pct err_vco_pct err_bb_pct
+.endc
