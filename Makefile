@@ -9,9 +9,12 @@ JOBS           ?= $(shell nproc)
 comma          := ,
 CONFIG         := signoff/pharb.toml
 
+.DEFAULT_GOAL := all
+
 include rtl/rtl.mk
 include benches/logic/logic.mk
 include flow/flow.mk
+include doc/plots/plots.mk
 
 .PHONY: all build units layout extracted picture test cal model yield signoff pending rounding powerup crossings clean
 

@@ -70,9 +70,9 @@ The findings of the first review are listed below.
    * - R9
      - A model with the kit's C misses agreement at ff_hot.
      - Medium
-     - The model takes an effective capacitance and window from a replica bench.
-     - Model bench at ff_hot, with and without 100 fF on VCAP.
-     - Not built yet. Section 4 measures the offset that it must carry.
+     - The model takes an effective capacitance and window from one trial of the replica with every load on VCAP, and the replica's current while it charges, all at the corner (model/model_bench.py).
+     - Model bench at every corner (model_agreement), and at ff_hot with 100 fF added on VCAP (project row model_agreement_vcap_load), ``make model``.
+     - Agreement 0.68%, 0.50% and 0.29% at tt, ss_cold and ff_hot, and 1.45% at ff_hot with 100 fF more, one code there. The trial sees 10.109 pF against 9.997 pF of MIM at tt, and the replica 0.5% to 0.9% less current than the outputs.
 
 2 Second review
 ===============
@@ -175,4 +175,4 @@ The findings of the review of the first cut are listed below, with C8 found whil
 4 Systematic offset of the trim
 ===============================
 
-Every calibrated output sits above C·V/T, by 0.54% at tt and 1.6% at ss_cold in the nominal runs, and by 0.9% to 1.3% on average under mismatch. Two parts were measured in a copy of the cal deck at ss_cold with an ammeter in series with the replica's strap. The charge that the replica delivers over each window, against VCAP's rise, gives 11.318 pF, while the MIM capacitor is 11.207 pF, so about 1% of the calibration capacitance is VCAP's wiring, the reset switch and the comparator's input. In the same run, made before the drain tracks of bits 0 to 3 were shortened, the replica's current in the trials after a single reset cycle was 1% to 3% below its static value, because the master was still settling. The static replica current equals the outputs' within 0.1% for VCAP between 0.05 and 1.0 V. The model must carry the effective capacitance and the settling, as the replica bench will measure them.
+Every calibrated output sits above C·V/T, by 0.54% at tt and 1.6% at ss_cold in the nominal runs, and by 0.9% to 1.3% on average under mismatch. Two parts were measured in a copy of the cal deck at ss_cold with an ammeter in series with the replica's strap. The charge that the replica delivers over each window, against VCAP's rise, gives 11.318 pF, while the MIM capacitor is 11.207 pF, so about 1% of the calibration capacitance is VCAP's wiring, the reset switch and the comparator's input. In the same run, made before the drain tracks of bits 0 to 3 were shortened, the replica's current in the trials after a single reset cycle was 1% to 3% below its static value, because the master was still settling. The static replica current equals the outputs' within 0.1% for VCAP between 0.05 and 1.0 V. The model bench now measures both at each corner (doc/results.md, Section 10). Its trial of bit 7 gives 11.319 pF at ss_cold, within 0.01% of the ammeter's figure, and a replica current 0.5% to 0.9% below the outputs' per unit of DAC current while VCAP rises, although at tt the static currents agree within 0.02%. With both in its equations the model's trimmed code is within one of the transistors' at every corner.

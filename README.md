@@ -6,7 +6,7 @@ Every mirror and DAC device is an integer number of one length-specific unit tra
 
 ## 1 Block diagram
 
-The circuit is hand-written SPICE on the sky130A kit, with one block a file under spice/. The trim logic is SystemVerilog, simulated inside ngspice through d_cosim and Verilator.
+The circuit is hand-written SPICE on the sky130A kit, with one block a file under spice/. The trim logic is SystemVerilog. The RTL runs in ngspice through d_cosim and Verilator in the cal_cosim bench at tt. Because d_cosim can lose an output change after a rejected analog timestep (doc/failures.md, Section 5.2), the corner and mismatch benches simulate the logic's Yosys gate netlist, written as XSPICE flops and gates. The logic's own Verilator testbench checks the RTL, and the kit's OpenROAD flow places and routes it. model/ holds a model of the calibration whose parameters come from block simulations. The datasheet is doc/datasheet.md.
 
 ```
  VDD ──┬──────────────┬────────────────────────────────┬─────────────────┐
@@ -80,14 +80,14 @@ The drawn array passes the kit's KLayout DRC deck, Magic's full rules and LVS in
 
 Two commands set up and run everything on a machine with the tools of Section 5:
 
-    make cal     # builds the logic library and the drawn array, then runs the calibration benches at their corners
+    make cal     # builds the logic's gate netlist and the drawn array, then runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
-`make build` rebuilds the co-simulation library, the unit tables, the array's GDS and its merged extraction from source, and `make signoff` runs the whole sign-off. Longer runs are make targets whose results are recorded in doc/results.md: `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## 5 Tools
 
-PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with d_cosim, Verilator, GNU make, g++, Python 3.11 with numpy and pytest, and a Python with the klayout module as $PYTHON_EXE for the layout script. Sign-off uses `signoff`, the project's sign-off command, which is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE, Yosys, Verilator, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, GNU make, g++, Python 3.11 with numpy and pytest (and matplotlib for the datasheet's plots), and a Python with the klayout module as $PYTHON_EXE for the layout script. Sign-off uses `signoff`, the project's sign-off command, which is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 6 Simulation time
 
@@ -120,10 +120,12 @@ The folders are listed below.
 |---|---|
 | spice/ | block subcircuits and the top levels |
 | layout/ | drawing of the unit array, its picture and the merge of its extraction |
-| rtl/ | trim logic and its d_cosim build |
-| benches/ | ngspice benches, one a figure group |
+| rtl/ | trim logic and the writer of its gate netlist for the benches |
+| model/ | model of the calibration, its bench and its block decks |
+| flow/ | place and route of the trim logic on sky130hd |
+| benches/ | ngspice benches, one a figure group, and the logic testbench |
 | units/ | unit characteriser and its generated tables |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | sweeps/ | configuration of the crossing corners, outside CI |
-| tests/ | tests of the unit characteriser and the extraction merge, their cases and the planted faults |
-| doc/ | design review, design failures and recorded runs |
+| tests/ | tests of the unit characteriser, the extraction merge and the model, their cases and the planted faults |
+| doc/ | datasheet, design review, design failures, recorded runs and the plots' generators |

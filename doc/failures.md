@@ -56,6 +56,10 @@ The first reference ran at 1.42 uA a branch at tt. The startup bench gave 1.035 
 
 Verilator starts every input at 0, so a reset held low from time zero gave no falling edge and the logic's outputs stayed at 0 until the first clock. The library is built with `--x-initial-edge`, which fires that first edge and applies the reset at once.
 
+### 5.2 Output change lost by the co-simulation
+
+A clean-clone CI run on another machine gave 43.0% at tt in sample 23 of trim_error_mismatch, where the same sample reads 1.9% here. The figure is what code 128 delivers in that sample, so the analog DAC kept bit 7 while the logic had cleared it. ngspice's d_cosim model cannot abandon a rejected analog timestep, and an output change that it has sent from such a step is gone once XSPICE rolls the step back, because the Verilator shim reports changes only. Which step is rejected depends on the last bits of the arithmetic, so the loss came on one host and not the other. The same loss is the likely cause of the untrimmed current at ff_hot that differed by 0.4% between a `signoff sim` run and CI, which is the half element's share. The benches now simulate the trim logic as its Yosys gate netlist, written as XSPICE flops and gates by rtl/gates_to_spice.py, which roll back with the analog step. At tt the cal deck gives the same trimmed figures as before to four digits, nominal and over 30 samples, and 91.8 cycles to DONE. The RTL itself is checked by the Verilator testbench, and the cal_cosim bench still runs it through d_cosim at tt, on a stretch row that gates nothing.
+
 ## 6 Matching and speed of the mirrors
 
 ### 6.1 Output pair at the trimmed code of the slow cold corner

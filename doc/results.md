@@ -1,6 +1,6 @@
 # PHARB recorded runs
 
-The figures here come from the drawn array of pharb_core, extracted by Magic with capacitance only and merged by group (layout/merge_extracted.py), inside the schematic of the other blocks, unless a section says otherwise. The model is not built yet. Each section names the command that made its figures.
+The figures here come from the drawn array of pharb_core, extracted by Magic with capacitance only and merged by group (layout/merge_extracted.py), inside the schematic of the other blocks, unless a section says otherwise. The trim logic is simulated as its synthesised gates (rtl/gates_to_spice.py). Each section names the command that made its figures.
 
 ## 1 Sign-off run
 
@@ -42,7 +42,7 @@ The comparator is not drawn, so its rows come from its schematic.
 
 ## 2 Trimmed error under mismatch
 
-`signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` gives the signed error of each output from C·V/T after trim. The model will be checked against these figures.
+`signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` gives the signed error of each output from C·V/T after trim. The runs were made with the co-simulated logic, and the tt run was repeated with the gate netlist, with the same worst figure (2.810% in sample 21). Section 11 compares the model with these figures.
 
 | Corner | Output | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|
@@ -131,3 +131,54 @@ The figures at the crossings are listed below.
 | DAC span left, worse of -40 and 85 C (LSB) | 89.0 | 24.0 | 23.9 | 23.9 | 89.0 | 89.0 |
 
 Every row of signoff/pharb.toml holds at the crossings but stack_headroom, whose own corner is ss_cold. At ss_low_hot, ff_hot_low and ss_low_cold its smallest margin falls to -27.8, 5.8 and 37.3 mV, in the output and replica cascodes at code 255, which carries 2.7 times the trimmed current at the hot corners. The trimmed code there is near 25, and the compliance bench at that code holds within 0.077% at every crossing. The case is listed in signoff/pending.
+
+## 10 Model
+
+`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The parameters and results at each corner are listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DAC unit current I_u (nA) | 147.0 | 99.4 | 207.3 |
+| MIM capacitor (pF) | 9.997 | 11.207 | 8.850 |
+| Effective capacitance on VCAP (pF) | 10.109 | 11.319 | 8.960 |
+| Effective window (ns) | 401.8 | 403.6 | 401.9 |
+| Replica against the outputs' mean, per unit of DAC current (%) | -0.53 | -0.83 | -0.94 |
+| Comparator offset, nominal (mV) | 0.002 | 0.001 | 0.002 |
+| Comparator noise (mV rms) | 0.81 | 1.72 | 0.56 |
+| DAC current change with VDD (%/V) | 29.6 | 41.4 | 23.6 |
+| gm/ID of the DAC and mirror units (1/V) | 24.8, 15.5 | 31.8, 20.2 | 20.6, 12.7 |
+| Trimmed code, model and transistors | 68, 67 | 159, 160 | 17, 17 |
+| model_agreement, worst output (%) | 0.68 | 0.50 | 0.29 |
+| With 100 fF added on VCAP: codes | 69, 70 | 161, 161 | 18, 17 |
+| With 100 fF added on VCAP: agreement (%) | 0.79 | 0.06 | 1.45 |
+
+The replica carries 0.5% to 0.9% less current while it charges VCAP than its static value, and VCAP holds about 1.1% more capacitance than the MIM capacitor. Both come from the trial bench and enter the model, which is what the design review's finding R9 asks for. The comparator's noise is its input-referred density at 100 MHz from .noise, at the balanced point of the latch with the strobe high, over a bandwidth of 1/(2 t_dec) with the decision time of the comparator bench. The model bench at ff_hot with 100 fF more on VCAP agrees within 1.45%, one code at that corner, against the 2.5% limit (project row model_agreement_vcap_load).
+
+## 11 Calibrated current of 10,000 parts
+
+`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seeds 1, 2 and 3. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The error of every output from C·V/T is listed below.
+
+| Corner | Mean (%) | Sigma (%) | Worst (%) | Parts with every output within 5% | Codes |
+|---|---|---|---|---|---|
+| tt | 1.20 | 0.65 | 4.00 | 100% | 65 to 72 |
+| ss_cold | 0.95 | 0.82 | 4.11 | 100% | 152 to 166 |
+| ff_hot | 1.74 | 0.60 | 4.13 | 100% | 15 to 19 |
+
+The transistor runs of Section 2 (30 samples, four outputs) give a mean of 1.19%, 1.24% and 0.87% and a sigma of 0.68%, 0.78% and 0.76% at tt, ss_cold and ff_hot. The model's sigma agrees within 0.06% at tt and ss_cold and is 0.16% lower at ff_hot. Its mean agrees at tt, is 0.29% lower at ss_cold and 0.87% higher at ff_hot, more than the 30 samples' standard error of about 0.14%. The cause of the difference at ff_hot, where one code is 1.45%, was not found. The trimmed codes of the transistor samples span 61 to 77, 143 to 180 and 13 to 21, wider than the model's at every corner.
+
+## 12 Trim logic testbench and reset test
+
+`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 91st clock edge, that CAP_RST and REP_EN are never high together, six restarts by CAL_EN and four resets in mid-search. It reported 0 failures. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs. With tests/faults/logic_wrong_level.patch applied in a copy, the testbench reported 1,054 failures.
+
+## 13 Place and route of the trim logic
+
+`make flow` (flow/run.sh) runs pharb_trim through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The design has 228 cells (50 of them taps and 29 flops) on a die of 72.6 by 72.6 um. The results are listed below.
+
+| Figure | Value |
+|---|---|
+| Routing DRC, antenna, slew, capacitance and fanout violations | 0 |
+| Worst setup slack, slow corner (ns) | 12.95 |
+| Worst hold slack, fast corner (ns) | 0.150 |
+| Run time on 2 cores (s) | 86 |
+
+The worst setup path runs from the strobe flop, clocked on the falling edge, to its output port. The flow placed a delay cell on RST_N to hold the fast corner's hold check.

@@ -1,0 +1,115 @@
+# PHARB datasheet
+
+PHARB is a self-calibrating bias-current source for a low-power radio transceiver on SKY130. At power-up a successive-approximation search trims an 8-bit current DAC until a replica of the output current charges an on-chip 10 pF MIM capacitor to VREF in exactly eight cycles of the 20 MHz clock. Four cascoded pfet outputs then deliver I = C·VREF/T each, about 20 uA, where C is the MIM capacitance and T = 400 ns. The outputs therefore follow the MIM capacitance that the baseband filters are built from.
+
+The trim DAC is a beta-multiplier reference on res_high_po feeding an nfet DAC of 68 base elements, eight binary groups and a half-step element. Every DAC element is 8 nfet units of 4/2 um and every mirror group 48 pfet units of 5/2 um, drawn as one common-centroid array with dummies (pharb_core). A StrongARM comparator judges each trial, and the logic is a synthesisable SystemVerilog block.
+
+## 1 Pins
+
+The pins of pharb_top are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| CLK | input | 20 MHz clock, which also sets T = 8/fCLK |
+| RST_N | input | asynchronous reset of the logic, active low |
+| CAL_EN | input | a rising edge starts a calibration; it is synchronised to CLK |
+| VREF | input | comparison voltage, 0.8 V nominal, loaded by a 10 pF hold capacitor |
+| EN_LNA, EN_MIX, EN_VCO, EN_BB | input | output enables; a disabled output is steered to an internal dump |
+| DONE | output | high once a calibration has ended |
+| TRIM0 to TRIM7 | output | trimmed code, TRIM7 the most significant bit |
+| I_LNA, I_MIX, I_VCO, I_BB | output | bias currents sourced from VDD |
+
+## 2 Operation
+
+After reset the DAC holds code 67, the typical corner's code, with the half-step element on. CAL_EN must rise at least t_ready after VDD is valid. The search then tries bits 7 to 0. Each trial resets the capacitor for 4, 4, 3, 2, 1, 1, 1 and 1 cycles for bits 7 to 0, so that the master settles after the code step, charges it for eight cycles and compares on the falling clock edge of the next cycle. A trial that takes VCAP above VREF clears its bit. When the last trial ends the half-step element is switched on and DONE rises.
+
+The timing is listed below.
+
+| Parameter | Value | Source |
+|---|---|---|
+| t_ready, VDD valid to CAL_EN | at least 6 us | startup bench, worst of the corners and crossings, schematic with extracted array |
+| CAL_EN rising to DONE | 91.8 cycles (4.59 us at 20 MHz), at most 100 | cal bench at every corner, extracted array |
+| Clock edges from the first edge that samples CAL_EN high to DONE | 91 | logic testbench |
+
+The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low until DONE. A new rising edge of CAL_EN restarts the search.
+
+## 3 Electrical characteristics
+
+The figures below come from the CI run recorded in doc/results.md, Sections 1 and 8. pharb_core is simulated from its Magic extraction with each group's units merged, inside the schematic of the other blocks, unless the source column says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Mismatch figures come from 30 fixed-seed samples.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.60% | 1.59% | extracted |
+| The same, worst output of 30 samples | at most 5% | 2.81% | 2.77% | 2.86% | extracted |
+| Cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 | extracted |
+| Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | | extracted |
+| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.0001% | 0.0004% | 0.0001% | extracted |
+| Output pair mismatch, sigma | at most 1% | 0.59% | 0.72% | 0.52% | extracted |
+| Output change from 0.2 V to VDD - 0.6 V | at most 2% | | 0.073% | | extracted |
+| DAC DNL, nominal | within ±0.7 LSB | 0.015 LSB | 0.012 LSB | -0.015 LSB | extracted |
+| DAC DNL, worst of 30 samples | within ±0.7 LSB | -0.34 LSB | -0.44 LSB | -0.29 LSB | extracted |
+| DAC step at the trimmed code | at most 1.5% | 0.73% | 0.44% | 1.17% | extracted |
+| Reference current after a 1 ms supply ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA | schematic |
+| Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB | schematic |
+| Comparator offset, mean and 3 sigma of 30 samples | within ±4 mV | -2.83 to 3.08 mV | -2.80 to 3.03 mV | -2.88 to 3.11 mV | schematic |
+| Model against transistors, calibrated current | at most 2.5% | 0.68% | 0.50% | 0.29% | model and extracted |
+| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 | extracted |
+
+The output noise is an estimate from .noise at the trimmed code, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+
+## 4 Spread before trim
+
+The untrimmed output error and the MIM capacitance at each corner are listed below (cal bench, extracted array). The untrimmed figure is the reset code's current against C·V/T, with CAL_EN not yet raised.
+
+| Corner | Untrimmed error | MIM capacitance |
+|---|---|---|
+| tt | 0.55% | 10.00 pF |
+| ss_cold | 39.3% | 11.21 pF |
+| ff_hot | 59.7% | 8.85 pF |
+
+The MIM capacitance spreads by -11.5% to +12.1% from its typical value over the corners, and the outputs follow it, as they are meant to.
+
+## 5 Yield from the model
+
+The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch, comparator offset and noise, from parameters that its bench fits to block simulations at each corner (`make yield`, doc/results.md Section 11). The error of every output from C·V/T is listed below.
+
+| Corner | Mean | Sigma | Worst | Parts with every output within 5% |
+|---|---|---|---|---|
+| tt | 1.20% | 0.65% | 4.00% | 100% |
+| ss_cold | 0.95% | 0.82% | 4.11% | 100% |
+| ff_hot | 1.74% | 0.60% | 4.13% | 100% |
+
+Every output sits about 1% above C·V/T on average, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 0.9% less current than an output while it charges.
+
+## 6 Conditions of use
+
+VREF is characterised from a 1 kOhm source into its 10 pF hold capacitor, which takes the comparator's kickback, and must be settled before CAL_EN rises. A higher source impedance was not simulated. Each output holds its current within 0.073% from 0.2 V to VDD - 0.6 V at the slow cold corner at 1.62 V, and the load must keep the pin in that range. At codes above the trimmed range (code 255 at the hot, low-supply corners) the output and replica cascodes lose saturation (doc/results.md Section 9), which no calibration selects there.
+
+## 7 Curves
+
+The calibration transient at tt is shown below, with VCAP against VREF in each trial and the code that the search holds.
+
+![Calibration transient](pharb_cal_transient.png)
+
+The DAC's output current over every code, and its DNL, are shown below.
+
+![DAC transfer and DNL](pharb_dac.png)
+
+The LNA output current against its pin voltage is shown below, at the code that the compliance bench finds nearest C·V/T (66 at tt and 156 at ss_cold).
+
+![Output current against pin voltage](pharb_comply.png)
+
+The trimmed error at the three corners, with the 30 mismatch samples of each, is shown below.
+
+![Trimmed error over corners and mismatch](pharb_trim_error.png)
+
+Each plot is drawn by doc/plots/plot.py from the CSV files in doc/data/, which doc/plots/collect.py writes from the runs that their first lines name.
+
+## 8 Layout
+
+The unit array pharb_core holds 3,180 nfet and 292 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies. The nfet array is 361 by 458 um and the whole cell 242,000 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
+
+![Layout of pharb_core](pharb_core_layout.png)
+
+The trim logic places and routes on sky130hd in 72.6 by 72.6 um, with no violation and 12.95 ns of setup and 0.150 ns of hold slack at the slow and fast corners with a 5% derate (doc/results.md Section 13).
