@@ -72,7 +72,9 @@ The main figures are listed below. doc/results.md has every row and the mismatch
 | Reference current after a 1 ms ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA |
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB |
 | Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 |
-| Model agreement, logic bench, reset test, flow | | not built | | |
+| Model against transistors, calibrated current | at most 2.5% | 0.68% | 0.50% | 0.29% |
+| Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | |
+| Logic routed on sky130hd: violations, worst setup and hold slack at the slow and fast corners | 0, at least 0, at least 0 | 0, 12.95 ns, 0.150 ns | | |
 
 The drawn array passes the kit's KLayout DRC deck, Magic's full rules and LVS in `signoff run signoff/pharb_core.toml`, and its planted fault (20 bit-7 units wired to the bit-6 track) is caught by LVS.
 
