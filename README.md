@@ -58,7 +58,7 @@ The main figures are listed below. doc/results.md has every row and the mismatch
 | Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.60% | 1.59% |
 | The same, worst of 30 mismatch samples | at most 5% | 2.81% | 2.77% | 2.86% |
 | Clock cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 |
-| Output error at the reset code (untrimmed) | reported | 0.64% | 39.3% | 59.7% |
+| Output error at the reset code (untrimmed) | reported | 0.55% | 39.4% | 60.2% |
 | MIM capacitance of the calibration capacitor | reported | 10.00 pF | 11.21 pF | 8.85 pF |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | |
 | Settling 300 ns after output enable | at most 1% | 0.0001% | 0.0004% | 0.0001% |
@@ -109,8 +109,10 @@ The times are listed below.
 | noise | two .noise sweeps | 20 s |
 | comparator | 8.2 us transient | 14 s |
 | headroom | three operating points | 21 s |
+| cal_cosim | 1 transient of 9 us with the RTL in d_cosim | 33 s |
+| model | blocks, one trial, comparator, .noise and one calibration transient | 56 s |
 
-The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs and the two planted faults, took 11 minutes 19 seconds on 8 cores (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) about 86 s on 2 cores. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 16 minutes 2 seconds on 8 cores (doc/results.md, Section 8).
 
 The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds.
 

@@ -65,8 +65,8 @@ The untrimmed output error and the MIM capacitance at each corner are listed bel
 | Corner | Untrimmed error | MIM capacitance |
 |---|---|---|
 | tt | 0.55% | 10.00 pF |
-| ss_cold | 39.3% | 11.21 pF |
-| ff_hot | 59.7% | 8.85 pF |
+| ss_cold | 39.4% | 11.21 pF |
+| ff_hot | 60.2% | 8.85 pF |
 
 The MIM capacitance spreads by -11.5% to +12.1% from its typical value over the corners, and the outputs follow it, as they are meant to.
 

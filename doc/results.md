@@ -4,7 +4,7 @@ The figures here come from the drawn array of pharb_core, extracted by Magic wit
 
 ## 1 Sign-off run
 
-The figures below come from the CI run of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml. The same benches were run before it by `signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot`, with `--samples 30` for the rows that have samples, and gave the same figures but one. The untrimmed error at ff_hot read 60.3% there and 59.7% in CI, from a reset-code current 0.4% higher before CAL_EN, and the cause of that difference was not found. The trimmed figures agree to five digits. Rows with fewer corners were also run at the others by `--corner`, and the table keeps each row's own corners.
+The figures below come from the CI run of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml. The same benches were run before it by `signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot`, with `--samples 30` for the rows that have samples, and gave the same figures. The untrimmed error, which an earlier CI run read as 59.7% at ff_hot against 60.3% here, now comes from the logic's gate netlist and reads 60.2% in both (doc/failures.md, Section 5.2). Rows with fewer corners were also run at the others by `--corner`, and the table keeps each row's own corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ The figures below come from the CI run of Section 8, which runs `signoff run` on
 | trim_error (%) | at most 5 | 0.54 | 1.60 | 1.59 |
 | trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.81 | 2.77 | 2.86 |
 | cal_cycles | at most 100 | 91.8 | 91.8 | 91.8 |
-| untrimmed_error (%) | reported | 0.64 | 39.3 | 59.7 |
+| untrimmed_error (%) | reported | 0.55 | 39.4 | 60.2 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
 | supply_current (uA) | at most 120 | 67.1 | | |
 | settling (%) | at most 1 | 0.0001 | 0.0004 | 0.0001 |
@@ -36,9 +36,17 @@ The figures below come from the CI run of Section 8, which runs `signoff run` on
 | comparator_decision (ns) | at most 25 | 0.88 | 1.21 | 0.74 |
 | stack_headroom (mV) | at least 50 | | 94 | |
 | core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | 0.000001 | 0.000003 | -0.000003 |
-| model_agreement, logic rows | | not built | | |
+| model_agreement (%) | at most 2.5 | 0.68 | 0.50 | 0.29 |
+| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 1.45 |
+| model_replica_ratio (%) | from -1.5 to 1.5 | -0.53 | -0.83 | -0.94 |
+| logic_bench (failures) | at most 0 | 0 | | |
+| logic_reset (unknown outputs) | at most 0 | 0 | | |
+| logic_routed (violations) | at most 0 | 0 | | |
+| logic_setup, slow corner (ns) | at least 0 | 12.95 | | |
+| logic_hold, fast corner (ns) | at least 0 | 0.150 | | |
+| calibrated_cosim, RTL in d_cosim, stretch (%) | at most 5 | 0.54 | | |
 
-The comparator is not drawn, so its rows come from its schematic.
+The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself.
 
 ## 2 Trimmed error under mismatch
 
@@ -96,7 +104,7 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run on a fresh clone of the project, with the locked files beside it, an empty HOME and CI=true, and took 11 minutes 19 seconds on 8 cores. The 27 tests passed. signoff/pharb.toml ended SIGNOFF OPEN, with lock, rebuilt and faults passing and 28 of 34 spec items met; the 6 open items are the model and logic rows listed in signoff/pending. signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and faults passing. The docs were brought up to this run's figures in the commit after it, and a later commit changed only comments in the Makefile and the trim logic.
+`bash .ci/run` was run on a fresh clone of the project at commit 25e5aec, with the locked files beside it, an empty HOME and CI=true, and took 16 minutes 2 seconds on 8 cores. The 58 tests passed. signoff/pharb.toml ended SIGNOFF PASS, with lock, rebuilt, all 36 spec items and its three planted faults passing (the start-up kick left open, caught by startup; the replica group entered with 44 units, caught by model_replica_ratio at every corner; the bit cleared on the wrong comparator level, caught by logic_bench). signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and its layout fault passing. The spec check took 738 s and the faults 105 s. The docs were brought up to this run's figures in the commit after it.
 
 ## 9 Crossings
 
@@ -172,13 +180,13 @@ The transistor runs of Section 2 (30 samples, four outputs) give a mean of 1.19%
 
 ## 13 Place and route of the trim logic
 
-`make flow` (flow/run.sh) runs pharb_trim through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The design has 228 cells (50 of them taps and 29 flops) on a die of 72.6 by 72.6 um. The results are listed below.
+`make flow` (flow/run.sh, the command of the flow bench in CI) runs pharb_trim through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The design has 228 cells (50 of them taps and 29 flops) on a die of 72.6 by 72.6 um. The results of the CI run of Section 8, which a run outside CI gave the same, are listed below.
 
 | Figure | Value |
 |---|---|
 | Routing DRC, antenna, slew, capacitance and fanout violations | 0 |
 | Worst setup slack, slow corner (ns) | 12.95 |
 | Worst hold slack, fast corner (ns) | 0.150 |
-| Run time on 2 cores (s) | 86 |
+| Run time on 2 cores, outside CI (s) | 86 |
 
 The worst setup path runs from the strobe flop, clocked on the falling edge, to its output port. The flow placed a delay cell on RST_N to hold the fast corner's hold check.
