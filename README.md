@@ -89,7 +89,7 @@ Two commands set up and run everything on a machine with the tools of Section 5:
 
 ## 5 Tools
 
-PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE, Yosys, Verilator, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, GNU make, g++, Python 3.11 with numpy and pytest (and matplotlib for the datasheet's plots), and a Python with the klayout module as $PYTHON_EXE for the layout script. Sign-off uses `signoff`, the project's sign-off command, which is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim, Yosys, Verilator, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, GNU make, g++, Python 3.11 with numpy and pytest (and matplotlib for the datasheet's plots), and a Python with the klayout module as $PYTHON_EXE for the layout script. Sign-off uses `signoff`, the project's sign-off command, which is a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 6 Simulation time
 

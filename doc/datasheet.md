@@ -36,25 +36,38 @@ The outputs are valid from DONE. During the search they carry each trial's curre
 
 ## 3 Electrical characteristics
 
-The figures below come from the CI run recorded in doc/results.md, Sections 1 and 8. pharb_core is simulated from its Magic extraction with each group's units merged, inside the schematic of the other blocks, unless the source column says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Mismatch figures come from 30 fixed-seed samples.
+The figures below come from the CI run recorded in doc/results.md, Sections 1 and 8, which ran every row of signoff/pharb.toml and signoff/pharb_core.toml. pharb_core is simulated from its Magic extraction with each group's units merged, inside the schematic of the other blocks, unless the source column says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Mismatch figures come from 30 fixed-seed samples.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.60% | 1.59% | extracted |
 | The same, worst output of 30 samples | at most 5% | 2.81% | 2.77% | 2.86% | extracted |
+| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.63% | | | extracted |
+| The same, with the RTL in d_cosim (stretch) | at most 5% | 0.54% | | | extracted |
 | Cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 | extracted |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | | extracted |
 | Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.0001% | 0.0004% | 0.0001% | extracted |
-| Output pair mismatch, sigma | at most 1% | 0.59% | 0.72% | 0.52% | extracted |
+| Output pair mismatch, sigma of 30 samples | at most 1% | 0.59% | 0.72% | 0.52% | extracted |
 | Output change from 0.2 V to VDD - 0.6 V | at most 2% | | 0.073% | | extracted |
-| DAC DNL, nominal | within ±0.7 LSB | 0.015 LSB | 0.012 LSB | -0.015 LSB | extracted |
-| DAC DNL, worst of 30 samples | within ±0.7 LSB | -0.34 LSB | -0.44 LSB | -0.29 LSB | extracted |
+| DAC DNL, nominal, largest and smallest | within ±0.7 LSB | 0.015, -0.013 LSB | 0.012, -0.011 LSB | 0.013, -0.015 LSB | extracted |
+| DAC DNL, largest and smallest of 30 samples | within ±0.7 LSB | 0.28, -0.34 LSB | 0.35, -0.44 LSB | 0.23, -0.29 LSB | extracted |
+| DAC smallest step, nominal and worst of 30 samples (monotonic above 0) | at least 0 | 0.987, 0.66 LSB | 0.989, 0.56 LSB | 0.985, 0.71 LSB | extracted |
+| DAC DNL of the drawn array alone | within ±0.7 LSB | below 0.00001 LSB | below 0.00001 LSB | below 0.00001 LSB | extracted, array alone |
 | DAC step at the trimmed code | at most 1.5% | 0.73% | 0.44% | 1.17% | extracted |
-| Reference current after a 1 ms supply ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA | schematic |
-| Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB | schematic |
+| DAC span left at -40 and 85 C, worse end | at least 0 | 48.8 LSB | 89.0 LSB | 15.8 LSB | extracted |
+| Stack headroom above saturation at codes 0, 128 and 255 | at least 50 mV | | 94 mV | | extracted |
+| Reference current after a 1 ms supply ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA | extracted |
+| Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB | extracted |
+| Reference resistor noise over 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic |
+| Comparator offset, nominal | within ±4 mV | 0.001 mV | 0.001 mV | 0.002 mV | schematic |
 | Comparator offset, mean and 3 sigma of 30 samples | within ±4 mV | -2.83 to 3.08 mV | -2.80 to 3.03 mV | -2.88 to 3.11 mV | schematic |
+| Comparator decision time for 1 mV | at most 25 ns | 0.88 ns | 1.21 ns | 0.74 ns | schematic |
 | Model against transistors, calibrated current | at most 2.5% | 0.68% | 0.50% | 0.29% | model and extracted |
+| The same, with 100 fF more on VCAP | at most 2.5% | | | 1.45% | model and extracted |
+| Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.83% | -0.94% | model bench, extracted |
 | Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 | extracted |
+
+The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.95 ns of setup slack at the slow corner and 0.150 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
 
 The output noise is an estimate from .noise at the trimmed code, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
