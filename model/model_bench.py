@@ -103,7 +103,7 @@ def adapted(bench, extra_lines=()):
 
 
 def columns(path, count):
-    """The value columns of a wrdata file (every second column)."""
+    """The scale and the value columns of a wrdata file (every second column)."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -111,7 +111,7 @@ def columns(path, count):
     if data.shape[1] != 2 * count or data.shape[0] < 2:
         raise BenchError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} columns, "
                          f"expected {2 * count} columns")
-    return data[:, 1::2]
+    return data[:, 0], data[:, 1::2]
 
 
 # ----------------------------------------------------------------------------
@@ -142,7 +142,7 @@ def corner_parameters(folder, environment, cvcap_extra):
     # DAC transfer, mirror ratios, supply
     text = run(folder, "blocks", template("blocks", vdd=vdd, vdd_high=vdd + 0.05))
     found = values(text, ["half_on_a", "mid_a", "mid_high_a", "gm_id_dac", "gm_id_mirror", "c_mim"])
-    table = columns(folder / "transfer.txt", 6)
+    _, table = columns(folder / "transfer.txt", 6)
     dac, outputs, replica_dc = table[:, 0], table[:, 1:5], table[:, 5]
     i_base, weights = fit_transfer(dac)
 
@@ -167,8 +167,7 @@ def corner_parameters(folder, environment, cvcap_extra):
     text = run(folder, "comparator", adapted("comparator.sp"))
     offset = values(text, ["offset_mv", "tdec_ns"])
     run(folder, "noise", template("noise"))
-    spectrum = columns(folder / "inoise.txt", 1)
-    frequency = np.loadtxt(folder / "inoise.txt", ndmin=2)[:, 0]
+    frequency, spectrum = columns(folder / "inoise.txt", 1)
     density = float(np.interp(np.log10(NOISE_FREQUENCY), np.log10(frequency), spectrum[:, 0]))
     bandwidth = 1.0 / (2.0 * offset["tdec_ns"] * 1e-9)
 
@@ -213,7 +212,7 @@ def main():
         sys.exit(f"model_bench: {error}")
 
     nominal = corner.target
-    record = {key: value for key, value in vars(corner).items()}
+    record = dict(vars(corner))
     record["model_code"] = int(code)
     record["transistor_code"] = found["code"]
     (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=float) + "\n")

@@ -70,7 +70,6 @@ class Corner:
     supply_slope: float = 0.0       # fraction of I_dac per volt of VDD
     gm_id_dac: float = 0.0          # 1/V, DAC units
     gm_id_mirror: float = 0.0       # 1/V, mirror units
-    gm_id_pair: float = 0.0         # 1/V, comparator pair
     extra: dict = field(default_factory=dict)
 
     @property
@@ -83,10 +82,11 @@ class Corner:
 
 
 def dac_current(corner, code, half=False, supply=0.0):
+    """Parameters may carry one row a part, as draw_parts gives them."""
     code = np.asarray(code)
     weights = np.asarray(corner.bit_weights)
     bits = (code[..., None] >> np.arange(BITS)) & 1
-    current = corner.i_base + bits @ weights + (corner.i_half if half else 0.0)
+    current = corner.i_base + np.sum(bits * weights, axis=-1) + (corner.i_half if half else 0.0)
     return current * (1.0 + corner.supply_slope * supply)
 
 
@@ -120,8 +120,7 @@ def calibrate(corner, offset=None, noise_draws=None):
 
     code = search(too_high, parts)
     delivered = dac_current(corner, code, half=True)
-    outputs = np.multiply.outer(delivered, np.asarray(corner.ratio_out))
-    return code, outputs
+    return code, delivered[..., None] * np.asarray(corner.ratio_out)
 
 
 # ----------------------------------------------------------------------------
@@ -141,8 +140,8 @@ def draw_parts(corner, parts, seed):
     dac = unit_sigma(corner.gm_id_dac, NFET_AVT, NFET_AREA)
     mirror = unit_sigma(corner.gm_id_mirror, PFET_AVT, PFET_AREA)
 
-    def group(units, *shape):
-        return 1.0 + rng.standard_normal((parts, *shape)) * dac / np.sqrt(units)
+    def group(units):
+        return 1.0 + rng.standard_normal(parts) * dac / np.sqrt(units)
 
     base = group(BASE * ELEMENT_UNITS)
     bits = np.stack([group(ELEMENT_UNITS << bit) for bit in range(BITS)], axis=1)
@@ -153,20 +152,13 @@ def draw_parts(corner, parts, seed):
     offset = corner.offset + rng.standard_normal(parts) * np.sqrt(2) * NFET_AVT / np.sqrt(PAIR_AREA)
     noise = rng.standard_normal((parts, BITS)) * corner.noise
 
-    weights = np.asarray(corner.bit_weights) * bits / diode[:, None]
-    i_base = corner.i_base * base / diode
-    i_half = corner.i_half * half / diode
-
-    def dac_parts(code):
-        return i_base + np.sum(weights * ((code[:, None] >> np.arange(BITS)) & 1), axis=1)
-
-    def too_high(code, bit):
-        volts = corner.ratio_rep * replica / master * dac_parts(code) * corner.t_window / corner.c_eff
-        return volts > corner.v_ref + offset + noise[:, bit]
-
-    code = search(too_high, (parts,))
-    delivered = (dac_parts(code) + i_half) / master
-    return code, delivered[:, None] * np.asarray(corner.ratio_out) * outputs
+    part = replace(corner,
+                   i_base=corner.i_base * base / diode,
+                   bit_weights=np.asarray(corner.bit_weights) * bits / diode[:, None],
+                   i_half=corner.i_half * half / diode,
+                   ratio_out=np.asarray(corner.ratio_out) * outputs / master[:, None],
+                   ratio_rep=corner.ratio_rep * replica / master)
+    return calibrate(part, offset=offset, noise_draws=noise)
 
 
 def summary(error):

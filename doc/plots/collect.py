@@ -132,6 +132,19 @@ def check_same(name, original, rerun_value, tolerance):
         raise CollectError(f"{name} of the rerun ({rerun_value}) differs from the signoff run ({original})")
 
 
+def waveform(folder, scratch, analysis, extra_lines, figure, tolerance, wave_file, tail_lines=()):
+    """The signoff run's log and the rerun's waveform, once the rerun has
+    printed the same figure as the signoff run."""
+    stdout = rerun(folder, scratch, analysis, extra_lines, tail_lines)
+    log = (folder / "run.log").read_text()
+    check_same(figure, max(printed(log, figure)), max(printed(stdout, figure)), tolerance)
+    return log, read_wrdata(scratch / wave_file)
+
+
+def deck_vdd(folder):
+    return float(re.search(r"\.param vdd=([0-9.]+)", (folder / "run.sp").read_text())[1])
+
+
 # ============================================================================
 # CSV files
 # ============================================================================
@@ -167,17 +180,14 @@ def collect_cal(runs, reuse):
     stamp = signoff_sim("cal", ["tt"], 0, out, reuse)
     folder = run_folder(out, "cal", "tt")
     scratch = runs / "wave" / "cal_tt"
-    stdout = rerun(folder, scratch, r"tran\s", [f"wrdata cal.txt {' '.join(CAL_VECTORS)}"])
-
-    log = (folder / "run.log").read_text()
-    check_same("error_pct", max(printed(log, "error_pct")), max(printed(stdout, "error_pct")), 1e-3)
+    log, wave = waveform(folder, scratch, r"tran\s", [f"wrdata cal.txt {' '.join(CAL_VECTORS)}"],
+                         "error_pct", 1e-3, "cal.txt")
     code = printed(log, "code")[0]
     error = max(printed(log, "error_pct"))
     target = printed(log, "target_ua")[0]
 
-    wave = read_wrdata(scratch / "cal.txt")
     time = wave["time"]
-    vdd = float(re.search(r"\.param vdd=([0-9.]+)", (folder / "run.sp").read_text())[1])
+    vdd = deck_vdd(folder)
     enable = time[np.argmax(wave["v(calen)"] > vdd / 2)]
     done = time[np.argmax(wave["v(done)"] > vdd / 2)]
     grid = np.linspace(enable - 0.2e-6, done + 0.8e-6, CAL_ROWS)
@@ -214,10 +224,8 @@ def collect_dac(runs, reuse):
     for corner in CORNERS:
         folder = run_folder(out, "dac", corner)
         scratch = runs / "wave" / f"dac_{corner}"
-        stdout = rerun(folder, scratch, r"dc vcode\s", ["wrdata dac.txt i(vlna)"])
-        log = (folder / "run.log").read_text()
-        check_same("dnl_max_lsb", printed(log, "dnl_max_lsb")[0], printed(stdout, "dnl_max_lsb")[0], 1e-3)
-        wave = read_wrdata(scratch / "dac.txt")
+        log, wave = waveform(folder, scratch, r"dc vcode\s", ["wrdata dac.txt i(vlna)"],
+                             "dnl_max_lsb", 1e-3, "dac.txt")
         scale = next(name for name in wave if name != "i(vlna)")
         columns["code"] = np.rint(wave[scale]).astype(int)
         columns[f"i_{corner}_ua"] = wave["i(vlna)"] * 1e6
@@ -249,14 +257,11 @@ def collect_comply(runs, reuse):
                 *stamp]
     for corner in corners:
         folder = run_folder(out, "comply", corner)
-        deck = (folder / "run.sp").read_text()
-        vdd = float(re.search(r"\.param vdd=([0-9.]+)", deck)[1])
+        vdd = deck_vdd(folder)
         scratch = runs / "wave" / f"comply_{corner}"
         sweep = [f"dc vpin 0 {vdd} {COMPLY_STEP}", "wrdata comply.txt i(vpin)"]
-        stdout = rerun(folder, scratch, r"dc vpin\s", [], tail_lines=sweep)
-        log = (folder / "run.log").read_text()
-        check_same("delta_pct", printed(log, "delta_pct")[0], printed(stdout, "delta_pct")[0], 1e-4)
-        wave = read_wrdata(scratch / "comply.txt")
+        log, wave = waveform(folder, scratch, r"dc vpin\s", [], "delta_pct", 1e-4, "comply.txt",
+                             tail_lines=sweep)
         scale = next(name for name in wave if name != "i(vpin)")
         columns[corner] = (wave[scale], wave["i(vpin)"] * 1e6)
         if corner == corners[0]:
