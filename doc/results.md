@@ -142,7 +142,7 @@ Every row of signoff/pharb.toml holds at the crossings but stack_headroom, whose
 
 ## 10 Model
 
-`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The parameters and results at each corner are listed below.
+`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The parameters and results at each corner are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -164,7 +164,7 @@ The replica carries 0.5% to 0.9% less current while it charges VCAP than its sta
 
 ## 11 Calibrated current of 10,000 parts
 
-`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seeds 1, 2 and 3. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The error of every output from C·V/T is listed below.
+`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seeds 1, 2 and 3. These figures are the model's. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The error of every output from C·V/T is listed below.
 
 | Corner | Mean (%) | Sigma (%) | Worst (%) | Parts with every output within 5% | Codes |
 |---|---|---|---|---|---|
@@ -176,7 +176,7 @@ The transistor runs of Section 2 (30 samples, four outputs) give a mean of 1.19%
 
 ## 12 Trim logic testbench and reset test
 
-`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 91st clock edge, that CAP_RST and REP_EN are never high together, six restarts by CAL_EN and four resets in mid-search. It reported 0 failures. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs. With tests/faults/logic_wrong_level.patch applied in a copy, the testbench reported 1,054 failures.
+`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 91st clock edge, that CAP_RST and REP_EN are never high together, six restarts by CAL_EN and four resets in mid-search. It reported 0 failures. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs. These figures come from the RTL, which no process corner bears on, and the CI run of Section 8 gave the same. With tests/faults/logic_wrong_level.patch applied in a copy, by `signoff run signoff/pharb.toml --only faults` before that CI run, the testbench reported 1,054 failures.
 
 ## 13 Place and route of the trim logic
 
