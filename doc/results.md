@@ -104,7 +104,7 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run on a fresh clone of the project at commit 25e5aec, with the locked files beside it, an empty HOME and CI=true, and took 16 minutes 2 seconds on 8 cores. The 58 tests passed. signoff/pharb.toml ended SIGNOFF PASS, with lock, rebuilt, all 36 spec items and its three planted faults passing (the start-up kick left open, caught by startup; the replica group entered with 44 units, caught by model_replica_ratio at every corner; the bit cleared on the wrong comparator level, caught by logic_bench). signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and its layout fault passing. The spec check took 738 s and the faults 105 s. The docs were brought up to this run's figures in the commit after it.
+`bash .ci/run` was run on a fresh clone of the project at commit 25e5aec, with the locked files beside it, an empty HOME and CI=true, and took 16 minutes 2 seconds on 8 cores. The 58 tests passed. signoff/pharb.toml ended SIGNOFF PASS, with lock, rebuilt, all 36 spec items and its three planted faults passing (the start-up kick left open, caught by startup; the replica group entered with 44 units, caught by model_replica_ratio at every corner; the bit cleared on the wrong comparator level, caught by logic_bench). signoff/pharb_core.toml ended SIGNOFF PASS, with lock, drc, lvs, pex, spec and its layout fault passing. The spec check took 738 s and the faults 105 s. The docs were brought up to this run's figures in the commit after it. After a clean-up of the model, the gate-netlist writer and the plot collector that changed no figure, `bash .ci/run` was run again in the same way at commit d7f3627. It took 12 minutes 53 seconds, the 62 tests passed and both configurations ended SIGNOFF PASS, with every spec item and planted fault as before.
 
 ## 9 Crossings
 
