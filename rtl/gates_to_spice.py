@@ -2,7 +2,7 @@
 # ============================================================================
 # gates_to_spice.py    XSPICE digital netlist from the Yosys gate netlist
 # ============================================================================
-"""Write the synthesised trim logic as XSPICE digital gates and flops.
+"""Write the synthesised trim logic as XSPICE digital gates, flops and latches.
 
 The corner and mismatch benches simulate this netlist rather than the RTL
 in d_cosim, because d_cosim cannot abandon a rejected analog timestep and so
@@ -17,11 +17,13 @@ from pathlib import Path
 GATES = {"$_AND_": "pharb_and", "$_OR_": "pharb_or", "$_XOR_": "pharb_xor"}
 FLOPS = {"$_DFF_PN0_": ("reset", False), "$_DFF_PN1_": ("set", False),
          "$_DFF_NN0_": ("reset", True)}
+LATCHES = {"$_DLATCH_P_": False, "$_DLATCH_N_": True}
 
 # Port order of pharb_trim_logic, as pharb_trim_io connects it and as
 # spice/pharb_trim_cosim.spice defines it
-PORTS = ["clk", "rst_n", "cal_en", "cmp", *(f"code{bit}" for bit in range(7, -1, -1)),
-         "half", "cap_rst", "rep_en", "strobe", "done"]
+PORTS = ["clk", "rst_n", "cal_en", "cmp", *(f"en{bit}" for bit in range(4)),
+         *(f"ratio{bit}" for bit in range(8)), *(f"code{bit}" for bit in range(7, -1, -1)),
+         "half", "cap_rst", "rep_en", "strobe", "done", *(f"sub{bit}" for bit in range(16))]
 
 MODELS = """\
 .model pharb_and d_and      (rise_delay=0.2n fall_delay=0.2n input_load=1f)
@@ -30,6 +32,8 @@ MODELS = """\
 .model pharb_inv d_inverter (rise_delay=0.1n fall_delay=0.1n input_load=1f)
 .model pharb_dff d_dff      (clk_delay=0.3n set_delay=0.3n reset_delay=0.3n
 +                            rise_delay=0.1n fall_delay=0.1n ic=0)
+.model pharb_lat d_dlatch   (data_delay=0.2n enable_delay=0.2n set_delay=0.3n
++                            reset_delay=0.3n rise_delay=0.1n fall_delay=0.1n ic=0)
 """
 
 
@@ -81,6 +85,10 @@ def spice(module):
             set_node, reset_node = (clear, "null") if pin == "set" else ("null", clear)
             lines.append(f"af{number} {net(pins['D'])} {clock} {set_node} {reset_node} "
                          f"{net(pins['Q'])} null pharb_dff")
+        elif kind in LATCHES:
+            enable = inverse(net(pins["E"])) if LATCHES[kind] else net(pins["E"])
+            lines.append(f"al{number} {net(pins['D'])} {enable} null null "
+                         f"{net(pins['Q'])} null pharb_lat")
         else:
             raise NetlistError(f"cell {name} of type {kind} has no XSPICE model here")
     return lines
@@ -102,7 +110,7 @@ def main():
     text += lines
     text += [".ends pharb_trim_logic", "", MODELS]
     Path(args.out).write_text("\n".join(text))
-    print(f"{len(lines)} gates and flops written to {args.out}")
+    print(f"{len(lines)} gates, flops and latches written to {args.out}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ NGSPICE     ?= ngspice
 RTL_BUILD   := build/rtl
 GATES       := $(RTL_BUILD)/pharb_trim_gates.spice
 COSIM_LIB   := $(RTL_BUILD)/pharb_trim_cosim.so
-RTL_SOURCES := rtl/pharb_trim.sv rtl/pharb_trim_cosim.v
+RTL_SOURCES := rtl/pharb_clock_gate.sv rtl/pharb_trim.sv rtl/pharb_trim_cosim.v
 
 .PHONY: gates cosim
 gates: $(GATES)
@@ -16,7 +16,7 @@ cosim: $(COSIM_LIB)
 # ----------------------------------------------------------------------------
 # Gate netlist
 # ----------------------------------------------------------------------------
-$(GATES): rtl/pharb_trim.sv rtl/synth_gates.ys rtl/gates_to_spice.py rtl/rtl.mk
+$(GATES): rtl/pharb_clock_gate.sv rtl/pharb_trim.sv rtl/synth_gates.ys rtl/gates_to_spice.py rtl/rtl.mk
 	mkdir -p $(RTL_BUILD)
 	$(YOSYS) -q -l $(RTL_BUILD)/synth_gates.log rtl/synth_gates.ys
 	$(PYTHON) rtl/gates_to_spice.py --netlist $(RTL_BUILD)/pharb_trim_gates.json --out $@

@@ -4,14 +4,20 @@
 *
 * Verilator code built by make cosim. Its vector ports are wired MSB first
 * (rtl/pharb_trim_cosim.v). d_cosim cannot abandon a rejected analog
-* timestep, so an output change sent from one can be lost; the gate netlist
+* timestep, so an output change sent from one can be lost. The gate netlist
 * has no such hazard and runs every corner and mismatch bench.
 
-.subckt pharb_trim_logic CLK RST_N CAL_EN CMP B7 B6 B5 B4 B3 B2 B1 B0
-+ HALF CAP_RST REP_EN STROBE DONE
+.subckt pharb_trim_logic CLK RST_N CAL_EN CMP EN0 EN1 EN2 EN3
++ RATIO0 RATIO1 RATIO2 RATIO3 RATIO4 RATIO5 RATIO6 RATIO7
++ B7 B6 B5 B4 B3 B2 B1 B0 HALF CAP_RST REP_EN STROBE DONE
++ SUB0 SUB1 SUB2 SUB3 SUB4 SUB5 SUB6 SUB7 SUB8 SUB9 SUB10 SUB11 SUB12 SUB13
++ SUB14 SUB15
 
-alogic [CLK RST_N CAL_EN CMP]
-+      [B7 B6 B5 B4 B3 B2 B1 B0 HALF CAP_RST REP_EN STROBE DONE] trim_logic
+alogic [CLK RST_N CAL_EN CMP EN0 EN1 EN2 EN3
++       RATIO0 RATIO1 RATIO2 RATIO3 RATIO4 RATIO5 RATIO6 RATIO7]
++      [B7 B6 B5 B4 B3 B2 B1 B0 HALF CAP_RST REP_EN STROBE DONE
++       SUB0 SUB1 SUB2 SUB3 SUB4 SUB5 SUB6 SUB7 SUB8 SUB9 SUB10 SUB11 SUB12
++       SUB13 SUB14 SUB15] trim_logic
 
 .model trim_logic d_cosim simulation="$ROOT/build/rtl/pharb_trim_cosim.so"
 

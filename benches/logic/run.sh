@@ -13,8 +13,8 @@ mkdir -p "$work"
 python3 model/pharb_model.py vectors --out "$work/vectors.txt" >/dev/null || exit 1
 
 # Verilator bench
-if verilator --cc --exe --build --build-jobs 1 -Wall -Wno-fatal --Mdir "$work/obj" -o pharb_trim_tb \
-    rtl/pharb_trim.sv "$bench/pharb_trim_tb.cpp" >"$work/verilator.log" 2>&1; then
+if verilator --cc --exe --build --build-jobs 1 --top-module pharb_trim -Wall -Wno-fatal --Mdir "$work/obj" -o pharb_trim_tb \
+    rtl/pharb_clock_gate.sv rtl/pharb_trim.sv "$bench/pharb_trim_tb.cpp" >"$work/verilator.log" 2>&1; then
   "$work/obj/pharb_trim_tb" "$work/vectors.txt" | tee "$work/bench.log"
   [ "${PIPESTATUS[0]}" -eq 0 ] && grep -q '^failures = ' "$work/bench.log" || status=1
 else
@@ -24,7 +24,7 @@ fi
 
 # Icarus reset test
 if iverilog -g2012 -s pharb_trim_reset_tb -o "$work/reset.vvp" \
-    rtl/pharb_trim.sv "$bench/pharb_trim_reset_tb.sv" >"$work/iverilog.log" 2>&1; then
+    rtl/pharb_clock_gate.sv rtl/pharb_trim.sv "$bench/pharb_trim_reset_tb.sv" >"$work/iverilog.log" 2>&1; then
   vvp -n "$work/reset.vvp" | tee "$work/reset.log"
   [ "${PIPESTATUS[0]}" -eq 0 ] && grep -q '^unknown_outputs = ' "$work/reset.log" || status=1
 else
