@@ -3,6 +3,7 @@
 // ============================================================================
 
 #include "Vpharb_trim.h"
+#include "Vpharb_trim___024root.h"
 #include "verilated.h"
 
 #include <cstdio>
@@ -63,6 +64,39 @@ Slot slot_after(int edge) {
 
 bool is_compare(const Slot& slot) {
     return slot.bit >= 0 && slot.phase == RESET_CYCLES[slot.bit] + CHARGE_CYCLES;
+}
+
+// ----------------------------------------------------------------------------
+// Output settings
+// ----------------------------------------------------------------------------
+
+constexpr int OUTPUTS = 4;
+
+// Sub-groups on for ratio codes 00, 01, 10 and 11
+constexpr int SUB_GROUPS[4] = {2, 3, 4, 1};
+
+// A fall of CAL_EN after DONE reaches the edge flop on the third edge after
+// it, which the gate lets through. From the fourth edge the clock is stopped.
+constexpr int GATE_QUIET_EDGES = SYNC_EDGES + 2;
+
+struct Setting {
+    int en;
+    int ratio;
+};
+
+int decode(const Setting& setting) {
+    int sub = 0;
+    for (int output = 0; output < OUTPUTS; ++output) {
+        if (!(setting.en >> output & 1)) continue;
+        int groups = SUB_GROUPS[setting.ratio >> (2 * output) & 3];
+        for (int group = 0; group < groups; ++group) sub |= 1 << (4 * output + group);
+    }
+    return sub;
+}
+
+// A spread of settings, from a scenario's own number
+Setting setting_from(size_t seed) {
+    return {static_cast<int>((seed * 7 + 3) % 16), static_cast<int>((seed * 151 + 17) % 256)};
 }
 
 // ----------------------------------------------------------------------------
@@ -136,6 +170,8 @@ class Bench {
         dut_->rst_n  = 1;
         dut_->cal_en = 0;
         dut_->cmp    = 0;
+        dut_->en     = 0;
+        dut_->ratio  = 0;
         dut_->eval();
     }
 
@@ -156,14 +192,29 @@ class Bench {
     }
 
     void set_cal_en(bool level) {
+        if (dut_->cal_en != level) quiet_edges_ = 0;
         dut_->cal_en = level;
         dut_->eval();
     }
 
+    // Reset clears busy at once, so the settings follow the pins
     void set_rst_n(bool level) {
         dut_->rst_n = level;
         dut_->eval();
+        if (!level) searching_ = false;
+        quiet_edges_ = 0;
+        check_sub("at a reset edge");
     }
+
+    // New pins, with no clock edge
+    void set_setting(const Setting& setting) {
+        dut_->en    = setting.en;
+        dut_->ratio = setting.ratio;
+        dut_->eval();
+        check_sub("after a pin change");
+    }
+
+    Setting pins() const { return {dut_->en, dut_->ratio}; }
 
     void begin(Calibration* calibration) {
         active_           = calibration;
@@ -194,6 +245,13 @@ class Bench {
         active_ = nullptr;
     }
 
+    // Outputs that must hold while the clock is stopped
+    void expect_held(Checker& checker, int code, const char* when) {
+        checker.expect("held with the clock stopped", dut_->code == code && dut_->done && dut_->half,
+                       std::string(when) + format(": code %ld done %ld half %ld", dut_->code,
+                                                  dut_->done, dut_->half));
+    }
+
     void expect_reset_values(Checker& checker, const char* when) {
         std::string detail = std::string(when) +
             format(": code %ld half %ld cap_rst %ld", dut_->code, dut_->half, dut_->cap_rst) +
@@ -205,16 +263,41 @@ class Bench {
 
     int edge() const { return active_ ? active_->edge : -1; }
 
+    int code() const { return dut_->code; }
+
   private:
     void after_rise() {
+        ++quiet_edges_;
+        if (active_) {
+            int edge = active_->edge + 1;
+            if (edge == SYNC_EDGES && !searching_) {
+                searching_ = true;
+                held_      = pins();
+            } else if (edge == DONE_EDGE) {
+                searching_   = false;
+                quiet_edges_ = 0;
+            }
+        }
         check_switches();
-        if (!active_) return;
+        check_sub("after a rising edge");
+
+        bool gclk = dut_->rootp->pharb_trim__DOT__gclk;
+        if (!active_) {
+            idle_.expect("clock gated when idle", searching_ || !gclk || quiet_edges_ < GATE_QUIET_EDGES,
+                         format("gated clock high %ld edges after the last change", quiet_edges_));
+            idle_.report();
+            return;
+        }
 
         auto& cal   = *active_;
         auto& check = cal.checker;
         int edge    = ++cal.edge;
         Slot slot   = slot_after(edge);
         Slot before = slot_after(edge - 1);
+
+        if (edge > DONE_EDGE) {
+            check.expect("clock gated after done", !gclk, format("gated clock high at edge %ld", edge));
+        }
 
         if (dut_->done && !cal.last_done) {
             if (++cal.done_rises == 1) cal.done_edge = edge;
@@ -244,6 +327,7 @@ class Bench {
 
     void after_fall() {
         check_switches();
+        check_sub("after a falling edge");
 
         // Comparator decides on the rising strobe and holds its answer
         bool strobe = dut_->strobe;
@@ -267,6 +351,17 @@ class Bench {
         }
     }
 
+    // Sub-group switches against the decode of the setting in force
+    void check_sub(const char* when) {
+        Setting setting = searching_ ? held_ : pins();
+        int expected    = decode(setting);
+        Checker& checker = active_ ? active_->checker : idle_;
+        checker.expect("sub decode", dut_->sub == expected,
+                       std::string(when) + format(", edge %ld: sub %04lx, expected %04lx", edge(),
+                                                  dut_->sub, expected));
+        if (!active_) idle_.report();
+    }
+
     void check_switches() {
         bool both = dut_->cap_rst && dut_->rep_en;
         Checker& checker = active_ ? active_->checker : idle_;
@@ -281,6 +376,9 @@ class Bench {
     Checker idle_{"idle"};
     double target_    = 0.0;
     bool last_strobe_ = false;
+    bool searching_   = false;
+    Setting held_{0, 0};
+    long quiet_edges_ = 0;
 };
 
 // ----------------------------------------------------------------------------
@@ -353,12 +451,69 @@ int main(int argc, char** argv) {
     bench.expect_reset_values(power_up, "after release");
     power_up.report();
 
-    // Every vector from a CAL_EN edge
+    // Every vector from a CAL_EN edge, with new settings in mid-search
     for (size_t index = 0; index < vectors.size(); ++index) {
         Calibration calibration(label("vector", index, vectors[index]), vectors[index].target,
                                 vectors[index].code);
+        bench.set_setting(setting_from(index));
         bench.begin(&calibration);
+        int change_edge = SYNC_EDGES + static_cast<int>(index * 29 % (DONE_EDGE - SYNC_EDGES));
+        while (bench.edge() < change_edge) bench.cycle();
+        bench.set_setting(setting_from(index + vectors.size()));
         bench.finish();
+    }
+
+    // One ratio code or one enable changed in mid-search, down to the last
+    // cycle before DONE
+    const int change_edges[] = {SYNC_EDGES, 40, DONE_EDGE - 1};
+    for (size_t n = 0; n < sizeof change_edges / sizeof change_edges[0]; ++n) {
+        for (int output = 0; output < OUTPUTS; ++output) {
+            for (bool enable : {false, true}) {
+                size_t index = (n * 41 + output * 13 + enable) % vectors.size();
+                char kind[80];
+                std::snprintf(kind, sizeof kind, "%s of output %d changed at edge %d, vector",
+                              enable ? "enable" : "ratio", output, change_edges[n]);
+                Calibration calibration(label(kind, index, vectors[index]), vectors[index].target,
+                                        vectors[index].code);
+                Setting setting{0xf, static_cast<int>(index * 89 % 256)};
+                bench.set_setting(setting);
+                bench.begin(&calibration);
+                while (bench.edge() < change_edges[n]) bench.cycle();
+                if (enable) setting.en ^= 1 << output;
+                else        setting.ratio ^= (1 + n % 3) << (2 * output);
+                bench.set_setting(setting);
+                bench.finish();
+            }
+        }
+    }
+
+    // Settings changed after DONE, with the clock running and then stopped
+    for (size_t n = 0; n < 4; ++n) {
+        size_t index = (n * 173 + 29) % vectors.size();
+        Calibration calibration(label("settings after done, vector", index, vectors[index]),
+                                vectors[index].target, vectors[index].code);
+        bench.set_setting(setting_from(n + 2000));
+        bench.begin(&calibration);
+        while (bench.edge() < DONE_EDGE) bench.cycle();
+        for (size_t step = 0; step < 3; ++step) {
+            bench.set_setting(setting_from(n * 3 + step + 3000));
+            bench.cycle();
+        }
+
+        Checker stopped(label("settings with the clock stopped, vector", index, vectors[index]));
+        int code = bench.code();
+        for (size_t step = 0; step < 16; ++step) {
+            Setting setting = setting_from(n * 16 + step + 4000);
+            if (step % 2) setting.en = bench.pins().en;
+            bench.set_setting(setting);
+            bench.expect_held(stopped, code, "after a pin change");
+        }
+        stopped.report();
+        bench.finish();
+
+        // Idle with CAL_EN low, the clock again stopped
+        for (size_t step = 0; step < 4; ++step) bench.set_setting(setting_from(n * 4 + step + 5000));
+        bench.cycles(GATE_QUIET_EDGES + 2);
     }
 
     // CAL_EN dropped and raised again mid-search, counted from the second edge.
@@ -371,9 +526,12 @@ int main(int argc, char** argv) {
         Calibration interrupted(label("restart, first search, vector", first, vectors[first]),
                                 vectors[first].target, vectors[first].code);
         bench.begin(&interrupted);
-        while (bench.edge() < restart_edges[n]) bench.cycle();
+        while (bench.edge() < restart_edges[n] - 1) bench.cycle();
+        bench.set_setting(setting_from(n + 6000));
+        bench.cycle();
         bench.abandon();
         bench.set_cal_en(false);
+        bench.set_setting(setting_from(n + 7000));
         bench.cycles(1 + n % 2);
 
         Calibration restarted(label("restart, second search, vector", second, vectors[second]),
@@ -389,8 +547,10 @@ int main(int argc, char** argv) {
         size_t second = (n * 53 + 200) % vectors.size();
         Calibration interrupted(label("reset, first search, vector", first, vectors[first]),
                                 vectors[first].target, vectors[first].code);
+        bench.set_setting(setting_from(n + 8000));
         bench.begin(&interrupted);
         while (bench.edge() < reset_edges[n]) bench.cycle();
+        bench.set_setting(setting_from(n + 9000));
         bench.abandon();
 
         Checker reset(label("reset at edge", reset_edges[n], vectors[first]));
@@ -399,6 +559,7 @@ int main(int argc, char** argv) {
         bench.expect_reset_values(reset, "at assertion");
         for (size_t held = 0; held < 1 + n % 2; ++held) {
             bench.cycle();
+            bench.set_setting(setting_from(n * 2 + held + 10000));
             bench.expect_reset_values(reset, "in reset");
         }
         bench.set_rst_n(true);
