@@ -29,15 +29,28 @@ VDH   dh   0 0.4
 * Mirror side idle
 * ----------------------------------------------------------------------------
 * Gates at VDD, drains held at mid-supply
-VDM   dm   0 {vdd/2}
-VLNA  dlna 0 {vdd/2}
-VMIX  dmix 0 {vdd/2}
-VVCO  dvco 0 {vdd/2}
-VBB   dbb  0 {vdd/2}
-VREP  drep 0 {vdd/2}
-VDC   dc   0 {vdd/2}
+VDM    dm    0 {vdd/2}
+VLNA0  dlna0 0 {vdd/2}
+VLNA1  dlna1 0 {vdd/2}
+VLNA2  dlna2 0 {vdd/2}
+VLNA3  dlna3 0 {vdd/2}
+VMIX0  dmix0 0 {vdd/2}
+VMIX1  dmix1 0 {vdd/2}
+VMIX2  dmix2 0 {vdd/2}
+VMIX3  dmix3 0 {vdd/2}
+VVCO0  dvco0 0 {vdd/2}
+VVCO1  dvco1 0 {vdd/2}
+VVCO2  dvco2 0 {vdd/2}
+VVCO3  dvco3 0 {vdd/2}
+VBB0   dbb0  0 {vdd/2}
+VBB1   dbb1  0 {vdd/2}
+VBB2   dbb2  0 {vdd/2}
+VBB3   dbb3  0 {vdd/2}
+VREP   drep  0 {vdd/2}
+VDC    dc    0 {vdd/2}
 
-XCORE vdd 0 vbn vdd db d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna dmix dvco dbb drep dc
+XCORE vdd 0 vbn vdd db d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2 dlna3
++     dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc
 +     pharb_core
 
 .control

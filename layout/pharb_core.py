@@ -96,6 +96,7 @@ def box(layer_shapes, left, bottom, right, top):
 class Unit:
     cell: db.Cell
     width: int
+    height: int
     pitch_x: int
     drain_stub: tuple
     gate_stub: tuple
@@ -152,7 +153,7 @@ def draw_unit(layout, name, width, length, pfet):
     # One micron past the diffusion leaves 360 from the poly head to the
     # next unit's poly (poly.2 asks 210) and 400 in met1.
     pitch_x = width + 1000
-    return Unit(cell, width, pitch_x, drain_stub, gate_stub, source_pad, drain_pad, gate_pad)
+    return Unit(cell, width, height, pitch_x, drain_stub, gate_stub, source_pad, drain_pad, gate_pad)
 
 
 # ============================================================================
@@ -185,6 +186,7 @@ class Array:
     rail: str
     gate: str
     shield: bool = False   # the gate track and the gates lie under rail metal
+    packed: bool = False   # a row's drain tracks are stacked from the groups it holds
     unit: Unit | None = None
     pitch_y: int = 0
     slots: dict = field(default_factory=dict)   # (row, column) inner: (group, position)
@@ -195,9 +197,10 @@ NFET_FULL = [Group("diode", 592, "VBN"), Group("base", 544, "DB"),
              Group("bit2", 32, "D2", near_centre=True), Group("bit3", 64, "D3", near_centre=True),
              Group("bit4", 128, "D4"), Group("bit5", 256, "D5"),
              Group("bit6", 512, "D6"), Group("bit7", 1024, "D7"), Group("half", 4, "DH", near_centre=True)]
-PFET_FULL = [Group("master", 48, "DM"), Group("lna", 48, "DLNA"), Group("mix", 48, "DMIX"),
-             Group("vco", 48, "DVCO"), Group("bb", 48, "DBB"), Group("replica", 48, "DREP"),
-             Group("copy", 4, "DC", near_centre=True)]
+OUTPUTS   = ("lna", "mix", "vco", "bb")
+PFET_FULL = ([Group("master", 48, "DM")]
+             + [Group(f"{output}{part}", 24, f"D{output.upper()}{part}") for output in OUTPUTS for part in range(4)]
+             + [Group("replica", 48, "DREP"), Group("copy", 4, "DC", near_centre=True)])
 
 
 def arrays(small):
@@ -205,9 +208,9 @@ def arrays(small):
         nfet = [Group(one.name, 4, one.drain, near_centre=one.near_centre) for one in NFET_FULL]
         pfet = [Group(one.name, 4, one.drain, one.near_centre) for one in PFET_FULL]
         return (Array("nfet", False, 8, 6, nfet, "VSS", "VBN", shield=True),
-                Array("pfet", True, 6, 6, pfet, "VDD", "VBP"))
+                Array("pfet", True, 10, 8, pfet, "VDD", "VBP", packed=True))
     return (Array("nfet", False, 64, 50, NFET_FULL, "VSS", "VBN", shield=True),
-            Array("pfet", True, 20, 16, PFET_FULL, "VDD", "VBP"))
+            Array("pfet", True, 10, 50, PFET_FULL, "VDD", "VBP", packed=True))
 
 
 def deal(array):
@@ -260,6 +263,12 @@ def centroids(array):
 # one met2 track a net: the gate, then each group's drain. A unit reaches its tracks through met1 stubs over its own area.
 # Rails and tracks run on past the array to the met3 straps at both edges.
 #
+# The pfet array has 19 drains, and a track for each over every row would
+# set a row pitch of 9.9 um against 3.7 um. Its tracks are packed instead:
+# a row stacks the gate and then the drains of the groups it holds, at most
+# one for each column of its half, so a net's track moves from row to row
+# and each strap takes it where it lies.
+#
 # A drain track is drawn only in the rows that hold its group. Every step of
 # the search moves the switched drain tracks between OUT and DUMP, about
 # 45 mV apart at the slow cold corner, and the charge lands on the master,
@@ -279,9 +288,15 @@ def track_nets(array):
     return list(dict.fromkeys(nets))
 
 
-def track_places(array):
-    gate, *others = track_nets(array)
-    first, pitch = (SHIELDED_DRAIN, DRAIN_PITCH) if array.shield else (FIRST_TRACK + TRACK_PITCH, TRACK_PITCH)
+def drain_tracks(array):
+    """The first drain track's centre and the drain track pitch."""
+    return (SHIELDED_DRAIN, DRAIN_PITCH) if array.shield else (FIRST_TRACK + TRACK_PITCH, TRACK_PITCH)
+
+
+def track_places(array, row):
+    """Track centres of an inner row, above the row's base."""
+    gate, *others = row_nets(array, row) if array.packed else track_nets(array)
+    first, pitch = drain_tracks(array)
     return {gate: FIRST_TRACK, **{net: first + index * pitch for index, net in enumerate(others)}}
 
 
@@ -298,8 +313,18 @@ def shield_span():
 
 
 def row_pitch(array):
-    last = max(track_places(array).values())
-    return (last + VIA1_SIZE // 2 + VIA1_END + M1_SPACE - RAIL_BOTTOM + 99) // 100 * 100
+    # Mirror images share a row, so a packed row holds the groups of at
+    # most half its columns.
+    drains = len(track_nets(array)) - 1
+    if array.packed:
+        drains = min(drains, array.columns // 2)
+    first, pitch = drain_tracks(array)
+    last = first + (drains - 1) * pitch if drains else FIRST_TRACK
+    tracks = last + VIA1_SIZE // 2 + VIA1_END + M1_SPACE - RAIL_BOTTOM
+
+    # The next row's tap strip keeps the same gap to the diffusion as its own
+    devices = array.unit.height + 2 * TAP_GAP + TAP_HEIGHT
+    return (max(tracks, devices) + 99) // 100 * 100
 
 
 def via1(shapes, x, y):
@@ -317,7 +342,6 @@ def draw_array(layout, top, array, origin_x, origin_y):
     layers = (NWELL, TAP, NSDM, PSDM, LICON, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3, MET3_LABEL)
     shapes = {layer: top.shapes(layout.layer(*layer)) for layer in layers}
     nets = track_nets(array)
-    track_y = track_places(array)
     all_rows, all_columns = array.rows + 2, array.columns + 2
     pitch_x, pitch_y = unit.pitch_x, array.pitch_y
 
@@ -351,6 +375,7 @@ def draw_array(layout, top, array, origin_x, origin_y):
     # Units and their stubs
     drawn = {}
     for row in range(all_rows):
+        track_y = track_places(array, row) if 0 < row <= array.rows else {}
         for column in range(all_columns):
             x, y = origin_x + column * pitch_x, origin_y + row * pitch_y
             top.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(db.Vector(x, y))))
@@ -363,6 +388,7 @@ def draw_array(layout, top, array, origin_x, origin_y):
     # Tracks over the inner rows
     for row in range(1, array.rows + 1):
         base = origin_y + row * pitch_y
+        track_y = track_places(array, row)
         for net in row_nets(array, row):
             centre = base + track_y[net]
             box(shapes[MET2], wire_left, centre - TRACK // 2, wire_right, centre + TRACK // 2)
@@ -388,7 +414,7 @@ def draw_array(layout, top, array, origin_x, origin_y):
             else:
                 for row in range(1, array.rows + 1):
                     if net in row_nets(array, row):
-                        via2(shapes, centre, origin_y + row * pitch_y + track_y[net])
+                        via2(shapes, centre, origin_y + row * pitch_y + track_places(array, row)[net])
             if side == "left":
                 text = db.Text(net, db.Trans(db.Vector(centre, (strap_bottom + strap_top) // 2)))
                 shapes[MET3_LABEL].insert(text)

@@ -66,7 +66,7 @@ XCOPY  DC   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58
 * ----------------------------------------------------------------------------
 * Dummies
 * ----------------------------------------------------------------------------
-* Ring units of each array, tied off
+* Ring and filler units of each array, tied off
 XDUMN  VSS  VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=252  mult=252
 XDUMP  VDD  VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=140  mult=140
 

@@ -12,10 +12,10 @@ merge_extracted = load_script("merge_extracted", "layout/merge_extracted.py")
 MergeError = merge_extracted.MergeError
 
 
-def merged_lines(tmp_path, extracted="extracted.spice"):
+def merged_lines(tmp_path, extracted="extracted.spice", cell="tiny", schematic=CASES / "schematic.spice"):
     out = tmp_path / "merged.spice"
-    status = merge_extracted.main(["--cell", "tiny",
-                                   "--schematic", str(CASES / "schematic.spice"),
+    status = merge_extracted.main(["--cell", cell,
+                                   "--schematic", str(schematic),
                                    "--extracted", str(CASES / extracted),
                                    "--out", str(out)])
     assert status == 0
@@ -79,6 +79,46 @@ def test_inner_net_is_renamed_in_the_wiring(tmp_path):
     assert "Cw2 DB VBN 0.5f" in lines
 
 
+def test_sub_groups_of_one_output_stay_apart(tmp_path):
+    lines = merged_lines(tmp_path, "split_extracted.spice", "split", CASES / "split_schematic.spice")
+    assert lines[1] == ".subckt split VDD VBP DM DQ0 DQ1"
+    for name, drain, units in (("XMAST", "DM", "4"), ("XQ0", "DQ0", "2"), ("XQ1", "DQ1", "2")):
+        nodes, values = device(lines, name)
+        assert nodes == [drain, "VBP", "VDD", "VDD"]
+        assert values["m"] == values["mult"] == units
+    assert device(lines, "XDUMP")[1]["m"] == "2"
+    assert "Cw0 DQ0 DQ1 0.8f" in lines
+
+
+def test_core_schematic_merges_back_by_group(tmp_path):
+    # Every group of the core, drawn as its units with every second one
+    # written source first, must come back as the schematic's devices.
+    schematic = ROOT / "spice" / "pharb_core.spice"
+    core = merge_extracted.read_subcircuit(schematic, "pharb_core")
+    lines = [f".subckt pharb_core {' '.join(core.ports)}"]
+    for wanted in core.devices:
+        drain, gate, source, body = wanted.nodes
+        for unit in range(round(wanted.values["m"])):
+            nodes = (drain, gate, source, body) if unit % 2 == 0 else (source, gate, drain, body)
+            lines.append(f"X{len(lines)} {' '.join(nodes)} {wanted.model} w={wanted.values['w']:g} l={wanted.values['l']:g}")
+    lines += [".ends pharb_core", ""]
+    extracted = tmp_path / "core.spice"
+    extracted.write_text("\n".join(lines))
+
+    out = tmp_path / "merged.spice"
+    assert merge_extracted.main(["--schematic", str(schematic), "--extracted", str(extracted), "--out", str(out)]) == 0
+    merged = out.read_text().splitlines()
+    ports = merged[1].split()[2:]
+    assert ports == core.ports
+    drains = [f"D{output}{part}" for output in ("LNA", "MIX", "VCO", "BB") for part in range(4)]
+    assert set(drains) <= set(ports)
+    for wanted in core.devices:
+        nodes, values = device(merged, wanted.name)
+        assert nodes == wanted.nodes
+        assert float(values["m"]) == wanted.values["m"]
+    assert [device(merged, f"X{drain[1:]}")[1]["m"] for drain in drains] == ["24"] * 16
+
+
 def test_capacitance_is_summed_over_distinct_nets():
     lines = ["Cw0 A B 2f", "Cw1 A A 5f", "Cw2 B C 1p"]
     assert merge_extracted.capacitance(lines) == pytest.approx(1.002e-12)
@@ -102,4 +142,15 @@ def test_faulty_extraction_fails(tmp_path, capsys, case, message):
                                    "--out", str(tmp_path / "merged.spice")])
     assert status == 1
     assert message in capsys.readouterr().err
+    assert not (tmp_path / "merged.spice").exists()
+
+
+def test_unit_on_a_sibling_drain_fails(tmp_path, capsys):
+    # One unit of XQ1 is wired to the drain of XQ0
+    status = merge_extracted.main(["--cell", "split",
+                                   "--schematic", str(CASES / "split_schematic.spice"),
+                                   "--extracted", str(CASES / "split_crossed.spice"),
+                                   "--out", str(tmp_path / "merged.spice")])
+    assert status == 1
+    assert "XQ0 has 3 drawn units, and the schematic 2" in capsys.readouterr().err
     assert not (tmp_path / "merged.spice").exists()
