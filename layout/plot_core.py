@@ -11,8 +11,8 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "68/20", "70/20"}
-WIDTH  = 1100
-HEIGHT = 800
+WIDTH  = 880
+HEIGHT = 820
 
 
 def main():
