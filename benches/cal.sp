@@ -8,6 +8,8 @@ PHARB calibration at power-up with the trim logic acting
 .include ../spice/pharb_trim_io.spice
 .include ../spice/pharb_top.spice
 .include common.spice
+
+.param ratio_steps = 0
 .include calibration.spice
 
 .end

@@ -19,20 +19,37 @@ VCAL   cals   0 PULSE(0 {vdd} {tcal} 1n 1n 1 2)
 RCAL   cals   calen 1k
 VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
-VEN    ens    0 {vdd}
-REN    ens    en 1k
 * Window length 8/fclk, clock period and run times, carried as voltages for
 * the control block
 VTW    tw     0 {8/fclk}
 VTC    tclk   0 {1/fclk}
 VTE    tcal   0 {tcal}
-VTS    tstop  0 {tcal + 8u}
+VTS    tstop  0 {ratio_steps > 0 ? tstep + 7.5u : tcal + 8u}
+VRS    rsteps 0 {ratio_steps}
+VTR    tstep  0 {tstep}
+
+* ----------------------------------------------------------------------------
+* Output pins
+* ----------------------------------------------------------------------------
+* Every output is enabled at ratio 1 through the calibration. With
+* ratio_steps set, all four step together after DONE through ratios 0.5, 1.5
+* and 2, 2 us apart, and are then disabled at ratio 2.
+.param tstep = {tcal + 100/fclk + 2.5u}
+.param rhigh = {ratio_steps > 0 ? vdd : 0}
+.param eoff  = {ratio_steps > 0 ? 0 : vdd}
+VEN    ens    0 PWL(0 {vdd} {tstep + 6u} {vdd} {tstep + 6u + 1n} {eoff})
+REN    ens    en 1k
+VR0    r0s    0 PWL(0 0 {tstep} 0 {tstep + 1n} {rhigh} {tstep + 4u} {rhigh} {tstep + 4u + 1n} 0)
+RR0    r0s    r0 1k
+VR1    r1s    0 PWL(0 0 {tstep} 0 {tstep + 1n} {rhigh} {tstep + 2u} {rhigh} {tstep + 2u + 1n} 0
++                   {tstep + 4u} 0 {tstep + 4u + 1n} {rhigh})
+RR1    r1s    r1 1k
 
 * ----------------------------------------------------------------------------
 * PHARB and loads
 * ----------------------------------------------------------------------------
-XTOP vdd 0 clk rstn calen vref en en en en done t0 t1 t2 t3 t4 t5 t6 t7
-+    ilna imix ivco ibb pharb_top
+XTOP vdd 0 clk rstn calen vref en en en en r0 r1 r0 r1 r0 r1 r0 r1 done
++    t0 t1 t2 t3 t4 t5 t6 t7 ilna imix ivco ibb pharb_top
 VLNA  ilna nlna 0
 VMIX  imix nmix 0
 VVCO  ivco nvco 0
@@ -45,6 +62,7 @@ XLBB  nbb  0 bench_load
 .save v(vdd) v(clk) v(calen) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 +     i(vdd) i(vlna) i(vmix) i(vvco) i(vbb) v(tw) v(tclk) v(vrefs) v(tcal) v(tstop)
 +     v(xtop.xa.vcap) v(vref) v(xtop.strobe) v(xtop.cap_rst) v(xtop.rep_en)
++     v(rsteps) v(tstep) v(en) v(r0) v(r1)
 
 .control
 op
@@ -118,4 +136,59 @@ print untrimmed_pct
 let untrimmed_pct = 100 * abs(i0_bb - i_target) / i_target
 print untrimmed_pct
 print cycles code c_pf target_ua idd_ua err_lna_pct err_mix_pct err_vco_pct err_bb_pct
+
+* Ratio steps
+* Each ratio is read from 1 us after its step, and the supply at ratio 2
+* with the outputs enabled and then disabled.
+if v(rsteps)[0] > 0.5
+  let t_step = v(tstep)[0]
+  let ratio_error_pct = 0
+  foreach out lna mix vco bb
+    let error = abs(err_{$out}_pct)
+    if error > ratio_error_pct
+      let ratio_error_pct = error
+    end
+  end
+  foreach step 0 2 4
+    let t_from = t_step + $step * 1e-6 + 1u
+    let t_to = t_from + 0.5u
+    meas tran r_lna avg i(vlna) from=$&t_from to=$&t_to
+    meas tran r_mix avg i(vmix) from=$&t_from to=$&t_to
+    meas tran r_vco avg i(vvco) from=$&t_from to=$&t_to
+    meas tran r_bb  avg i(vbb)  from=$&t_from to=$&t_to
+    let ratio = 0.5
+    if $step = 2
+      let ratio = 1.5
+    end
+    if $step = 4
+      let ratio = 2
+    end
+    let err_lna_x{$step} = 100 * (r_lna - ratio * i_target) / (ratio * i_target)
+    let err_mix_x{$step} = 100 * (r_mix - ratio * i_target) / (ratio * i_target)
+    let err_vco_x{$step} = 100 * (r_vco - ratio * i_target) / (ratio * i_target)
+    let err_bb_x{$step}  = 100 * (r_bb  - ratio * i_target) / (ratio * i_target)
+    print ratio err_lna_x{$step} err_mix_x{$step} err_vco_x{$step} err_bb_x{$step}
+    foreach out lna mix vco bb
+      let error = abs(err_{$out}_x{$step})
+      if error > ratio_error_pct
+        let ratio_error_pct = error
+      end
+    end
+  end
+  print ratio_error_pct
+
+  let t_from = t_step + 5.5u
+  let t_to = t_step + 5.9u
+  meas tran idd_on avg i(vdd) from=$&t_from to=$&t_to
+  meas tran iout_on avg i_outputs from=$&t_from to=$&t_to
+  let t_from = t_step + 7u
+  let t_to = t_step + 7.4u
+  meas tran idd_off avg i(vdd) from=$&t_from to=$&t_to
+  meas tran iout_off avg i_outputs from=$&t_from to=$&t_to
+  let idd_ratio_ua = (-idd_on - iout_on) * 1e6
+  let off_signed_ua = (-idd_off - (-idd_on - iout_on)) * 1e6
+  let off_ua = abs(off_signed_ua)
+  let iout_off_na = iout_off * 1e9
+  print idd_ratio_ua off_ua off_signed_ua iout_off_na
+end
 .endc

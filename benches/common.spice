@@ -47,6 +47,19 @@ REN    VDD EN     1k
 .ends bench_idle
 
 * ----------------------------------------------------------------------------
+* Static output ratio
+* ----------------------------------------------------------------------------
+* Sub-group lines 1 to 3 of every output for 1, 2 or 4 sub-groups (ratio 0.5,
+* 1 or 2), with sub-group 0 on the enable. RATIO carries the ratio as a
+* level for the control block.
+.subckt bench_ratio VSS S1 S2 S3 RATIO subgroups=2
+VS1    S1    VSS {subgroups > 1 ? vdd : 0}
+VS2    S2    VSS {subgroups > 2 ? vdd : 0}
+VS3    S3    VSS {subgroups > 3 ? vdd : 0}
+VRATIO RATIO VSS {subgroups / 2}
+.ends bench_ratio
+
+* ----------------------------------------------------------------------------
 * Output load
 * ----------------------------------------------------------------------------
 * A diode-connected nfet as the next stage's bias input, about 0.65 V at 20 uA

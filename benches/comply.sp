@@ -23,9 +23,16 @@ VHALF  halfin 0 {vdd}
 XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 
 * ----------------------------------------------------------------------------
+* Output ratio
+* ----------------------------------------------------------------------------
+.param subgroups = 2
+XRATIO 0 s1 s2 s3 ratio bench_ratio subgroups={subgroups}
+
+* ----------------------------------------------------------------------------
 * PHARB and loads
 * ----------------------------------------------------------------------------
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half en en en en
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
++  en s1 s2 s3 en s1 s2 s3 en s1 s2 s3 en s1 s2 s3
 +  ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
 VPIN  ilna 0 0.2
@@ -42,7 +49,7 @@ let t_window = v(tw)[0]
 let v_ref = v(vrefs)[0]
 let v_top = v(vdd)[0] - 0.6
 let c_mim = @c.xa.xrep.xcal.c1[capacitance]
-let i_target = c_mim * v_ref / t_window
+let i_target = v(ratio)[0] * c_mim * v_ref / t_window
 let iout = i(vmix)
 let k = 0
 while k < 254
@@ -62,8 +69,8 @@ set v_top = $&v_top
 * Margins of the LNA path at the top of the range
 alter vpin dc = v_top
 op
-let lna_mirror_margin_mv = 1000 * (abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[vdsat]))
-let lna_cascode_margin_mv = 1000 * (abs(@m.xa.xout.xclna.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xout.xclna.msky130_fd_pr__pfet_01v8[vdsat]))
+let lna_mirror_margin_mv = 1000 * (abs(@m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[vdsat]))
+let lna_cascode_margin_mv = 1000 * (abs(@m.xa.xout.xclna0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xout.xclna0.msky130_fd_pr__pfet_01v8[vdsat]))
 
 * Output sweep
 dc vpin 0.2 $v_top 0.01

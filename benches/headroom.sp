@@ -25,8 +25,10 @@ XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 * PHARB with outputs at the top of the range
 * ----------------------------------------------------------------------------
 * The pins sit at VDD - 0.6 V, which leaves the output cascodes the least
-* room.
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half en en en en
+* room. Every output runs at ratio 2, so every sub-group conducts and is
+* judged. Each carries the same current at every ratio.
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
++  en en en en en en en en en en en en en en en en
 +  ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
 VLNA  ilna 0 {vdd-0.6}
@@ -52,7 +54,7 @@ foreach code 0 128 255
     print hr_{$dev}_c{$code}_mv
   end
 
-  foreach dev mast lna mix vco bb rep copy
+  foreach dev mast rep copy lna0 lna1 lna2 lna3 mix0 mix1 mix2 mix3 vco0 vco1 vco2 vco3 bb0 bb1 bb2 bb3
     let hr_this = 1000 * (abs(@m.xa.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
     if hr_this < hr_local
       let hr_local = hr_this
@@ -61,7 +63,7 @@ foreach code 0 128 255
     print hr_{$dev}_c{$code}_mv
   end
 
-  foreach dev cm clna cmix cvco cbb crep
+  foreach dev cm crep clna0 clna1 clna2 clna3 cmix0 cmix1 cmix2 cmix3 cvco0 cvco1 cvco2 cvco3 cbb0 cbb1 cbb2 cbb3
     let hr_this = 1000 * (abs(@m.xa.xout.x{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xout.x{$dev}.msky130_fd_pr__pfet_01v8[vdsat]))
     if hr_this < hr_local
       let hr_local = hr_this

@@ -24,9 +24,16 @@ VHALF  halfin 0 {vdd}
 XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 
 * ----------------------------------------------------------------------------
+* Output ratio
+* ----------------------------------------------------------------------------
+.param subgroups = 2
+XRATIO 0 s1 s2 s3 ratio bench_ratio subgroups={subgroups}
+
+* ----------------------------------------------------------------------------
 * PHARB and loads
 * ----------------------------------------------------------------------------
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half en en en en
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
++  en s1 s2 s3 en s1 s2 s3 en s1 s2 s3 en s1 s2 s3
 +  ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
 VLNA  ilna nlna 0
@@ -43,7 +50,7 @@ dc vcode 0 255 1
 let t_window = v(tw)[0]
 let v_ref = v(vrefs)[0]
 let c_mim = @c.xa.xrep.xcal.c1[capacitance]
-let i_target = c_mim * v_ref / t_window
+let i_target = v(ratio)[0] * c_mim * v_ref / t_window
 let iout = i(vlna)
 let k = 0
 while k < 254
@@ -64,7 +71,7 @@ op
 let i_lna = i(vlna)
 let i_mix = i(vmix)
 let pair_pct = 200 * (i_lna - i_mix) / (i_lna + i_mix)
-let gm_id_mirror = @m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xa.xcore.xlna.msky130_fd_pr__pfet_01v8[id])
+let gm_id_mirror = @m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[id])
 let i_lna_ua = i_lna * 1e6
 let code = dc1.code
 print pair_pct gm_id_mirror i_lna_ua code

@@ -4,7 +4,10 @@ PHARB output settling after enable
 * ============================================================================
 
 .include ../spice/pharb_analog.spice
+.include ../build/rtl/pharb_trim_gates.spice
+.include ../spice/pharb_trim_io.spice
 .include common.spice
+.include pins.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and controls
@@ -16,11 +19,13 @@ XIDLE  vdd 0 rst repen strobe en bench_idle
 VTW    tw     0 {8/fclk}
 
 * ----------------------------------------------------------------------------
-* LNA enable step
+* LNA enable step at ratio 1, through the logic
 * ----------------------------------------------------------------------------
 VENS   ens    0 PULSE(0 {vdd} 200n 1n 1n 10u 20u)
-RENS   ens    enr 1k
-XENB   enr 0 0 vdd vdd enlna sky130_fd_sc_hd__buf_2
+RENS   ens    enlna 1k
+XPINS  vdd 0 enlna en en en 0 0 0 0 0 0 0 0
++      slna0 slna1 slna2 slna3 smix0 smix1 smix2 smix3 svco0 svco1 svco2 svco3
++      sbb0 sbb1 sbb2 sbb3 bench_pins
 
 * ----------------------------------------------------------------------------
 * Code
@@ -32,8 +37,9 @@ XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 * ----------------------------------------------------------------------------
 * PHARB and loads
 * ----------------------------------------------------------------------------
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half enlna en en en
-+  ilna imix ivco ibb pharb_analog
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
++  slna0 slna1 slna2 slna3 smix0 smix1 smix2 smix3 svco0 svco1 svco2 svco3
++  sbb0 sbb1 sbb2 sbb3 ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1
 VLNA  ilna nlna 0
 CLNA  nlna 0 2p
@@ -71,7 +77,7 @@ alter vcode dc = code
 * the ammeter current into the 2 pF load, by about 1% at the slow corner.
 option method=gear
 tran 1n 2u
-meas tran t_on when v(enlna)=0.9 rise=1
+meas tran t_on when v(ens)=0.9 rise=1
 let t_check = t_on + 300e-9
 meas tran i_check find i(vlna) at=$&t_check
 meas tran i_final avg i(vlna) from=1.5u to=2u
