@@ -12,8 +12,11 @@ HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME     = pharb_trim
 export DESIGN_NICKNAME = pharb_trim
 export PLATFORM        = sky130hd
-export VERILOG_FILES   = $(ROOT_DIR)/rtl/pharb_trim.sv
+export VERILOG_FILES   = $(ROOT_DIR)/rtl/pharb_clock_gate.sv $(ROOT_DIR)/rtl/pharb_trim.sv
 export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
+
+# The clock gate becomes the kit's integrated cell, sky130_fd_sc_hd__dlclkp_1
+export VERILOG_DEFINES = -DPHARB_KIT_CELLS
 
 # ----------------------------------------------------------------------------
 # Corners
@@ -37,3 +40,5 @@ export PLACE_DENSITY     = 0.55
 # ----------------------------------------------------------------------------
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
