@@ -16,36 +16,52 @@ The circuit is hand-written SPICE on the sky130A kit, with one block a file unde
     │ + SU  │     │ + half LSB      │      │ copy (pharb_outputs) │    │ │
     └───────┘     └───────▲─────────┘      └──────────────────────┘    │ │
        pharb_bias   code  │ half             ┌──────────────────────┐  │ │
-                  ┌───────┴──────────┐       │ 4 cascoded outputs   │<─┤ │
-                  │ pharb_trim (SV)  │<─ cmp │ with enables         │─> I_LNA I_MIX I_VCO I_BB
-                  │ CLK CAL_EN DONE  │       └──────────────────────┘  │
+ EN_LNA..EN_BB    ┌───────┴──────────┐  S    │ 4 outputs, each 4    │<─┤ │
+ RATIO_LNA[1:0].. │ pharb_trim (SV)  │──────>│ switched sub-groups  │─> I_LNA I_MIX I_VCO I_BB
+ ────────────────>│ CLK CAL_EN DONE  │<─ cmp │ of 24 units, cascoded│  │
                   └──┬─────────┬─────┘  ┌────────────┐  ┌───────────┐  │
                      │ strobe  │ rst    │ StrongARM  │<─│ replica,  │<─┘
                      └────────>│───────>│ comparator │  │ 10 pF MIM │<── VREF
                                         └────────────┘  └───────────┘
 ```
-
 The blocks are listed below.
 
 | Block | File | Function |
 |---|---|---|
 | pharb_bias | spice/pharb_bias.spice | weak-inversion beta multiplier on res_high_po (K = 8), start-up branch, 10 uA feed of the DAC diode |
-| pharb_core | spice/pharb_core.spice, layout/pharb_core.py | matched unit array: DAC diode, 68 base elements, 8 binary groups, half-LSB element, pfet master, outputs, replica and copy, drawn |
+| pharb_core | spice/pharb_core.spice, layout/pharb_core.py | matched unit array: DAC diode, 68 base elements, 8 binary groups, half-LSB element, pfet master, 16 output sub-groups, replica and copy, drawn |
 | pharb_dac_switch | spice/pharb_dac_switch.spice | steering pairs to OUT or to a dump held near OUT |
-| pharb_outputs | spice/pharb_outputs.spice | wide-swing master, VCP generator fed by the trimmed copy, cascodes, output and replica steering |
+| pharb_outputs | spice/pharb_outputs.spice | wide-swing master, VCP generator fed by the trimmed copy, a series switch and cascode for each output sub-group, replica steering |
 | pharb_replica | spice/pharb_replica.spice | 10 pF calibration MIM, equal VREF hold MIM, reset switch |
 | pharb_comparator | spice/pharb_comparator.spice | StrongARM latch with low-VT cross-coupled pair and SR latch |
-| pharb_trim | rtl/pharb_trim.sv | successive-approximation search, sequencing, code hold |
+| pharb_trim | rtl/pharb_trim.sv, rtl/pharb_clock_gate.sv | successive-approximation search, sequencing, code hold, ratio and enable hold, clock gate after DONE |
 
 spice/pharb_analog.spice wires the analog blocks together, spice/pharb_trim_io.spice holds the logic's bridges and kit buffers, and spice/pharb_top.spice joins the two.
 
-A DAC element is 8 nfet units of 4/2 um in parallel and a mirror group is 48 pfet units of 5/2 um. The array is drawn by layout/pharb_core.py with klayout.db: every unit is its own diffusion with its source towards the tap strip below it, and the units of each group are dealt in mirror-image quadruples about the array's centre, so every group's centroid lies on it. Bits 0 to 3 and the half element take the slots at the centre, a ring of dummy units surrounds each array, and each row carries a met2 track for every group that it holds, strapped at both edges. VBN runs under rail metal, away from the drain tracks. The nfet array is 361 by 458 um, as layout/pharb_core.py prints it, and the whole cell 242,000 um2, as `signoff run signoff/pharb_core.toml` reports it (doc/pharb_core_layout.png, made by `make picture`).
+A DAC element is 8 nfet units of 4/2 um in parallel. The master and the replica are 48 pfet units of 5/2 um each, and each output is four sub-groups of 24 units, so every unit carries the same current at every ratio. The array is drawn by layout/pharb_core.py with klayout.db: every unit is its own diffusion with its source towards the tap strip below it, and the units of each group are dealt in mirror-image quadruples about the array's centre, so every group's centroid lies on it. Bits 0 to 3 and the half element take the slots at the centre, and a ring of dummy units surrounds each array. In the nfet array each row carries a met2 track for every group that it holds, strapped at both edges, and VBN runs under rail metal, away from the drain tracks. The pfet array holds 484 units and 140 dummies in 12 columns and 52 rows, and each of its rows stacks the tracks of the gate and of the groups that it holds, so that 19 drains fit a row pitch of 3.7 um. The nfet array is 361 by 458 um and the pfet array 125 by 193 um, as layout/pharb_core.py prints them, and the whole cell 497.8 by 458.3 um, 228,122 um2, as `signoff run signoff/pharb_core.toml` reports it (doc/pharb_core_layout.png, made by `make picture`).
 
 ## 2 Operation
 
 After CAL_EN is synchronised (two cycles) the search tries bits 7 to 0. Each trial holds the capacitor in reset while the master settles to the trial code, charges it for eight cycles and compares in one more cycle, strobing the comparator at the falling clock edge. The trials of bits 7 and 6 reset for four cycles, bit 5 for three, bit 4 for two and bits 3 to 0 for one, because the master's settling error grows with the code step. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 91.8 cycles after CAL_EN in the cal bench, within the 100 that the specification allows. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 67. CAL_EN must come at least t_ready after VDD is valid, which is 6 us at the slow cold corner (doc/results.md).
 
-The outputs are valid from DONE. While the search runs they carry each trial's current, which reaches about 1.4 times the final current in the first trial at tt, so a radio block biased from PHARB must not rely on its bias before DONE. The outputs are not held at the previous code during calibration, because the replica and the four outputs share the master and its gate node VBP, and a held output would need a second DAC and master of its own. A block that must never see the trial currents can keep its enable low until DONE, which steers the output to its dump.
+The outputs are valid from DONE. While the search runs they carry each trial's current, which reaches about 1.4 times the final current in the first trial at tt, so a radio block biased from PHARB must not rely on its bias before DONE. The outputs are not held at the previous code during calibration, because the replica and the four outputs share the master and its gate node VBP, and a held output would need a second DAC and master of its own. A block that must never see the trial currents keeps its enable low when CAL_EN rises, and its output then conducts nothing until the enable takes effect.
+
+Each output has an enable and a two-bit ratio code, which set it to 0.5, 1, 1.5 or 2 times the calibrated current (ratio code 00 gives 1, 01 gives 1.5, 10 gives 2 and 11 gives 0.5, RATIO_x1 the more significant bit), so pins tied low give 20 uA. Sub-group 0 of an output conducts whenever the output is enabled and the code adds up to three more, each through its own series pfet between its mirror and its cascode. No mirror gate leaves VBP and no cascode gate leaves VCP, and a disabled output conducts nothing. The logic holds the enables and ratio codes while the search runs, so a change that arrives then takes effect at DONE and no trial sees it. After DONE its latches are transparent and a change acts at once without a clock edge, and the logic gates its own clock off with the kit's clock-gate cell until CAL_EN rises again.
+
+The pins of pharb_top are listed below. The datasheet gives their timing.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 20 MHz crystal clock, T = 8/fCLK |
+| RST_N | input | asynchronous reset of the logic, active low |
+| CAL_EN | input | a rising edge starts a calibration |
+| VREF | input | comparison voltage, 0.8 V nominal |
+| EN_LNA, EN_MIX, EN_VCO, EN_BB | input | output enables, high to conduct |
+| RATIO_LNA1, RATIO_LNA0 to RATIO_BB1, RATIO_BB0 | input | each output's ratio code: 00 gives 1, 01 1.5, 10 2 and 11 0.5 times C·VREF/T |
+| DONE | output | high once a calibration has ended |
+| TRIM7 to TRIM0 | output | trimmed code |
+| I_LNA, I_MIX, I_VCO, I_BB | output | bias currents sourced from VDD |
 
 ## 3 Results
 

@@ -96,3 +96,13 @@ A planted fault that moved a single bit-7 unit onto the bit-6 track was not caug
 
 `make crossings` found the output and replica cascodes below saturation at code 255 at three crossings, -27.8 mV at worst (ss, 1.62 V, 85 C, low resistors and capacitors). Code 255 carries 2.7 times the trimmed current there, and the trimmed code is near 25, where compliance holds within 0.077%. No fix is made; the case is listed in signoff/pending.
 
+
+## 8 Output ratios
+
+### 8.1 Enable of all four outputs at ratio 2 kicked VBP
+
+The ratio_settle bench enables all four outputs at once at ratio 2, 16 sub-groups on one edge, and read the LNA output 1.05% from its final value 300 ns after the enable pin at tt and 1.58% at ff_hot (0.76% at ss_cold, schematic). Each sub-group's 24 mirror units leave triode when their switch closes and give up channel charge to VBP, which dipped 34 mV and recovered through the master with a time constant of about 70 ns. An ideal capacitor from each S line to VBP, which puts back charge of the other sign on the same edge, gave 1.05%, 0.57% and -0.13% at tt for 0, 20 and 40 fF, and 1.58%, 0.69%, -0.64% and -2.6% at ff_hot for 0, 20, 40 and 60 fF. Each S line now has a 3.8 by 3.8 um MIM capacitor (about 30 fF) to VBP, and the same bench gives 0.21% at tt, 0.22% at ss_cold and 0.32% at ff_hot (schematic), so the logic's one-sub-group-a-cycle sequencing was not needed.
+
+### 8.2 The drawn drain tracks kick VBP too
+
+On the extracted array the same bench read 1.44% at tt and 2.03% at ff_hot 300 ns after all four outputs were enabled at ratio 2 (0.91% at ss_cold), and every output moved together. When a sub-group's switch closes its drain falls about 0.23 V, from VDD to its conducting level, and the extraction couples each drain track to VBP by 27 to 174 fF, about 0.95 pF for the 16 drains, since the packed rows of the pfet array run drain tracks beside the gate track. VBP dipped 7 mV and recovered with a time constant of about 140 ns, slowed further by VCP, which rose 49 mV as the cascodes carried the drains' discharge; with VCP held by an ideal capacitor the figure was still 0.96%. Doubling the VCP decoupling gave 1.17%, and a 60 fF capacitor on each S line over-corrected to -1.48%. The S-line capacitors were sized on the extracted array instead, 4.4, 4.6 and 4.8 um square at tt and 4.6, 4.8 and 5.0 um at ff_hot, and are now 4.8 um (about 50 fF). The bench then gives at most 0.17% at tt, 0.26% at ss_cold and 0.35% at ff_hot, and the ratio steps at most 0.12%, 0.05% and 0.29% (extracted array).
