@@ -23,7 +23,7 @@ all: build
 # ----------------------------------------------------------------------------
 # Build from source
 # ----------------------------------------------------------------------------
-build: gates cosim units layout extracted
+build: gates cosim units layout extracted cells
 
 # The committed unit tables are rebuilt here and compared by sign-off.
 units:

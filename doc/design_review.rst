@@ -176,3 +176,73 @@ The findings of the review of the first cut are listed below, with C8 found whil
 ===============================
 
 Every calibrated output sits above C·V/T, by 0.54% at tt and 1.6% at ss_cold in the nominal runs, and by 0.9% to 1.3% on average under mismatch. Two parts were measured in a copy of the cal deck at ss_cold with an ammeter in series with the replica's strap. The charge that the replica delivers over each window, against VCAP's rise, gives 11.318 pF, while the MIM capacitor is 11.207 pF, so about 1% of the calibration capacitance is VCAP's wiring, the reset switch and the comparator's input. In the same run, made before the drain tracks of bits 0 to 3 were shortened, the replica's current in the trials after a single reset cycle was 1% to 3% below its static value, because the master was still settling. The static replica current equals the outputs' within 0.1% for VCAP between 0.05 and 1.0 V. The model bench now measures both at each corner (doc/results.md, Section 10). Its trial of bit 7 gives 11.319 pF at ss_cold, within 0.01% of the ammeter's figure, and a replica current 0.5% to 0.9% below the outputs' per unit of DAC current while VCAP rises, although at tt the static currents agree within 0.02%. With both in its equations the model's trimmed code is within one of the transistors' at every corner.
+
+5 Review of the modes and the drawn macro
+=========================================
+
+Two readings of the plan's modes beyond the specification and of the whole macro drawn found the cases below, with hand numbers and no simulation. M2, M5, M6 and M8 concern the programmable output ratios, which are built. M1, M3, M4, M7 and M9 concern the temperature-flat reference and PTAT output, the crystal window modes and the drawn macro, which are not built yet, so they have no test or result yet. Figures come from the extracted array of pharb_core inside the schematic of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 20 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - M1
+     - A PTAT output from a temperature-flat resistor with the code held follows the calibration temperature: 16.2% low at 85 C after a calibration there, 28.7% high at 27 C after one at -40 C.
+     - High
+     - A temperature-flat reference, calibrated, and a PTAT DAC that shares its code, fed by a current proportional to absolute temperature.
+     - Rows vcoc_error, vcoc_held, vcoc_mismatch and held_drift.
+     - Not built yet.
+   * - M2
+     - Switching a sub-group at its mirror gates moves about 2 pF of gate between VBP and VDD, and a ratio change during a trial changes that trial's current by up to 14%.
+     - High
+     - The mirror gates stay on VBP at every code, and each sub-group is switched by a series pfet between its mirror and its cascode (not at its cascode gate, see M6). The logic holds the enables and ratio codes in latches while the search runs and applies them at DONE. The extra gate on VBP needed no longer reset cycles: the cal bench ends on the same codes as before the sub-groups (67 at tt, 160 at ss_cold).
+     - Project row ratio_settling (0.5 to 2 and back, every output at 300 ns, from the pins through the logic). Logic testbench cases with ratio and enable changes in mid-search, after DONE with the clock stopped and across a restart and a reset. Row cal_cycles at every corner.
+     - Met. Ratio settling within 0.12% at tt, 0.05% at ss_cold and 0.29% at ff_hot. The testbench reports no failure. 91.8 cycles at tt and ss_cold.
+   * - M3
+     - A macro checked for DRC alone passes with the straps to DAC bits 6 and 7 swapped, and delivers 14.4% low at ss_cold.
+     - High
+     - The macro's own configuration with LVS against a top schematic and a cal row on its extraction.
+     - A planted layout fault that swaps those straps.
+     - Not built yet; only pharb_core is drawn.
+   * - M4
+     - A four-bit phase counter wraps in the 13-cycle window and ends the search at code 224, 116% high.
+     - High
+     - A five-bit phase counter, reset cycles per mode, and the mode's own row in time.
+     - Logic testbench cases at every window, cal bench at each crystal.
+     - Not built yet; the window is eight cycles.
+   * - M5
+     - An output disabled by steering it to a dump still draws its current, 40 uA at ratio 2, so two disabled outputs raise the supply to 147 uA at tt.
+     - Medium
+     - The enable opens all four series switches of its output, which then conducts nothing. The dump path and the pin's transmission gate are gone.
+     - Project rows output_off_current (the four outputs disabled at ratio 2, at most 1 uA) and ratio_enable_settling (ratio 0.5, ratio 2 and all four at once, 1% at 300 ns).
+     - Met. 0.002 uA at tt. Enable settling within 0.17% at tt, 0.26% at ss_cold and 0.35% at ff_hot.
+   * - M6
+     - Switching cascode gates between VDD and VCP puts about 0.28 pC on VCP for an output enabled at ratio 2, and lifts it by about 0.35 V at ss_cold.
+     - High
+     - Every cascode gate stays on VCP. VCP has 31 by 31 um of MIM (about 2 pF) to VDD, and t_ready was measured again. Each S line has about 50 fF of MIM to VBP, which puts back the charge that a sub-group's mirror and drain track give up when it turns on (doc/failures.md, Sections 8.1 and 8.2).
+     - ratio_settling and ratio_enable_settling at the three corners, driven from the pins through the logic's gate netlist. The startup bench.
+     - Met, as in M2 and M5. With all 16 sub-groups enabled at once VCP still rises 49 mV at tt and recovers in about 180 ns. t_ready 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot.
+   * - M7
+     - The macro's simulation with the routed logic as transistors would push CI past 30 minutes.
+     - Medium
+     - The macro's benches take the logic as its gate netlist, and LVS alone sees its transistors.
+     - The CI run's time for each configuration.
+     - Not built yet. The logic alone as kit transistor cells simulates about 0.1 us of 20 MHz clock a minute at tt, and a whole calibration with it did not finish in 20 minutes, so the supply row below runs the two apart.
+   * - M8
+     - The benches simulate the logic as XSPICE gates, which draw no current, so the supply row misses the 13 to 16 uA that its flops and clock tree draw at 20 MHz.
+     - Medium
+     - After DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, until CAL_EN rises again.
+     - Project row supply_logic: the cal deck's supply after DONE plus the routed logic's, simulated as the kit's transistor cells with CLK running and the gate closed (bench logic_supply).
+     - See doc/results.md, Section 1.
+   * - M9
+     - A self-biased CTAT cell does not fit 1.62 V at ss_cold.
+     - High
+     - An nfet-input amplifier forces VBE across the CTAT resistor.
+     - Rows ctat_loop and ctat_startup.
+     - Not built yet.
