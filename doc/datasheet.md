@@ -2,7 +2,9 @@
 
 PHARB is a self-calibrating bias-current source for a low-power radio transceiver on SKY130. At power-up a successive-approximation search trims an 8-bit current DAC until a replica of the output current charges an on-chip 10 pF MIM capacitor to VREF in exactly eight cycles of the 20 MHz clock. Four cascoded pfet outputs then deliver I = C·VREF/T each, about 20 uA, where C is the MIM capacitance and T = 400 ns. The outputs therefore follow the MIM capacitance that the baseband filters are built from.
 
-The trim DAC is a beta-multiplier reference on res_high_po feeding an nfet DAC of 68 base elements, eight binary groups and a half-step element. Every DAC element is 8 nfet units of 4/2 um and every mirror group 48 pfet units of 5/2 um, drawn as one common-centroid array with dummies (pharb_core). A StrongARM comparator judges each trial, and the logic is a synthesisable SystemVerilog block.
+Each output has an enable and a two-bit ratio code that sets it to 0.5, 1, 1.5 or 2 times C·VREF/T, 10 to 40 uA at the nominal VREF, with 1 for pins tied low. A disabled output conducts nothing.
+
+The trim DAC is a beta-multiplier reference on res_high_po feeding an nfet DAC of 68 base elements, eight binary groups and a half-step element. Every DAC element is 8 nfet units of 4/2 um. The master and the replica are 48 pfet units of 5/2 um each, and each output four sub-groups of 24, drawn with the DAC as one common-centroid array with dummies (pharb_core). A StrongARM comparator judges each trial, and the logic is a synthesisable SystemVerilog block that gates its own clock after calibration.
 
 ## 1 Pins
 
@@ -15,7 +17,11 @@ The pins of pharb_top are listed below.
 | RST_N | input | asynchronous reset of the logic, active low |
 | CAL_EN | input | a rising edge starts a calibration; it is synchronised to CLK |
 | VREF | input | comparison voltage, 0.8 V nominal, loaded by a 10 pF hold capacitor |
-| EN_LNA, EN_MIX, EN_VCO, EN_BB | input | output enables; a disabled output is steered to an internal dump |
+| EN_LNA, EN_MIX, EN_VCO, EN_BB | input | output enables, high to conduct; a disabled output conducts nothing |
+| RATIO_LNA1, RATIO_LNA0 | input | LNA output ratio: 00 gives 1, 01 gives 1.5, 10 gives 2 and 11 gives 0.5 times C·VREF/T |
+| RATIO_MIX1, RATIO_MIX0 | input | mixer output ratio, coded as RATIO_LNA |
+| RATIO_VCO1, RATIO_VCO0 | input | VCO buffer output ratio, coded as RATIO_LNA |
+| RATIO_BB1, RATIO_BB0 | input | baseband output ratio, coded as RATIO_LNA |
 | DONE | output | high once a calibration has ended |
 | TRIM0 to TRIM7 | output | trimmed code, TRIM7 the most significant bit |
 | I_LNA, I_MIX, I_VCO, I_BB | output | bias currents sourced from VDD |
@@ -31,8 +37,13 @@ The timing is listed below.
 | t_ready, VDD valid to CAL_EN | at least 6 us | startup bench, worst of the corners and crossings, schematic with extracted array |
 | CAL_EN rising to DONE | 91.8 cycles (4.59 us at 20 MHz), at most 100 | cal bench at every corner, extracted array |
 | Clock edges from the first edge that samples CAL_EN high to DONE | 91 | logic testbench |
+| Enable or ratio change while the search runs | applied at DONE | logic testbench |
+| Enable or ratio change outside the search | applied at once, with or without a clock | logic testbench |
+| Output within 1% of its final value after a ratio or enable change, into 2 pF and a diode-connected nfet | at most 300 ns | ratio_settle bench, Section 3 |
 
-The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low until DONE. A new rising edge of CAL_EN restarts the search.
+The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low when CAL_EN rises. A new rising edge of CAL_EN restarts the search.
+
+The enables and ratio codes pass through latches in the logic. While the search runs the latches hold the values that the pins had when it started, so a change that arrives then takes effect at DONE and no trial sees a switch move. At other times the latches are transparent, so a change acts at once, through the latch and a kit buffer, and needs no clock edge: the clock may be stopped once DONE is high. From DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, so that its flops and clock tree stop switching; a rising edge of CAL_EN opens it again. Each output's sub-group 0 conducts whenever the output is enabled, and its ratio code adds sub-groups 1 to 3, each through its own series switch. The mirror gates stay on VBP and the cascode gates on VCP at every code.
 
 ## 3 Electrical characteristics
 
@@ -67,7 +78,7 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.83% | -0.94% | model bench, extracted |
 | Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 | extracted |
 
-The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.95 ns of setup slack at the slow corner and 0.150 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
+The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.13 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
 
 The output noise is an estimate from .noise at the trimmed code, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
@@ -121,8 +132,8 @@ Each plot is drawn by doc/plots/plot.py from the CSV files in doc/data/, which d
 
 ## 8 Layout
 
-The unit array pharb_core holds 3,180 nfet and 292 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies. The nfet array is 361 by 458 um and the whole cell 242,000 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
+The unit array pharb_core holds 3,180 nfet and 484 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies, so that the centroid of every group, each output sub-group included, lies on the centre. The nfet array is 361 by 458 um, the pfet array 125 by 193 um, and the whole cell 497.8 by 458.3 um, 228,122 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
 
 ![Layout of pharb_core](pharb_core_layout.png)
 
-The trim logic places and routes on sky130hd in 72.6 by 72.6 um, with no violation and 12.95 ns of setup and 0.150 ns of hold slack at the slow and fast corners with a 5% derate (doc/results.md Section 13).
+The trim logic, with its latches and clock gate, places and routes on sky130hd in 79.0 by 79.0 um, with no violation and 12.13 ns of setup and 0.142 ns of hold slack at the slow and fast corners with a 5% derate (doc/results.md Section 13).

@@ -176,17 +176,17 @@ The transistor runs of Section 2 (30 samples, four outputs) give a mean of 1.19%
 
 ## 12 Trim logic testbench and reset test
 
-`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 91st clock edge, that CAP_RST and REP_EN are never high together, six restarts by CAL_EN and four resets in mid-search. It reported 0 failures. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs. These figures come from the RTL, which no process corner bears on, and the CI run of Section 8 gave the same. With tests/faults/logic_wrong_level.patch applied in a copy, by `signoff run signoff/pharb.toml --only faults` before that CI run, the testbench reported 1,054 failures.
+`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them, each with new enables and ratio codes set at an edge in mid-search. Then it runs 24 calibrations with one ratio code or one enable changed at the synchroniser's last edge, at edge 40 or one edge before DONE, four with the settings changed after DONE with the clock running and then stopped, six restarts by CAL_EN and four resets in mid-search, each followed by a new calibration. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 91st clock edge, that CAP_RST and REP_EN are never high together, and at every edge the 16 sub-group lines against the settings held at the last edge that the logic let through (while the search runs, the settings at its start). It reported 0 failures. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs, sub-group lines included. These figures come from the RTL, which no process corner bears on, and the CI run of Section 8 gave the same.
 
 ## 13 Place and route of the trim logic
 
-`make flow` (flow/run.sh, the command of the flow bench in CI) runs pharb_trim through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The design has 228 cells (50 of them taps and 29 flops) on a die of 72.6 by 72.6 um. The results of the CI run of Section 8, which a run outside CI gave the same, are listed below.
+`make flow` (flow/run.sh, the command of the flow bench in CI) runs pharb_trim and its clock gate through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The clock gate is the kit's sky130_fd_sc_hd__dlclkp_1 (VERILOG_DEFINES = -DPHARB_KIT_CELLS). The design has 302 cells (67 of them taps, 29 flops, 12 latches, the clock gate and 54 buffers that the flow added for timing) on a die of 79.0 by 79.0 um, from the flow's cell report. The results of the CI run of Section 8, which a run outside CI gave the same, are listed below.
 
 | Figure | Value |
 |---|---|
 | Routing DRC, antenna, slew, capacitance and fanout violations | 0 |
-| Worst setup slack, slow corner (ns) | 12.95 |
-| Worst hold slack, fast corner (ns) | 0.150 |
-| Run time on 2 cores, outside CI (s) | 86 |
+| Worst setup slack, slow corner (ns) | 12.13 |
+| Worst hold slack, fast corner (ns) | 0.142 |
+| Run time on 2 cores, outside CI (s) | 78 |
 
-The worst setup path runs from the strobe flop, clocked on the falling edge, to its output port. The flow placed a delay cell on RST_N to hold the fast corner's hold check.
+The worst setup path runs from the strobe flop, clocked on the falling edge, to its output port. The flow placed delay cells on RST_N and CAL_EN to hold the fast corner's hold checks, and one buffer on each enable and ratio pin ahead of its latch, as its netlist shows.
