@@ -35,6 +35,16 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) 
 # Input-referred noise is read in the thermal floor of the decision phase
 NOISE_FREQUENCY = 1e8
 
+# Every trial of the search follows one of two steps: after a bit judged too
+# high the code steps down (bit k+1 off, bit k on), after a bit kept it steps
+# up (bit k on). The master's settling is read from the bit-4 trial after
+# each, with that trial's reset, as the two trials that the steered element's
+# drain charge and the master's time constant move most near the codes that
+# the corners select.
+SETTLE_BIT = 4
+SETTLE_RESET_CYCLES = model.RESET_CYCLES[model.BITS - 1 - SETTLE_BIT]
+BIT7_RESET_CYCLES = model.RESET_CYCLES[0]
+
 HEADER = os.environ.get("SIGNOFF_HEADER", "header.spice")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "cells.spice")
 
@@ -134,6 +144,52 @@ def ratio(numerator, denominator):
     return float(np.dot(numerator, denominator) / np.dot(denominator, denominator))
 
 
+def fit_tau(share, t_reset, t_charge):
+    """The time constant whose unsettled share after t_reset, averaged over
+    t_charge, is share. A share outside that of 1 ns to 10 us is an error."""
+    low, high = 1e-9, 1e-5
+    bounds = model.unsettled_share(np.array([low, high]), t_reset, t_charge)
+    if not bounds[0] < share < bounds[1]:
+        raise BenchError(f"an unsettled share of {share:.4g} lies outside that of a time "
+                         f"constant of 1 ns to 10 us ({bounds[0]:.3g} to {bounds[1]:.3g})")
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if model.unsettled_share(middle, t_reset, t_charge) < share:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def master_settling(folder, corner, code, cvcap_extra):
+    """Effective tau_down and tau_up of the master, from the bit-4 trial
+    above the bits 7 and 6 of code, settled, after a step down from bit 5 and
+    after a step up from bit 4 clear."""
+    above = code & ~((2 << (SETTLE_BIT + 1)) - 1)
+    trial = above | (1 << SETTLE_BIT)
+    strobe = {}
+    for name, previous in (("settle_ref", trial), ("settle_down", above | (2 << SETTLE_BIT)),
+                           ("settle_up", above)):
+        text = run(folder, name, template("replica", code=trial, code_prev=previous,
+                                          reset_cycles=SETTLE_RESET_CYCLES,
+                                          cvcap_extra=cvcap_extra))
+        strobe[name] = (previous, values(text, ["v_strobe"])["v_strobe"])
+    t_clock = corner.t_nominal / model.CHARGE_CYCLES
+    t_reset, t_charge = SETTLE_RESET_CYCLES * t_clock, model.CHARGE_CYCLES * t_clock
+    settled = float(model.dac_current(corner, trial))
+    reference = strobe["settle_ref"][1]
+    taus, shares = [], []
+    for name in ("settle_down", "settle_up"):
+        previous, v_strobe = strobe[name]
+        step = float(model.dac_current(corner, previous)) / settled - 1.0
+        shares.append((v_strobe / reference - 1.0) / step)
+        try:
+            taus.append(fit_tau(shares[-1], t_reset, t_charge))
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return taus, shares, trial
+
+
 def corner_parameters(folder, environment, cvcap_extra):
     vdd = float(environment["SIGNOFF_VDD"])
     v_ref = float(environment["SIGNOFF_VREF"])
@@ -159,9 +215,11 @@ def corner_parameters(folder, environment, cvcap_extra):
     # Effective capacitance and window, at the code that the kit's capacitor
     # alone would give
     code = int(model.calibrate(corner)[0])
-    text = run(folder, "replica", template("replica", code=code, cvcap_extra=cvcap_extra))
+    text = run(folder, "replica", template("replica", code=code, code_prev=code,
+                                           reset_cycles=BIT7_RESET_CYCLES, cvcap_extra=cvcap_extra))
     found = values(text, ["c_eff", "t_window", "i_rep", "c_mim"])
     ratio_rep = found["i_rep"] / float(model.dac_current(corner, code))
+    (tau_down, tau_up), shares, settle_code = master_settling(folder, corner, code, cvcap_extra)
 
     # Comparator offset, decision time and noise
     text = run(folder, "comparator", adapted("comparator.sp"))
@@ -174,10 +232,11 @@ def corner_parameters(folder, environment, cvcap_extra):
     return replace(
         corner, ratio_rep=ratio_rep, c_eff=found["c_eff"], t_window=found["t_window"],
         c_mim=found["c_mim"], offset=offset["offset_mv"] * 1e-3,
-        noise=density * np.sqrt(bandwidth),
+        noise=density * np.sqrt(bandwidth), tau_down=tau_down, tau_up=tau_up,
         extra={"code_probe": code, "ratio_rep_dc": ratio(replica_dc, dac),
                "noise_density": density, "tdec_ns": offset["tdec_ns"],
-               "cvcap_extra": cvcap_extra})
+               "cvcap_extra": cvcap_extra, "settle_code": settle_code,
+               "share_down": shares[0], "share_up": shares[1]})
 
 
 def transistor_calibration(folder, cvcap_extra):
@@ -233,6 +292,8 @@ def main():
     print(f"supply_pct_per_v = {100 * corner.supply_slope:.4f}")
     print(f"gm_id_dac = {corner.gm_id_dac:.3f}")
     print(f"gm_id_mirror = {corner.gm_id_mirror:.3f}")
+    print(f"tau_down_ns = {corner.tau_down * 1e9:.2f}")
+    print(f"tau_up_ns = {corner.tau_up * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,16 @@ for the window t_w, and the comparator reports the trial too high when
 The search keeps the largest code whose trial is not too high and then adds
 the half element, so output i delivers r_i * (I_dac(k) + I_h). The design
 values are I_0 = 68 I_u, a weight of 2^b I_u for bit b and I_h = I_u / 2.
+
+The master does not settle at once. The code steps as a trial's reset
+begins, and the master's current I_m relaxes towards I_dac(k) with time
+constant tau (tau_down towards a lower current, tau_up towards a higher), so
+a trial reset for t_r and charged for t_c carries on average
+
+    I_dac(k) + (I_m - I_dac(k)) * (tau / t_c) * exp(-t_r / tau) * (1 - exp(-t_c / tau))
+
+in place of I_dac(k), and I_m moves on through the compare cycle before the
+next step.
 """
 
 import argparse
@@ -43,6 +53,13 @@ HALF_UNITS = 4
 # Comparator pair (spice/pharb_comparator.spice)
 PAIR_AREA = 32e-6 * 1e-6
 
+# Search schedule (rtl/pharb_trim.sv): the code held before a search, the
+# reset cycles of the trials of bits 7 to 0, and the charge and compare cycles
+RESET_CODE = 67
+RESET_CYCLES = (4, 4, 3, 2, 1, 1, 1, 1)
+CHARGE_CYCLES = 8
+COMPARE_CYCLES = 1
+
 
 class ModelError(Exception):
     pass
@@ -70,6 +87,8 @@ class Corner:
     supply_slope: float = 0.0       # fraction of I_dac per volt of VDD
     gm_id_dac: float = 0.0          # 1/V, DAC units
     gm_id_mirror: float = 0.0       # 1/V, mirror units
+    tau_down: float = 0.0           # s, master settling towards a lower current
+    tau_up: float = 0.0             # s, master settling towards a higher current
     extra: dict = field(default_factory=dict)
 
     @property
@@ -91,7 +110,24 @@ def dac_current(corner, code, half=False, supply=0.0):
 
 
 def trial_voltage(corner, code):
+    """VCAP at the strobe of a trial with the master settled."""
     return corner.ratio_rep * dac_current(corner, code) * corner.t_window / corner.c_eff
+
+
+def unsettled_share(tau, t_reset, t_charge):
+    """Share of a code step still unsettled, averaged over the charge that
+    follows t_reset of settling; 0 for tau = 0, a master that settles at once."""
+    tau = np.asarray(tau, dtype=float)
+    safe = np.where(tau > 0, tau, 1.0)
+    share = safe / t_charge * np.exp(-t_reset / safe) * (1.0 - np.exp(-t_charge / safe))
+    return np.where(tau > 0, share, 0.0)
+
+
+def remaining(tau, time):
+    """Share of a code step still unsettled after time; 0 for tau = 0."""
+    tau = np.asarray(tau, dtype=float)
+    safe = np.where(tau > 0, tau, 1.0)
+    return np.where(tau > 0, np.exp(-time / safe), 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -114,9 +150,21 @@ def calibrate(corner, offset=None, noise_draws=None):
     offset = np.asarray(corner.offset if offset is None else offset)
     parts = offset.shape if noise_draws is None else np.shape(noise_draws)[:-1]
 
+    t_clock = corner.t_nominal / CHARGE_CYCLES
+    t_charge = CHARGE_CYCLES * t_clock
+    master = np.broadcast_to(dac_current(corner, RESET_CODE, half=True), parts).astype(float)
+    reset_cycles = dict(zip(reversed(range(BITS)), RESET_CYCLES))
+
     def too_high(code, bit):
+        nonlocal master
         noise = 0.0 if noise_draws is None else noise_draws[..., bit]
-        return trial_voltage(corner, code) > corner.v_ref + offset + noise
+        settled = dac_current(corner, code)
+        tau = np.where(master > settled, corner.tau_down, corner.tau_up)
+        t_reset = reset_cycles[bit] * t_clock
+        scale = 1.0 + (master / settled - 1.0) * unsettled_share(tau, t_reset, t_charge)
+        master = settled + (master - settled) * remaining(
+            tau, t_reset + t_charge + COMPARE_CYCLES * t_clock)
+        return trial_voltage(corner, code) * scale > corner.v_ref + offset + noise
 
     code = search(too_high, parts)
     delivered = dac_current(corner, code, half=True)

@@ -79,6 +79,44 @@ def test_offset_raises_the_comparison_level():
 
 
 # ----------------------------------------------------------------------------
+# Master settling
+# ----------------------------------------------------------------------------
+
+def test_the_unsettled_share_is_the_mean_of_the_exponential_over_the_charge():
+    tau, t_reset, t_charge = 120e-9, 50e-9, 400e-9
+    time = np.linspace(t_reset, t_reset + t_charge, 200001)
+    assert float(model.unsettled_share(tau, t_reset, t_charge)) == pytest.approx(
+        np.mean(np.exp(-time / tau)), rel=1e-4)
+    assert float(model.unsettled_share(0.0, t_reset, t_charge)) == 0.0
+
+
+def near_code_16(**changes):
+    """C*V/T a quarter unit above the trial of code 16, reached after the
+    bit-5 trial of code 32 is judged too high."""
+    scale = (model.BASE + 16.25) / 200.0
+    return ideal(c_eff=10e-12 * scale, c_mim=10e-12 * scale, **changes)
+
+
+def test_a_slow_master_reads_high_after_a_step_down():
+    assert int(model.calibrate(near_code_16())[0]) == 16
+    # After the step from code 32 the bit-4 trial carries part of the 16
+    # units that it left, far more than the quarter unit of margin
+    assert int(model.calibrate(near_code_16(tau_down=100e-9))[0]) == 15
+    assert int(model.calibrate(near_code_16(tau_up=100e-9))[0]) == 16
+
+
+def test_the_fit_recovers_the_time_constant():
+    share = float(model.unsettled_share(120e-9, 50e-9, 400e-9))
+    assert bench.fit_tau(share, 50e-9, 400e-9) == pytest.approx(120e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.1, 1.0])
+def test_a_share_that_no_time_constant_gives_is_an_error(share):
+    with pytest.raises(bench.BenchError, match="unsettled share"):
+        bench.fit_tau(share, 50e-9, 400e-9)
+
+
+# ----------------------------------------------------------------------------
 # Worst cases
 # ----------------------------------------------------------------------------
 

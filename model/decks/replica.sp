@@ -2,6 +2,9 @@ PHARB model parameters: effective capacitance and window of the replica
 * ============================================================================
 * replica.sp    One calibration trial with every load on VCAP
 * ============================================================================
+* The code steps from code_prev, where the operating point is taken, to code
+* as the reset begins, so a trial from code_prev = code reads the settled
+* replica and one from another code the master's settling.
 
 .include ${header}
 .include ${netlist}
@@ -14,7 +17,7 @@ PHARB model parameters: effective capacitance and window of the replica
 VDD    vdd    0 {vdd}
 VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
-VCODE  code   0 ${code}
+VCODE  code   0 PWL(0 ${code_prev} 0.1n ${code_prev} 0.2n ${code})
 VHALF  halfin 0 0
 XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 VEN    en     0 {vdd}
@@ -22,12 +25,12 @@ VEN    en     0 {vdd}
 * ----------------------------------------------------------------------------
 * Trial sequence
 * ----------------------------------------------------------------------------
-* The logic's timing of a bit-7 trial: reset for four cycles, charge for
-* eight and strobe at the falling edge of the compare cycle. Each control
-* comes through a kit buffer, as from the logic.
+* The logic's timing of a trial: reset for reset_cycles cycles (four for
+* bit 7), charge for eight and strobe at the falling edge of the compare
+* cycle. Each control comes through a kit buffer, as from the logic.
 .param tclk = {1/fclk}
-.param tfirst = {4*tclk}
-.param tlast = {12*tclk}
+.param tfirst = {${reset_cycles}*tclk}
+.param tlast = {(${reset_cycles}+8)*tclk}
 VRSTS   rsts   0 PWL(0 {vdd} {tfirst} {vdd} {tfirst+0.1n} 0)
 VREPS   reps   0 PWL(0 0 {tfirst} 0 {tfirst+0.1n} {vdd} {tlast} {vdd} {tlast+0.1n} 0)
 VSTBS   stbs   0 PWL(0 0 {tlast+tclk/2} 0 {tlast+tclk/2+0.1n} {vdd})
@@ -92,5 +95,6 @@ echo "t_window = $&t_window"
 echo "i_rep = $&i_rep"
 let c_mim = @c.xrep.xcal.c1[capacitance]
 echo "c_mim = $&c_mim"
+echo "v_strobe = $&v_strobe"
 .endc
 .end

@@ -111,7 +111,7 @@ PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim,
 
 Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`, with the extracted array of pharb_core inside the schematic of the other blocks. The times include the tool's own set-up, about 18 s of which is Magic's extraction of the array, made again for every call to check the merged netlist's capacitance.
 
-The times are listed below. The cal, ratio, ratio_settle and logic_supply rows were timed with the output sub-groups, the others before them.
+The times are listed below. The cal, ratio, ratio_settle, logic_supply and model rows were timed with the output sub-groups, the others before them.
 
 | Bench | Runs at tt | Time |
 |---|---|---|
@@ -126,7 +126,7 @@ The times are listed below. The cal, ratio, ratio_settle and logic_supply rows w
 | comparator | 8.2 us transient | 14 s |
 | headroom | three operating points | 21 s |
 | cal_cosim | 1 transient of 9 us with the RTL in d_cosim | 33 s |
-| model | blocks, one trial, comparator, .noise and one calibration transient | 56 s |
+| model | blocks, one bit-7 and three bit-4 trials, comparator, .noise and one calibration transient | 2 min 42 s |
 | ratio | 1 transient of 14.5 us with the logic, through the four ratios and the outputs disabled | 63 s |
 | ratio_settle | 256-point DC sweep and a 15 us transient with ratio and enable steps through the logic | 74 s |
 | logic_supply | the cal transient at VREF = 0.8 V, then 0.7 us of the routed logic alone as the kit's transistor cells | 4 min 36 s |

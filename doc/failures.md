@@ -106,3 +106,11 @@ The ratio_settle bench enables all four outputs at once at ratio 2, 16 sub-group
 ### 8.2 The drawn drain tracks kick VBP too
 
 On the extracted array the same bench read 1.44% at tt and 2.03% at ff_hot 300 ns after all four outputs were enabled at ratio 2 (0.91% at ss_cold), and every output moved together. When a sub-group's switch closes its drain falls about 0.23 V, from VDD to its conducting level, and the extraction couples each drain track to VBP by 27 to 174 fF, about 0.95 pF for the 16 drains, since the packed rows of the pfet array run drain tracks beside the gate track. VBP dipped 7 mV and recovered with a time constant of about 140 ns, slowed further by VCP, which rose 49 mV as the cascodes carried the drains' discharge; with VCP held by an ideal capacitor the figure was still 0.96%. Doubling the VCP decoupling gave 1.17%, and a 60 fF capacitor on each S line over-corrected to -1.48%. The S-line capacitors were sized on the extracted array instead, 4.4, 4.6 and 4.8 um square at tt and 4.6, 4.8 and 5.0 um at ff_hot, and are now 4.8 um (about 50 fF). The bench then gives at most 0.17% at tt, 0.26% at ss_cold and 0.35% at ff_hot, and the ratio steps at most 0.12%, 0.05% and 0.29% (extracted array).
+
+### 8.3 The master's settling moved the search at ff_hot
+
+With the output sub-groups, the first CI run at every corner missed model_agreement at ff_hot, 2.59% against 2.5%, and model_agreement_vcap_load, 3.76%, both before at 0.29% and 1.45% (extracted array, model bench). The transistors now ended on code 15 (0.61% from C·V/T) where the model kept 17. The cal deck at ff_hot, run again with VCAP, the code and VBP saved, showed the bit-4 trial, code 16 after the bit-5 trial of code 32, reading 3.4% above the replica's settled current at code 16, enough to judge it too high. The 24-unit sub-groups put about 190 more gates on VBP, and the switched-off ones hold a full channel, so the master's time constant at the 17.7 uA of ff_hot rose to some 115 to 145 ns, against about 70 ns before. Trials of the model deck at ff_hot, from one code to another with a one-cycle reset, showed a second cause that the step alone does not give: an element steered from DUMP to OUT draws its drain's charge from OUT, since DUMP sits below OUT, so a step that turns bit 4 on read 1.1% to 1.8% higher than one that only turns a bit off.
+
+The model carries the master's settling now: as each trial's reset begins, the master's current relaxes from where the last trial left it towards the new code's, with one time constant for a step down and one for a step up. A first fit took one time constant from a one-cycle step of 16 codes that only turns bit 4 off. model_agreement at ff_hot fell to 0.26%, but the case with 100 fF more on VCAP stayed at 2.59%, since that step leaves out the drain charge. The model now reads an effective tau_down and tau_up from the two kinds of step that every trial of the search follows, the bit-4 trial after bit 5 was judged too high and after bit 4 was clear, each with that trial's two-cycle reset, above the corner's bits 7 and 6. The model bench then gives codes of 67, 159 and 15 against the transistors' 67, 160 and 15 (model_agreement 0.05%, 0.51% and 0.26%), and 70, 161 and 15 against 70, 161 and 15 with 100 fF more on VCAP (0.06%, 0.06% and 0.27%), from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot` on the extracted array.
+
+Longer resets were weighed with the model. Within the 8 cycles that cal_cycles leaves (91.8 of 100), a schedule of 5, 5, 4, 3, 2, 2, 1 and 1 reset cycles cut the model's worst error over VREF from 0.55 to 1.3 V from 2.94%, 3.60% and 3.29% to 2.41%, 2.84% and 2.87% at tt, ss_cold and ff_hot. The model's worst case at ss_cold, VREF = 0.6755 V, is the bit-7 trial, a step of 61 codes up from the reset code, where it gave code 128; a transistor run there (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.6755`) ended on code 124, 1.61% from C·V/T, so the two time constants of the bit-4 trials over-state the larger steps. Every cal row holds with the present schedule, the 30-sample runs at vref = 0.8 V included, so the schedule was left as it is.

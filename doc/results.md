@@ -50,24 +50,24 @@ The comparator is not drawn, so its rows come from its schematic. The logic rows
 
 ## 2 Trimmed error under mismatch
 
-`signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` gives the signed error of each output from C·V/T after trim. The runs were made with the co-simulated logic, and the tt run was repeated with the gate netlist, with the same worst figure (2.810% in sample 21). Section 11 compares the model with these figures.
+The cal bench with 30 samples at each corner (row trim_error_mismatch, the same runs as `signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30`) gives the signed error of each output from C·V/T after trim, with the logic as its gate netlist and the output sub-groups at ratio 1. The figures below come from the CI run of Section 8, read from each sample's log. Section 11 compares the model with them.
 
 | Corner | Output | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|
-| tt | LNA | 1.29 | 0.71 | -0.35 | 2.81 |
-| tt | MIX | 1.18 | 0.66 | -1.05 | 2.12 |
-| tt | VCO | 1.14 | 0.70 | -0.26 | 2.51 |
-| tt | BB | 1.16 | 0.63 | 0.12 | 2.58 |
-| ss_cold | LNA | 1.35 | 0.79 | -0.32 | 2.77 |
-| ss_cold | MIX | 1.23 | 0.73 | -0.83 | 2.60 |
-| ss_cold | VCO | 1.18 | 0.86 | -0.64 | 2.73 |
-| ss_cold | BB | 1.20 | 0.72 | -0.14 | 2.49 |
-| ff_hot | LNA | 0.95 | 0.81 | -0.28 | 2.86 |
-| ff_hot | MIX | 0.86 | 0.73 | -0.96 | 2.38 |
-| ff_hot | VCO | 0.82 | 0.77 | -0.46 | 2.10 |
-| ff_hot | BB | 0.84 | 0.72 | -0.57 | 2.16 |
+| tt | LNA | 0.94 | 0.81 | -0.59 | 2.67 |
+| tt | MIX | 0.89 | 0.77 | -0.39 | 2.31 |
+| tt | VCO | 0.77 | 0.74 | -0.62 | 2.09 |
+| tt | BB | 0.96 | 0.83 | -0.21 | 2.66 |
+| ss_cold | LNA | 1.13 | 0.75 | -0.34 | 2.74 |
+| ss_cold | MIX | 1.07 | 0.74 | -0.67 | 2.70 |
+| ss_cold | VCO | 0.93 | 0.73 | -0.37 | 2.57 |
+| ss_cold | BB | 1.16 | 0.92 | -0.69 | 3.05 |
+| ff_hot | LNA | 0.07 | 1.35 | -2.64 | 2.77 |
+| ff_hot | MIX | 0.02 | 1.46 | -2.77 | 3.12 |
+| ff_hot | VCO | -0.07 | 1.40 | -2.85 | 2.72 |
+| ff_hot | BB | 0.09 | 1.48 | -3.08 | 2.34 |
 
-The trimmed code of the 30 samples spans 61 to 77 at tt (sigma 4.2), 143 to 180 at ss_cold (sigma 9.5) and 13 to 21 at ff_hot (sigma 2.1).
+The trimmed code of the 30 samples spans 62 to 76 at tt (sigma 3.9), 145 to 178 at ss_cold (sigma 8.7) and 14 to 19 at ff_hot (sigma 1.7).
 
 ## 3 Block statistics under mismatch
 
@@ -142,37 +142,41 @@ Every row of signoff/pharb.toml holds at the crossings but stack_headroom, whose
 
 ## 10 Model
 
-`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The parameters and results at each corner are listed below.
+`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, three bit-4 trials for the master's settling, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The figures below come from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot`, which runs the same bench as `make model`, on the commit that brought the master's settling into the model; the CI run of Section 8 gave the same agreement.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DAC unit current I_u (nA) | 147.0 | 99.4 | 207.3 |
 | MIM capacitor (pF) | 9.997 | 11.207 | 8.850 |
-| Effective capacitance on VCAP (pF) | 10.109 | 11.319 | 8.960 |
-| Effective window (ns) | 401.8 | 403.6 | 401.9 |
-| Replica against the outputs' mean, per unit of DAC current (%) | -0.53 | -0.83 | -0.94 |
+| Effective capacitance on VCAP (pF) | 10.108 | 11.319 | 8.960 |
+| Effective window (ns) | 401.9 | 403.7 | 402.0 |
+| Replica against the outputs' mean, per unit of DAC current (%) | -0.55 | -0.88 | -1.06 |
 | Comparator offset, nominal (mV) | 0.002 | 0.001 | 0.002 |
 | Comparator noise (mV rms) | 0.81 | 1.72 | 0.56 |
 | DAC current change with VDD (%/V) | 29.6 | 41.4 | 23.6 |
 | gm/ID of the DAC and mirror units (1/V) | 24.8, 15.5 | 31.8, 20.2 | 20.6, 12.7 |
-| Trimmed code, model and transistors | 68, 67 | 159, 160 | 17, 17 |
-| model_agreement, worst output (%) | 0.68 | 0.50 | 0.29 |
-| With 100 fF added on VCAP: codes | 69, 70 | 161, 161 | 18, 17 |
-| With 100 fF added on VCAP: agreement (%) | 0.79 | 0.06 | 1.45 |
+| Code of the settling trials | 80 | 144 | 16 |
+| Master's effective tau_down and tau_up (ns) | 106.8, 104.4 | 44.2, 138.1 | 145.3, 83.0 |
+| Trimmed code, model and transistors | 67, 67 | 159, 160 | 15, 15 |
+| model_agreement, worst output (%) | 0.05 | 0.51 | 0.26 |
+| With 100 fF added on VCAP: codes | 70, 70 | 161, 161 | 15, 15 |
+| With 100 fF added on VCAP: agreement (%) | 0.06 | 0.06 | 0.27 |
 
-The replica carries 0.5% to 0.9% less current while it charges VCAP than its static value, and VCAP holds about 1.1% more capacitance than the MIM capacitor. Both come from the trial bench and enter the model, which is what the design review's finding R9 asks for. The comparator's noise is its input-referred density at 100 MHz from .noise, at the balanced point of the latch with the strobe high, over a bandwidth of 1/(2 t_dec) with the decision time of the comparator bench. The model bench at ff_hot with 100 fF more on VCAP agrees within 1.45%, one code at that corner, against the 2.5% limit (project row model_agreement_vcap_load).
+The replica carries 0.5% to 1.1% less current while it charges VCAP than its static value, and VCAP holds about 1.1% more capacitance than the MIM capacitor. Both come from the trial bench and enter the model, which is what the design review's finding R9 asks for. The comparator's noise is its input-referred density at 100 MHz from .noise, at the balanced point of the latch with the strobe high, over a bandwidth of 1/(2 t_dec) with the decision time of the comparator bench.
+
+The master does not settle within a trial's reset, since the output sub-groups put about 480 mirror gates on VBP (doc/failures.md, Section 8.3). The model takes two effective time constants from the bit-4 trial above the corner's bits 7 and 6, after a step down from bit 5 and after a step up from bit 4 clear, each with that trial's two-cycle reset, and they include the charge that an element draws from OUT as it is steered there. At ff_hot the step down leaves 17% of the step unsettled in the average over the charge, enough to move the search from the static model's code 17 to code 15, as the transistors do. The two time constants describe the bit-4 trials and over-state the bit-7 trial: at ss_cold with VREF = 0.6755 V the model ends on code 128 and the transistors on code 124 (1.61% from C·V/T, `signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.6755`), four codes or about 2.1% of the current, inside the 2.5% of model_agreement but not checked by any row.
 
 ## 11 Calibrated current of 10,000 parts
 
-`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seeds 1, 2 and 3. These figures are the model's. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The error of every output from C·V/T is listed below.
+`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seeds 1, 2 and 3. These figures are the model's, from `python3 model/pharb_model.py yield` on the parameters of the runs of Section 10, the command that `make yield` runs after `make model`. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The master's settling is the nominal part's for every part. The error of every output from C·V/T is listed below.
 
 | Corner | Mean (%) | Sigma (%) | Worst (%) | Parts with every output within 5% | Codes |
 |---|---|---|---|---|---|
-| tt | 1.20 | 0.65 | 4.00 | 100% | 65 to 72 |
-| ss_cold | 0.95 | 0.82 | 4.11 | 100% | 152 to 166 |
-| ff_hot | 1.74 | 0.60 | 4.13 | 100% | 15 to 19 |
+| tt | 0.96 | 0.76 | 4.28 | 100% | 63 to 71 |
+| ss_cold | 1.04 | 0.79 | 4.57 | 100% | 152 to 166 |
+| ff_hot | -0.34 | 0.51 | 4.06 | 100% | 15 to 19 |
 
-The transistor runs of Section 2 (30 samples, four outputs) give a mean of 1.19%, 1.24% and 0.87% and a sigma of 0.68%, 0.78% and 0.76% at tt, ss_cold and ff_hot. The model's sigma agrees within 0.06% at tt and ss_cold and is 0.16% lower at ff_hot. Its mean agrees at tt, is 0.29% lower at ss_cold and 0.87% higher at ff_hot, more than the 30 samples' standard error of about 0.14%. The cause of the difference at ff_hot, where one code is 1.45%, was not found. The trimmed codes of the transistor samples span 61 to 77, 143 to 180 and 13 to 21, wider than the model's at every corner.
+The transistor runs of Section 2 (30 samples, four outputs) give a mean of 0.89%, 1.07% and 0.03% and a sigma of 0.79%, 0.79% and 1.43% at tt, ss_cold and ff_hot. The model's mean agrees within 0.07% at tt and ss_cold and is 0.37% lower at ff_hot, where the static model of the earlier runs was 0.87% higher. Its sigma agrees within 0.03% at tt and ss_cold and is 0.92% lower at ff_hot: there the transistor samples end on codes 14 to 19, on either side of the bit-4 trial that the master's settling moves, and the model, which gives every part the nominal part's time constants, on 15 to 19. The trimmed codes of the transistor samples span 62 to 76, 145 to 178 and 14 to 19.
 
 ## 12 Trim logic testbench and reset test
 
