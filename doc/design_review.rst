@@ -24,13 +24,13 @@ The findings of the first review are listed below.
      - High
      - Weak-inversion beta multiplier, K = 8, about IC = 0.1, so the current is PTAT over R. DAC of 68 + code elements with 25% spare at each end.
      - ``dac`` bench, row dac_span at -40 and 85 C at every corner. ``make crossings``.
-     - Met. The nearer end of the code range is at least 15.8 LSB away (ff_hot at 85 C), and at least 23.9 LSB at the crossings, whose trimmed codes lie between 25 and 160.
+     - Met. The nearer end of the code range is at least 15.6 LSB away (ff_hot at 85 C), and at least 23.9 LSB at the crossings, whose trimmed codes lie between 25 and 160 (crossings run before the output sub-groups).
    * - R2
      - Calibration enabled before VBN settles ends near code 255.
      - High
      - 10 uA DAC diode branch. CAL_EN must follow VDD valid by at least t_ready.
      - ``startup`` bench prints t_ready after a 10 us ramp. ``make powerup`` calibrates right after a 10 us ramp at ss_cold and ff_hot, with CAL_EN 8 us after VDD valid.
-     - t_ready is 2.5 us at tt, 6 us at ss_cold and 1.5 us at ff_hot, and at most 6 us at the crossings. The array's larger VBN capacitance (8-unit elements) tripled it at ss_cold. The power-up runs end on code 160 (1.60%) at ss_cold and on code 17 (1.59%) at ff_hot, as the runs from an operating point do.
+     - t_ready is 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot with the output sub-groups and VCP's decoupling, and was at most 6 us at the crossings before them. The array's larger VBN capacitance (8-unit elements) tripled it at ss_cold. The power-up runs, made before the output sub-groups, ended on code 160 (1.60%) at ss_cold and on code 17 (1.59%) at ff_hot, as the runs from an operating point did then.
    * - R3
      - Kickback on a lone VREF node gives about 8 mV of offset.
      - Medium
@@ -66,13 +66,13 @@ The findings of the first review are listed below.
      - High
      - VCP is generated from a trimmed copy (DC) of the master.
      - ``comply`` bench at ss_cold at the trimmed code. ``make crossings`` with high and low passives.
-     - Compliance 0.073% at ss_cold, and at most 0.077% at the crossings, where the mirror keeps at least 114 mV and the cascode 191 mV above saturation.
+     - Compliance 0.064% at ss_cold, and at most 0.077% at the crossings before the output sub-groups, where the mirror keeps at least 114 mV and the cascode 191 mV above saturation.
    * - R9
      - A model with the kit's C misses agreement at ff_hot.
      - Medium
      - The model takes an effective capacitance and window from one trial of the replica with every load on VCAP, and the replica's current while it charges, all at the corner (model/model_bench.py).
      - Model bench at every corner (model_agreement), and at ff_hot with 100 fF added on VCAP (project row model_agreement_vcap_load), ``make model``.
-     - Agreement 0.68%, 0.50% and 0.29% at tt, ss_cold and ff_hot, and 1.45% at ff_hot with 100 fF more, one code there. The trial sees 10.109 pF against 9.997 pF of MIM at tt, and the replica 0.5% to 0.9% less current than the outputs.
+     - Agreement 0.05%, 0.51% and 0.26% at tt, ss_cold and ff_hot, and 0.27% at ff_hot with 100 fF more. The trial sees 10.108 pF against 9.997 pF of MIM at tt, and the replica 0.5% to 1.1% less current than the outputs. Since the output sub-groups the model also carries the master's settling within a trial (doc/failures.md, Section 8.3).
 
 2 Second review
 ===============
@@ -94,13 +94,13 @@ The cases of the second review are listed below.
      - High
      - The half-LSB element is off during the trials and on from DONE, held with the code. The logic's reset state has it on too, so the untrimmed figure is taken like the trimmed one.
      - ``make rounding``. The cal bench at every corner.
-     - Held, and fixed as suggested. The trimmed error is 0.54% at tt, 1.60% at ss_cold and 1.59% at ff_hot.
+     - Held, and fixed as suggested. The trimmed error is 0.54% at tt, 1.64% at ss_cold and 0.61% at ff_hot.
    * - 2
      - Steering disturbs VBN after a large code step, so the bit-6 trial reads high and the search ends one code low.
      - High
      - DUMP ends in a pfet diode like the master, VBN lies under rail metal in the drawn array, and the first trials wait longer (Section 3, C8).
      - Cal runs at tt with C·V/T just beside the trial currents of codes 64 and 128, kept as the project row trim_error_beside_msb (at most 2%).
-     - Met. The error stays between 0.96% and 1.63% on both sides of both transitions, and within 1.64% at the crossings.
+     - Met. The error stays between 1.03% and 1.73% on both sides of both transitions, and was within 1.64% at the crossings before the output sub-groups.
    * - 3
      - One multi-finger device a group can't be common-centroid with every source on one side.
      - Medium
@@ -128,13 +128,13 @@ The findings of the review of the first cut are listed below, with C8 found whil
      - High
      - The match bench finds the corner's trimmed code as settle.sp does. Each mirror group is 48 units in parallel. Series pairs reached 0.67% but slowed the master (doc/failures.md, Section 6).
      - Project row output_mismatch_corners: 30 samples, sigma, at ss_cold and ff_hot, at most 1%.
-     - Met: 0.72% at ss_cold and 0.52% at ff_hot, a little above the 0.7% aimed at for ss_cold.
+     - Met: 0.82% at ss_cold and 0.60% at ff_hot, above the 0.7% aimed at for ss_cold.
    * - C2
      - The trimmed error was signed off without mismatch, and the worst of 30 samples reached 3.24% at tt.
      - Medium
      - None needed in the circuit; the matching of C1 and C7 gives the margin.
      - Project row trim_error_mismatch: 30 samples at tt, ss_cold and ff_hot, every output of every sample within 5%.
-     - Met. Worst output 2.81% at tt, 2.77% at ss_cold and 2.86% at ff_hot. Mean and sigma per corner are in the recorded runs, Section 2.
+     - Met. Worst output 2.67% at tt, 3.05% at ss_cold and 3.12% at ff_hot. Mean and sigma per corner are in the recorded runs, Section 2.
    * - C3
      - The resistor-noise check echoed a message that nothing judged.
      - Low
@@ -164,13 +164,13 @@ The findings of the review of the first cut are listed below, with C8 found whil
      - High
      - DAC elements of 8 units (64 um2) in parallel (doc/failures.md, Section 1).
      - Project rows dac_dnl_high_mismatch_corners, dac_dnl_low_mismatch_corners and dac_monotonic_mismatch_corners: 30 samples at ss_cold and ff_hot. ``make crossings``.
-     - Met. Worst DNL -0.34 LSB at tt, -0.44 LSB at ss_cold and -0.29 LSB at ff_hot, and at most 0.44 LSB in size at the crossings.
+     - Met. Worst DNL -0.33 LSB at tt, -0.44 LSB at ss_cold and -0.28 LSB at ff_hot, and at most 0.44 LSB in size at the crossings before the output sub-groups.
    * - C8
      - On the extracted array the search ended on code 63 at tt (-4.6%) and 2.5% high at ss_cold. Drain tracks coupled 2.7 pF into VBN, and every step moved the switched drain tracks, 3.7 to 5.6 pF each, between OUT and DUMP.
      - High
      - VBN lies under rail metal, drain tracks run only in the rows of their group with bits 0 to 3 at the centre, and the trials of bits 7 to 4 wait 4, 4, 3 and 2 reset cycles (doc/failures.md, Section 7). DONE rises 92 cycles after CAL_EN.
      - trim_error and trim_error_beside_msb on the extracted array.
-     - Met: 0.54% at tt, 1.60% at ss_cold and 1.59% at ff_hot, 91.8 cycles.
+     - Met: 0.54% at tt, 1.64% at ss_cold and 0.61% at ff_hot, 91.8 cycles.
 
 4 Systematic offset of the trim
 ===============================
@@ -201,9 +201,9 @@ Two readings of the plan's modes beyond the specification and of the whole macro
    * - M2
      - Switching a sub-group at its mirror gates moves about 2 pF of gate between VBP and VDD, and a ratio change during a trial changes that trial's current by up to 14%.
      - High
-     - The mirror gates stay on VBP at every code, and each sub-group is switched by a series pfet between its mirror and its cascode (not at its cascode gate, see M6). The logic holds the enables and ratio codes in latches while the search runs and applies them at DONE. The extra gate on VBP needed no longer reset cycles: the cal bench ends on the same codes as before the sub-groups (67 at tt, 160 at ss_cold).
+     - The mirror gates stay on VBP at every code, and each sub-group is switched by a series pfet between its mirror and its cascode (not at its cascode gate, see M6). The logic holds the enables and ratio codes in latches while the search runs and applies them at DONE. The extra gate on VBP slows the master within a trial's reset (doc/failures.md, Section 8.3): the cal bench ends on codes 67 and 160 at tt and ss_cold as before the sub-groups, and on 15 at ff_hot where it ended on 17, 0.61% from C·V/T. Longer resets were weighed and the schedule kept, and the model carries the master's settling.
      - Project row ratio_settling (0.5 to 2 and back, every output at 300 ns, from the pins through the logic). Logic testbench cases with ratio and enable changes in mid-search, after DONE with the clock stopped and across a restart and a reset. Row cal_cycles at every corner.
-     - Met. Ratio settling within 0.12% at tt, 0.05% at ss_cold and 0.29% at ff_hot. The testbench reports no failure. 91.8 cycles at tt and ss_cold.
+     - Met. Ratio settling within 0.12% at tt, 0.05% at ss_cold and 0.29% at ff_hot. The testbench reports no failure. 91.8 cycles at every corner. model_agreement within 0.51% with the settling in the model.
    * - M3
      - A macro checked for DRC alone passes with the straps to DAC bits 6 and 7 swapped, and delivers 14.4% low at ss_cold.
      - High
@@ -239,7 +239,7 @@ Two readings of the plan's modes beyond the specification and of the whole macro
      - Medium
      - After DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, until CAL_EN rises again.
      - Project row supply_logic: the cal deck's supply after DONE plus the routed logic's, simulated as the kit's transistor cells with CLK running and the gate closed (bench logic_supply).
-     - See doc/results.md, Section 1.
+     - Met. 72.0 uA at tt: 67.1 uA from the cal deck and 5.0 uA from the logic with its clock gated, against 15.9 uA while it searches. The current that remains gated drives the free-running clock's nine clkbuf_4 cells, which the flow's clock-tree synthesis put ahead of the gate, and the synchroniser's two flops, as the routed netlist shows.
    * - M9
      - A self-biased CTAT cell does not fit 1.62 V at ss_cold.
      - High

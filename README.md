@@ -71,26 +71,40 @@ The main figures are listed below. doc/results.md has every row and the mismatch
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.60% | 1.59% |
-| The same, worst of 30 mismatch samples | at most 5% | 2.81% | 2.77% | 2.86% |
+| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.64% | 0.61% |
+| The same, worst of 30 mismatch samples | at most 5% | 2.67% | 3.05% | 3.12% |
 | Clock cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 |
-| Output error at the reset code (untrimmed) | reported | 0.55% | 39.4% | 60.2% |
+| Output error at the reset code (untrimmed) | reported | 0.55% | 39.4% | 60.4% |
 | MIM capacitance of the calibration capacitor | reported | 10.00 pF | 11.21 pF | 8.85 pF |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | |
-| Settling 300 ns after output enable | at most 1% | 0.0001% | 0.0004% | 0.0001% |
-| Output pair mismatch, sigma of 30 samples | at most 1% | 0.59% | 0.72% | 0.52% |
-| Compliance, 0.2 V to VDD - 0.6 V | at most 2% | | 0.073% | |
+| Settling 300 ns after output enable | at most 1% | 0.18% | 0.074% | 0.32% |
+| Output pair mismatch, sigma of 30 samples | at most 1% | 0.68% | 0.82% | 0.60% |
+| Compliance, 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | |
 | DAC DNL, nominal | within ±0.7 LSB | 0.015 LSB | 0.012 LSB | -0.015 LSB |
-| DAC DNL, worst of 30 mismatch samples | within ±0.7 LSB | -0.34 LSB | -0.44 LSB | -0.29 LSB |
+| DAC DNL, worst of 30 mismatch samples | within ±0.7 LSB | -0.33 LSB | -0.44 LSB | -0.28 LSB |
 | DAC DNL of the drawn array alone (pharb_core.toml) | within ±0.7 LSB | below 0.00001 LSB | | |
 | DAC step at the trimmed code | at most 1.5% | 0.73% | 0.44% | 1.17% |
-| DAC span left at -40 and 85 C, worse end | at least 0 | 48.8 LSB | 89.0 LSB | 15.8 LSB |
+| DAC span left at -40 and 85 C, worse end | at least 0 | 48.7 LSB | 89.0 LSB | 15.6 LSB |
 | Reference current after a 1 ms ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA |
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB |
-| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 |
-| Model against transistors, calibrated current | at most 2.5% | 0.68% | 0.50% | 0.29% |
+| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.4 | 3.9 | 7.2 |
+| Model against transistors, calibrated current | at most 2.5% | 0.05% | 0.51% | 0.26% |
 | Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | |
-| Logic routed on sky130hd: violations, worst setup and hold slack at the slow and fast corners | 0, at least 0, at least 0 | 0, 12.95 ns, 0.150 ns | | |
+| Logic routed on sky130hd: violations, worst setup and hold slack at the slow and fast corners | 0, at least 0, at least 0 | 0, 12.13 ns, 0.142 ns | | |
+
+The ratio and supply rows of the programmable outputs come from the same run. They are project rows with the limits of the plan's ratio mode, measured with the outputs driven from the pins through the logic's gate netlist.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Each output at ratios 0.5, 1, 1.5 and 2 after trim, against ratio × C·V/T, worst of sixteen | at most 5% | 0.56% | 1.65% | 0.74% |
+| Output pair mismatch at ratio 0.5, sigma of 30 samples | at most 1.5% | 0.90% | | |
+| Output pair mismatch at ratio 2, sigma of 30 samples | at most 1% | 0.42% | | |
+| Output change at ratio 2, 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | |
+| Every output 300 ns after a ratio step from 0.5 to 2 and back | within 1% | 0.12% | 0.052% | 0.29% |
+| Output 300 ns after its enable, at ratio 0.5, at 2, and all four at once at 2 | within 1% | 0.17% | 0.26% | 0.35% |
+| Supply current less the outputs, every output at ratio 2 | at most 120 uA | 67.1 uA | | |
+| Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.009 uA | | |
+| Supply current less the outputs, with the logic as the kit's transistor cells and its clock gated | at most 120 uA | 72.0 uA | | |
 
 The drawn array passes the kit's KLayout DRC deck, Magic's full rules and LVS in `signoff run signoff/pharb_core.toml`, and its planted fault (20 bit-7 units wired to the bit-6 track) is caught by LVS.
 
@@ -131,7 +145,7 @@ The times are listed below. The cal, ratio, ratio_settle, logic_supply and model
 | ratio_settle | 256-point DC sweep and a 15 us transient with ratio and enable steps through the logic | 74 s |
 | logic_supply | the cal transient at VREF = 0.8 V, then 0.7 us of the routed logic alone as the kit's transistor cells | 4 min 36 s |
 
-The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) about 86 s on 2 cores. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 16 minutes 2 seconds on 8 cores (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI and 84 s in the CI run. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 16 minutes 2 seconds on 8 cores (doc/results.md, Section 8).
 
 The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds.
 

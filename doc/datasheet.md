@@ -51,32 +51,56 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.60% | 1.59% | extracted |
-| The same, worst output of 30 samples | at most 5% | 2.81% | 2.77% | 2.86% | extracted |
-| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.63% | | | extracted |
+| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.64% | 0.61% | extracted |
+| The same, worst output of 30 samples | at most 5% | 2.67% | 3.05% | 3.12% | extracted |
+| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.73% | | | extracted |
 | The same, with the RTL in d_cosim (stretch) | at most 5% | 0.54% | | | extracted |
 | Cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 | extracted |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | | extracted |
-| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.0001% | 0.0004% | 0.0001% | extracted |
-| Output pair mismatch, sigma of 30 samples | at most 1% | 0.59% | 0.72% | 0.52% | extracted |
-| Output change from 0.2 V to VDD - 0.6 V | at most 2% | | 0.073% | | extracted |
+| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.18% | 0.074% | 0.32% | extracted |
+| Output pair mismatch, sigma of 30 samples | at most 1% | 0.68% | 0.82% | 0.60% | extracted |
+| Output change from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
 | DAC DNL, nominal, largest and smallest | within ±0.7 LSB | 0.015, -0.013 LSB | 0.012, -0.011 LSB | 0.013, -0.015 LSB | extracted |
-| DAC DNL, largest and smallest of 30 samples | within ±0.7 LSB | 0.28, -0.34 LSB | 0.35, -0.44 LSB | 0.23, -0.29 LSB | extracted |
-| DAC smallest step, nominal and worst of 30 samples (monotonic above 0) | at least 0 | 0.987, 0.66 LSB | 0.989, 0.56 LSB | 0.985, 0.71 LSB | extracted |
+| DAC DNL, largest and smallest of 30 samples | within ±0.7 LSB | 0.29, -0.33 LSB | 0.36, -0.44 LSB | 0.24, -0.28 LSB | extracted |
+| DAC smallest step, nominal and worst of 30 samples (monotonic above 0) | at least 0 | 0.987, 0.67 LSB | 0.989, 0.56 LSB | 0.985, 0.72 LSB | extracted |
 | DAC DNL of the drawn array alone | within ±0.7 LSB | below 0.00001 LSB | below 0.00001 LSB | below 0.00001 LSB | extracted, array alone |
 | DAC step at the trimmed code | at most 1.5% | 0.73% | 0.44% | 1.17% | extracted |
-| DAC span left at -40 and 85 C, worse end | at least 0 | 48.8 LSB | 89.0 LSB | 15.8 LSB | extracted |
-| Stack headroom above saturation at codes 0, 128 and 255 | at least 50 mV | | 94 mV | | extracted |
+| DAC span left at -40 and 85 C, worse end | at least 0 | 48.7 LSB | 89.0 LSB | 15.6 LSB | extracted |
+| Stack headroom above saturation at codes 0, 128 and 255 | at least 50 mV | | 93 mV | | extracted |
 | Reference current after a 1 ms supply ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA | extracted |
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB | extracted |
 | Reference resistor noise over 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic |
-| Comparator offset, nominal | within ±4 mV | 0.001 mV | 0.001 mV | 0.002 mV | schematic |
+| Comparator offset, nominal | within ±4 mV | 0.002 mV | 0.001 mV | 0.002 mV | schematic |
 | Comparator offset, mean and 3 sigma of 30 samples | within ±4 mV | -2.83 to 3.08 mV | -2.80 to 3.03 mV | -2.88 to 3.11 mV | schematic |
 | Comparator decision time for 1 mV | at most 25 ns | 0.88 ns | 1.21 ns | 0.74 ns | schematic |
-| Model against transistors, calibrated current | at most 2.5% | 0.68% | 0.50% | 0.29% | model and extracted |
-| The same, with 100 fF more on VCAP | at most 2.5% | | | 1.45% | model and extracted |
-| Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.83% | -0.94% | model bench, extracted |
-| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.8 | 4.3 | 7.5 | extracted |
+| Model against transistors, calibrated current | at most 2.5% | 0.05% | 0.51% | 0.26% | model and extracted |
+| The same, with 100 fF more on VCAP | at most 2.5% | | | 0.27% | model and extracted |
+| Replica against the outputs while it charges VCAP | within ±1.5% | -0.55% | -0.88% | -1.06% | model bench, extracted |
+| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.4 | 3.9 | 7.2 | extracted |
+
+The rows of the programmable outputs are listed below, from the same run. Their limits are the plan's for the ratio mode, and their benches drive the enables and ratio codes from the pins through the logic's gate netlist.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Each output at ratios 0.5, 1, 1.5 and 2 after trim, against ratio × C·V/T, worst of sixteen | at most 5% | 0.56% | 1.65% | 0.74% | extracted |
+| Output pair mismatch at ratio 0.5, sigma of 30 samples | at most 1.5% | 0.90% | | | extracted |
+| Output pair mismatch at ratio 2, sigma of 30 samples | at most 1% | 0.42% | | | extracted |
+| Output change at ratio 2 from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
+| Every output 300 ns after one output's ratio steps from 0.5 to 2 and back, into 2 pF and a diode-connected nfet | within 1% | 0.12% | 0.052% | 0.29% | extracted |
+| Output 300 ns after its enable, at ratio 0.5, at ratio 2 and all four at once at ratio 2 | within 1% | 0.17% | 0.26% | 0.35% | extracted |
+| Supply current less the outputs, every output at ratio 2 | at most 120 uA | 67.1 uA | | | extracted |
+| Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.009 uA | | | extracted |
+| Supply current less the outputs after calibration, CLK running, the logic as the kit's transistor cells | at most 120 uA | 72.0 uA | | | extracted, logic as transistor cells |
+
+The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.009 uA at tt, 0.014 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 13 nA, 12 nA and 248 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 5.0 uA the logic's with its clock gated; while the search runs the logic draws 15.9 uA. The logic's gated current drives the free-running clock's buffers ahead of the gate and the synchroniser (bench logic_supply).
+
+The current of each output at each ratio after trim is listed below, from the ratio bench of the same run (extracted array). The four outputs agree within 0.01 uA at every ratio, and the percentage is the worst output's distance from ratio × C·V/T.
+
+| Corner | C·V/T (uA) | Ratio 0.5 (code 11) | Ratio 1 (code 00) | Ratio 1.5 (code 01) | Ratio 2 (code 10) |
+|---|---|---|---|---|---|
+| tt | 19.99 | 10.05 uA, +0.56% | 20.10 uA, +0.54% | 30.16 uA, +0.55% | 40.21 uA, +0.55% |
+| ss_cold | 22.41 | 11.39 uA, +1.65% | 22.78 uA, +1.64% | 34.17 uA, +1.64% | 45.56 uA, +1.64% |
+| ff_hot | 17.70 | 8.83 uA, -0.21% | 17.59 uA, -0.61% | 26.37 uA, -0.68% | 35.14 uA, -0.74% |
 
 The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.13 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
 
@@ -90,25 +114,25 @@ The untrimmed output error and the MIM capacitance at each corner are listed bel
 |---|---|---|
 | tt | 0.55% | 10.00 pF |
 | ss_cold | 39.4% | 11.21 pF |
-| ff_hot | 60.2% | 8.85 pF |
+| ff_hot | 60.4% | 8.85 pF |
 
 The MIM capacitance spreads by -11.5% to +12.1% from its typical value over the corners, and the outputs follow it, as they are meant to.
 
 ## 5 Yield from the model
 
-The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch, comparator offset and noise, from parameters that its bench fits to block simulations at each corner (`make yield`, doc/results.md Section 11). The error of every output from C·V/T is listed below.
+The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch, comparator offset and noise, from parameters that its bench fits to block simulations at each corner, the master's settling within a trial included (`make yield`, doc/results.md Sections 10 and 11). These figures are the model's. The error of every output from C·V/T is listed below.
 
 | Corner | Mean | Sigma | Worst | Parts with every output within 5% |
 |---|---|---|---|---|
-| tt | 1.20% | 0.65% | 4.00% | 100% |
-| ss_cold | 0.95% | 0.82% | 4.11% | 100% |
-| ff_hot | 1.74% | 0.60% | 4.13% | 100% |
+| tt | 0.96% | 0.76% | 4.28% | 100% |
+| ss_cold | 1.04% | 0.79% | 4.57% | 100% |
+| ff_hot | -0.34% | 0.51% | 4.06% | 100% |
 
-Every output sits about 1% above C·V/T on average, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 0.9% less current than an output while it charges.
+Every output sits about 1% above C·V/T on average at tt and ss_cold, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 1.1% less current than an output while it charges. At ff_hot the master's slow settling after the bit-5 trial makes the bit-4 trial read high, which cancels that offset. There the 30 transistor samples spread wider than the model, with a sigma of 1.43% against 0.51% (doc/results.md Section 11).
 
 ## 6 Conditions of use
 
-VREF is characterised from a 1 kOhm source into its 10 pF hold capacitor, which takes the comparator's kickback, and must be settled before CAL_EN rises. A higher source impedance was not simulated. Each output holds its current within 0.073% from 0.2 V to VDD - 0.6 V at the slow cold corner at 1.62 V, and the load must keep the pin in that range. At codes above the trimmed range (code 255 at the hot, low-supply corners) the output and replica cascodes lose saturation (doc/results.md Section 9), which no calibration selects there.
+VREF is characterised from a 1 kOhm source into its 10 pF hold capacitor, which takes the comparator's kickback, and must be settled before CAL_EN rises. A higher source impedance was not simulated. Each output holds its current within 0.064% at ratio 1 and at ratio 2 from 0.2 V to VDD - 0.6 V at the slow cold corner at 1.62 V, and the load must keep the pin in that range. At codes above the trimmed range (code 255 at the hot, low-supply corners) the output and replica cascodes lose saturation (doc/results.md Section 9), which no calibration selects there.
 
 ## 7 Curves
 

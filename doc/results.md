@@ -4,49 +4,60 @@ The figures here come from the drawn array of pharb_core, extracted by Magic wit
 
 ## 1 Sign-off run
 
-The figures below come from the CI run of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml. The same benches were run before it by `signoff sim signoff/pharb.toml BENCH --corner tt,ss_cold,ff_hot`, with `--samples 30` for the rows that have samples, and gave the same figures. The untrimmed error, which an earlier CI run read as 59.7% at ff_hot against 60.3% here, now comes from the logic's gate netlist and reads 60.2% in both (doc/failures.md, Section 5.2). Rows with fewer corners were also run at the others by `--corner`, and the table keeps each row's own corners.
+The figures below come from the CI run of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml, read from its report (build/signoff/pharb/spec/values.csv and table.md). Each figure is the worst of its row at the corner: the largest size for a row with a bound on both sides. Rows with fewer corners keep their own corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | calibrated_tt (%) | at most 5 | 0.54 | | |
-| trim_error (%) | at most 5 | 0.54 | 1.60 | 1.59 |
-| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.81 | 2.77 | 2.86 |
+| trim_error (%) | at most 5 | 0.54 | 1.64 | 0.61 |
+| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.67 | 3.05 | 3.12 |
 | cal_cycles | at most 100 | 91.8 | 91.8 | 91.8 |
-| untrimmed_error (%) | reported | 0.55 | 39.4 | 60.2 |
+| untrimmed_error (%) | reported | 0.55 | 39.4 | 60.4 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
 | supply_current (uA) | at most 120 | 67.1 | | |
-| settling (%) | at most 1 | 0.0001 | 0.0004 | 0.0001 |
-| output_mismatch and output_mismatch_corners, sigma of 30 samples (%) | at most 1 | 0.59 | 0.72 | 0.52 |
-| compliance (%) | at most 2 | | 0.073 | |
+| settling (%) | at most 1 | 0.18 | 0.074 | 0.32 |
+| output_mismatch and output_mismatch_corners, sigma of 30 samples (%) | at most 1 | 0.68 | 0.82 | 0.60 |
+| compliance (%) | at most 2 | | 0.064 | |
 | dac_dnl_high (LSB) | at most 0.7 | 0.015 | 0.012 | 0.013 |
 | dac_dnl_low (LSB) | at least -0.7 | -0.013 | -0.011 | -0.015 |
 | dac_monotonic (LSB) | at least 0 | 0.987 | 0.989 | 0.985 |
-| dac_dnl_high_mismatch and _corners, worst of 30 (LSB) | at most 0.7 | 0.28 | 0.35 | 0.23 |
-| dac_dnl_low_mismatch and _corners, worst of 30 (LSB) | at least -0.7 | -0.34 | -0.44 | -0.29 |
-| dac_monotonic_mismatch and _corners, worst of 30 (LSB) | at least 0 | 0.66 | 0.56 | 0.71 |
+| dac_dnl_high_mismatch and _corners, worst of 30 (LSB) | at most 0.7 | 0.29 | 0.36 | 0.24 |
+| dac_dnl_low_mismatch and _corners, worst of 30 (LSB) | at least -0.7 | -0.33 | -0.44 | -0.28 |
+| dac_monotonic_mismatch and _corners, worst of 30 (LSB) | at least 0 | 0.67 | 0.56 | 0.72 |
 | dac_step (%) | at most 1.5 | 0.73 | 0.44 | 1.17 |
-| dac_span, worse of -40 and 85 C (LSB) | at least 0 | 48.8 | 89.0 | 15.8 |
+| dac_span, worse of -40 and 85 C (LSB) | at least 0 | 48.7 | 89.0 | 15.6 |
 | startup (uA) | at least 1 | 2.58 | 1.87 | 3.48 |
 | bias_loop (dB) | at most -3 | -9.3 | -8.8 | -9.6 |
-| output_noise, stretch (pA/rtHz) | at most 10 | 5.8 | 4.3 | 7.5 |
+| output_noise, stretch (pA/rtHz) | at most 10 | 5.4 | 3.9 | 7.2 |
 | resistor_noise (ratio to 4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 |
-| trim_error_beside_msb, worst of four (%) | at most 2 | 1.63 | | |
-| comparator_offset (mV) | from -4 to 4 | 0.001 | 0.001 | 0.002 |
+| trim_error_beside_msb, worst of four (%) | at most 2 | 1.73 | | |
+| comparator_offset (mV) | from -4 to 4 | 0.002 | 0.001 | 0.002 |
 | comparator_offset_mismatch, mean and three sigma (mV) | from -4 to 4 | -2.83 to 3.08 | -2.80 to 3.03 | -2.88 to 3.11 |
 | comparator_decision (ns) | at most 25 | 0.88 | 1.21 | 0.74 |
-| stack_headroom (mV) | at least 50 | | 94 | |
-| core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | 0.000001 | 0.000003 | -0.000003 |
-| model_agreement (%) | at most 2.5 | 0.68 | 0.50 | 0.29 |
-| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 1.45 |
-| model_replica_ratio (%) | from -1.5 to 1.5 | -0.53 | -0.83 | -0.94 |
+| stack_headroom (mV) | at least 50 | | 93 | |
+| core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | -0.000003 | 0.000002 | -0.000002 |
+| model_agreement (%) | at most 2.5 | 0.05 | 0.51 | 0.26 |
+| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 0.27 |
+| model_replica_ratio (%) | from -1.5 to 1.5 | -0.55 | -0.88 | -1.06 |
 | logic_bench (failures) | at most 0 | 0 | | |
 | logic_reset (unknown outputs) | at most 0 | 0 | | |
 | logic_routed (violations) | at most 0 | 0 | | |
-| logic_setup, slow corner (ns) | at least 0 | 12.95 | | |
-| logic_hold, fast corner (ns) | at least 0 | 0.150 | | |
+| logic_setup, slow corner (ns) | at least 0 | 12.13 | | |
+| logic_hold, fast corner (ns) | at least 0 | 0.142 | | |
 | calibrated_cosim, RTL in d_cosim, stretch (%) | at most 5 | 0.54 | | |
+| ratio_error, worst of sixteen (%) | at most 5 | 0.56 | 1.65 | 0.74 |
+| ratio_mismatch_half, sigma of 30 samples at ratio 0.5 (%) | at most 1.5 | 0.90 | | |
+| ratio_mismatch_double, sigma of 30 samples at ratio 2 (%) | at most 1 | 0.42 | | |
+| ratio_compliance, ratio 2 (%) | at most 2 | | 0.064 | |
+| ratio_settling (%) | at most 1 | 0.12 | 0.052 | 0.29 |
+| ratio_enable_settling (%) | at most 1 | 0.17 | 0.26 | 0.35 |
+| supply_ratio, every output at ratio 2 (uA) | at most 120 | 67.1 | | |
+| output_off_current (uA) | at most 1 | 0.009 | | |
+| supply_logic, logic as the kit's transistor cells (uA) | at most 120 | 72.0 | | |
 
-The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself.
+The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself. The core_dac_dnl figures come from the drawn array alone in signoff/pharb_core.toml.
+
+The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.09 uA, and 0.7 us of the routed logic alone as the kit's transistor cells with CLK running, first gated after a reset, 4.96 uA, then searching, 15.85 uA. Its figure is the sum with the logic gated, 72.04 uA.
 
 ## 2 Trimmed error under mismatch
 
@@ -86,15 +97,15 @@ The comparator figures come from its schematic.
 
 ## 4 Start-up
 
-`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. It is 2.5 us at tt, 6 us at ss_cold and 1.5 us at ff_hot, and at most 6 us at the crossings of Section 9, so CAL_EN must follow VDD valid by at least 6 us. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
+`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. With the output sub-groups and VCP's 2 pF of decoupling it is 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot (extracted array). Before them it was 6 us at ss_cold and at most 6 us at the crossings of Section 9, which were not run again, so CAL_EN must still follow VDD valid by at least 6 us. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
 
 ## 5 Power-up calibration
 
-`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid. At ss_cold it ends on code 160 with a 1.60% error, and at ff_hot on code 17 with 1.59%, the same as the runs from an operating point.
+`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid. Before the output sub-groups it ended at ss_cold on code 160 with a 1.60% error, and at ff_hot on code 17 with 1.59%, the same as the runs from an operating point then. It was not run again with the sub-groups, with which the run from an operating point ends on code 15 at ff_hot (Section 10).
 
 ## 6 Rounding and the search
 
-`make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). The search ends on code 69 with a 1.16% error, one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4).
+These runs were made before the output sub-groups and were not run again with them. `make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). The search ends on code 69 with a 1.16% error, one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4).
 
 The extracted array first made the search fail, and the cause was found with runs of the cal bench at ss_cold (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.8`) on logic builds with other reset lengths. With one reset cycle for every trial the search ended on code 162 (2.47%), with three on code 160 (1.60%) and with six on code 159 (1.15%), against the static code 157. The schedule now in the logic (4, 4, 3, 2, 1, 1, 1, 1 reset cycles for bits 7 to 0) ends on code 160, once the drain tracks of bits 0 to 3 were shortened (doc/failures.md, Section 7.2).
 
@@ -138,7 +149,9 @@ The figures at the crossings are listed below.
 | Worst DNL of 30 samples (LSB) | -0.44 | -0.29 | -0.44 | -0.26 | -0.44 | -0.30 |
 | DAC span left, worse of -40 and 85 C (LSB) | 89.0 | 24.0 | 23.9 | 23.9 | 89.0 | 89.0 |
 
-Every row of signoff/pharb.toml holds at the crossings but stack_headroom, whose own corner is ss_cold. At ss_low_hot, ff_hot_low and ss_low_cold its smallest margin falls to -27.8, 5.8 and 37.3 mV, in the output and replica cascodes at code 255, which carries 2.7 times the trimmed current at the hot corners. The trimmed code there is near 25, and the compliance bench at that code holds within 0.077% at every crossing. The case is listed in signoff/pending.
+These figures come from runs before the output sub-groups. Every row of signoff/pharb.toml held at the crossings but stack_headroom, whose own corner is ss_cold. At ss_low_hot, ff_hot_low and ss_low_cold its smallest margin fell to -27.8, 5.8 and 37.3 mV, in the output and replica cascodes at code 255, which carries 2.7 times the trimmed current at the hot corners. The trimmed code there is near 25, and the compliance bench at that code held within 0.077% at every crossing.
+
+With the output sub-groups, `signoff sim sweeps/crossings.toml headroom` gives -28.1 mV at ss_low_hot, 37.1 mV at ss_low_cold and 59.8 mV at ff_hot_low, and `signoff sim sweeps/crossings.toml comply` holds the outputs within 0.049% at ratio 1 and at ratio 2 at the trimmed code there (extracted array). The other benches of the crossings were not run again. The case is listed in signoff/pending with these figures.
 
 ## 10 Model
 
