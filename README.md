@@ -115,7 +115,7 @@ Two commands set up and run everything on a machine with the tools of Section 5:
     make cal     # builds the logic's gate netlist and the drawn array, then runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
-`make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and routes the logic again to write its kit transistor-cell view (`make cells`, which sign-off compares with the committed spice/pharb_trim_io_cells.spice). `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and routes the logic again to write its kit transistor-cell view (`make cells`, which sign-off compares with the committed spice/pharb_trim_io_cells.spice). `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending.
 
 ## 5 Tools
 
@@ -145,7 +145,7 @@ The times are listed below. The cal, ratio, ratio_settle, logic_supply and model
 | ratio_settle | 256-point DC sweep and a 15 us transient with ratio and enable steps through the logic | 74 s |
 | logic_supply | the cal transient at VREF = 0.8 V, then 0.7 us of the routed logic alone as the kit's transistor cells | 4 min 36 s |
 
-The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI and 84 s in the CI run. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 16 minutes 2 seconds on 8 cores (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI and 84 s in the CI run. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 28 minutes 7 seconds on 8 cores, with the two configurations run side by side (doc/results.md, Section 8).
 
 The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds.
 
