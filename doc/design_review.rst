@@ -42,7 +42,7 @@ The findings of the first review are listed below.
      - High
      - Rounding with the half-LSB element, applied as corrected in case 1 of Section 2.
      - ``make rounding``: C·V/T 0.9 LSB above the delivered current of code 67 at tt (VREF = 0.8067 V).
-     - The search ends on code 69 (1.16%), one code above the upper code, because every trial reads about 0.7 LSB below the static DAC (Section 4).
+     - Before the output sub-groups the search ended on code 69 (1.16%), one code above the upper code, because every trial read about 0.7 LSB below the static DAC (Section 4). Not run again with the sub-groups, which slow the master within a trial (doc/failures.md, Section 8.3).
    * - R5
      - No headroom under the pfet master at 1.62 V and -40 C, and a standard-VT latch needs more than VDD.
      - High
@@ -106,7 +106,7 @@ The cases of the second review are listed below.
      - Medium
      - layout/pharb_core.py draws every unit in its own diffusion with its source towards the tap below it, deals the units of each group in mirror-image quadruples about the array's centre, and merges parallel units after the C-only extraction.
      - signoff/pharb_core.toml: DRC, LVS, and core_dac_dnl on the extracted array at three corners. The whole-circuit benches on the merged extraction.
-     - Drawn, 3,180 nfet and 292 pfet units, every group's centroid on the centre. DRC and LVS pass, DNL of the array alone within 0.015 LSB.
+     - Drawn, 3,180 nfet and 484 pfet units with the output sub-groups, every group's centroid on the centre. DRC and LVS pass, DNL of the array alone within 0.000003 LSB.
 
 3 Review of the first cut
 =========================

@@ -35,9 +35,11 @@ class CollectError(Exception):
 # Runs
 # ============================================================================
 
-def signoff_sim(bench, corners, samples, out, reuse):
+def signoff_sim(bench, corners, samples, out, reuse, at=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", str(samples), "-j", "2", "--out", str(out.relative_to(ROOT))]
+    for setting in at:
+        command += ["--at", setting]
     stamp = out / STAMP
     if reuse and stamp.exists():
         return stamp.read_text().splitlines()
@@ -295,13 +297,15 @@ SIGNED = ["err_lna_pct", "err_mix_pct", "err_vco_pct", "err_bb_pct"]
 
 def collect_trim(runs, reuse):
     out = runs / "trim_mismatch"
-    stamp = signoff_sim("cal", CORNERS, 30, out, reuse)
+    # VREF = 0.8 V alone: the cal bench's other VREF points belong to rows
+    # with other corners, which the plot does not show
+    stamp = signoff_sim("cal", CORNERS, 30, out, reuse, at=["vref=0.8"])
     rows = []
     nominal = {}
     for folder in sorted((out / "spec" / "cal").iterdir()):
         if not (folder / "run.log").exists():
             continue
-        match = re.fullmatch(rf"({'|'.join(CORNERS)})(?:_sample_?(\d+))?", folder.name)
+        match = re.fullmatch(rf"({'|'.join(CORNERS)})(?:_vref_0\.8)?(?:_sample_?(\d+))?", folder.name)
         if not match:
             continue
         log = (folder / "run.log").read_text()
@@ -309,7 +313,7 @@ def collect_trim(runs, reuse):
         worst = max(printed(log, "error_pct"))
         code = printed(log, "code")[0]
         if match[2] is None:
-            nominal[match[1]] = (worst, code)
+            nominal[match[1]] = (worst, code, folder.name)
         else:
             rows.append([match[1], int(match[2]), int(code), *signed, worst])
     for corner in CORNERS:
@@ -319,7 +323,7 @@ def collect_trim(runs, reuse):
     rows.sort(key=lambda row: (CORNERS.index(row[0]), row[1]))
     rows += [[corner, -1, int(nominal[corner][1]), None, None, None, None, nominal[corner][0]] for corner in CORNERS]
     comments = ["trimmed error of the four outputs from C*V/T, 30 fixed-seed mismatch samples a corner, "
-                "benches/cal.sp at VREF = 0.8 V", *stamp, netlist_note(run_folder(out, "cal", "tt")),
+                "benches/cal.sp at VREF = 0.8 V", *stamp, netlist_note(run_folder(out, "cal", nominal["tt"][2])),
                 "error_pct is cal.error_pct, the worst output; sample -1 is the nominal run without mismatch"]
     write_csv("trim_error.csv", comments,
               ["corner", "sample", "code"] + SIGNED + ["error_pct"], rows,

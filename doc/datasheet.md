@@ -78,6 +78,8 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Replica against the outputs while it charges VCAP | within ±1.5% | -0.55% | -0.88% | -1.06% | model bench, extracted |
 | Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.4 | 3.9 | 7.2 | extracted |
 
+The row beside codes 64 and 128 is judged at tt, where its four VREF points lie beside those trial currents. At ff_hot the same four points end on codes 13, 14, 51 and 51, and the master's settling within a trial leaves the output 2.37% from C·V/T at VREF = 0.7675 V, within the 5% of the first row (doc/failures.md, Section 8.3).
+
 The rows of the programmable outputs are listed below, from the same run. Their limits are the plan's for the ratio mode, and their benches drive the enables and ratio codes from the pins through the logic's gate netlist.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
@@ -92,7 +94,7 @@ The rows of the programmable outputs are listed below, from the same run. Their 
 | Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.009 uA | | | extracted |
 | Supply current less the outputs after calibration, CLK running, the logic as the kit's transistor cells | at most 120 uA | 72.0 uA | | | extracted, logic as transistor cells |
 
-The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.009 uA at tt, 0.014 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 13 nA, 12 nA and 248 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 5.0 uA the logic's with its clock gated; while the search runs the logic draws 15.9 uA. The logic's gated current drives the free-running clock's buffers ahead of the gate and the synchroniser (bench logic_supply).
+The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.009 uA at tt, 0.014 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 13 nA, 12 nA and 248 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 5.0 uA the logic's with its clock gated; while the search runs the logic draws 15.9 uA. The gated logic still draws current in the free-running clock's buffers, which the routed netlist puts ahead of the gate, and in the synchroniser's two flops.
 
 The current of each output at each ratio after trim is listed below, from the ratio bench of the same run (extracted array). The four outputs agree within 0.01 uA at every ratio, and the percentage is the worst output's distance from ratio × C·V/T.
 
