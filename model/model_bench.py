@@ -42,8 +42,8 @@ NOISE_FREQUENCY = 1e8
 # drain charge and the master's time constant move most near the codes that
 # the corners select.
 SETTLE_BIT = 4
-SETTLE_RESET_CYCLES = model.RESET_CYCLES[model.BITS - 1 - SETTLE_BIT]
-BIT7_RESET_CYCLES = model.RESET_CYCLES[0]
+SETTLE_RESET_CYCLES = model.reset_cycles(SETTLE_BIT)
+BIT7_RESET_CYCLES = model.reset_cycles(7)
 
 HEADER = os.environ.get("SIGNOFF_HEADER", "header.spice")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "cells.spice")
@@ -165,10 +165,10 @@ def master_settling(folder, corner, code, cvcap_extra):
     """Effective tau_down and tau_up of the master, from the bit-4 trial
     above the bits 7 and 6 of code, settled, after a step down from bit 5 and
     after a step up from bit 4 clear."""
-    above = code & ~((2 << (SETTLE_BIT + 1)) - 1)
+    above = code >> (SETTLE_BIT + 2) << (SETTLE_BIT + 2)
     trial = above | (1 << SETTLE_BIT)
     strobe = {}
-    for name, previous in (("settle_ref", trial), ("settle_down", above | (2 << SETTLE_BIT)),
+    for name, previous in (("settle_ref", trial), ("settle_down", above | (1 << (SETTLE_BIT + 1))),
                            ("settle_up", above)):
         text = run(folder, name, template("replica", code=trial, code_prev=previous,
                                           reset_cycles=SETTLE_RESET_CYCLES,

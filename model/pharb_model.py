@@ -61,6 +61,11 @@ CHARGE_CYCLES = 8
 COMPARE_CYCLES = 1
 
 
+def reset_cycles(bit):
+    """Reset cycles of the trial of bit."""
+    return RESET_CYCLES[BITS - 1 - bit]
+
+
 class ModelError(Exception):
     pass
 
@@ -109,25 +114,24 @@ def dac_current(corner, code, half=False, supply=0.0):
     return current * (1.0 + corner.supply_slope * supply)
 
 
-def trial_voltage(corner, code):
-    """VCAP at the strobe of a trial with the master settled."""
-    return corner.ratio_rep * dac_current(corner, code) * corner.t_window / corner.c_eff
+def trial_voltage(corner, current):
+    """VCAP at the strobe of a trial whose DAC current is current."""
+    return corner.ratio_rep * current * corner.t_window / corner.c_eff
+
+
+def remaining(tau, time):
+    """Share of a code step still unsettled after time; 0 for tau = 0, a
+    master that settles at once."""
+    tau = np.asarray(tau, dtype=float)
+    safe = np.where(tau > 0, tau, 1.0)
+    return np.where(tau > 0, np.exp(-time / safe), 0.0)
 
 
 def unsettled_share(tau, t_reset, t_charge):
     """Share of a code step still unsettled, averaged over the charge that
-    follows t_reset of settling; 0 for tau = 0, a master that settles at once."""
+    follows t_reset of settling."""
     tau = np.asarray(tau, dtype=float)
-    safe = np.where(tau > 0, tau, 1.0)
-    share = safe / t_charge * np.exp(-t_reset / safe) * (1.0 - np.exp(-t_charge / safe))
-    return np.where(tau > 0, share, 0.0)
-
-
-def remaining(tau, time):
-    """Share of a code step still unsettled after time; 0 for tau = 0."""
-    tau = np.asarray(tau, dtype=float)
-    safe = np.where(tau > 0, tau, 1.0)
-    return np.where(tau > 0, np.exp(-time / safe), 0.0)
+    return tau / t_charge * (remaining(tau, t_reset) - remaining(tau, t_reset + t_charge))
 
 
 # ----------------------------------------------------------------------------
@@ -153,18 +157,17 @@ def calibrate(corner, offset=None, noise_draws=None):
     t_clock = corner.t_nominal / CHARGE_CYCLES
     t_charge = CHARGE_CYCLES * t_clock
     master = np.broadcast_to(dac_current(corner, RESET_CODE, half=True), parts).astype(float)
-    reset_cycles = dict(zip(reversed(range(BITS)), RESET_CYCLES))
 
     def too_high(code, bit):
         nonlocal master
         noise = 0.0 if noise_draws is None else noise_draws[..., bit]
         settled = dac_current(corner, code)
-        tau = np.where(master > settled, corner.tau_down, corner.tau_up)
-        t_reset = reset_cycles[bit] * t_clock
-        scale = 1.0 + (master / settled - 1.0) * unsettled_share(tau, t_reset, t_charge)
-        master = settled + (master - settled) * remaining(
-            tau, t_reset + t_charge + COMPARE_CYCLES * t_clock)
-        return trial_voltage(corner, code) * scale > corner.v_ref + offset + noise
+        step = master - settled
+        tau = np.where(step > 0, corner.tau_down, corner.tau_up)
+        t_reset = reset_cycles(bit) * t_clock
+        current = settled + step * unsettled_share(tau, t_reset, t_charge)
+        master = settled + step * remaining(tau, t_reset + t_charge + COMPARE_CYCLES * t_clock)
+        return trial_voltage(corner, current) > corner.v_ref + offset + noise
 
     code = search(too_high, parts)
     delivered = dac_current(corner, code, half=True)
