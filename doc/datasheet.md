@@ -78,7 +78,7 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Replica against the outputs while it charges VCAP | within ±1.5% | -0.55% | -0.88% | -1.06% | model bench, extracted |
 | Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.4 | 3.9 | 7.2 | extracted |
 
-The row beside codes 64 and 128 is judged at tt, where its four VREF points lie beside those trial currents. At ff_hot the same four points end on codes 13, 14, 51 and 51, and the master's settling within a trial leaves the output 2.37% from C·V/T at VREF = 0.7675 V, within the 5% of the first row (doc/failures.md, Section 8.3).
+The row beside codes 64 and 128 is judged at tt, where its four VREF points lie beside those trial currents. At ff_hot the same four points end on codes 13, 14, 51 and 51, and the master's settling within a trial leaves the output 2.37% from C·V/T at VREF = 0.7675 V, within the 5% of the first row (cal bench on the extracted array, in the `signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` run that first collected the plots' data; doc/failures.md, Section 8.3).
 
 The rows of the programmable outputs are listed below, from the same run. Their limits are the plan's for the ratio mode, and their benches drive the enables and ratio codes from the pins through the logic's gate netlist.
 

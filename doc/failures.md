@@ -109,8 +109,13 @@ On the extracted array the same bench read 1.44% at tt and 2.03% at ff_hot 300 n
 
 ### 8.3 The master's settling moved the search at ff_hot
 
-With the output sub-groups, the first CI run at every corner missed model_agreement at ff_hot, 2.59% against 2.5%, and model_agreement_vcap_load, 3.76%, both before at 0.29% and 1.45% (extracted array, model bench). The transistors now ended on code 15 (0.61% from C·V/T) where the model kept 17. The cal deck at ff_hot, run again with VCAP, the code and VBP saved, showed the bit-4 trial, code 16 after the bit-5 trial of code 32, reading 3.4% above the replica's settled current at code 16, enough to judge it too high. The 24-unit sub-groups put about 190 more gates on VBP, and by hand a switched-off sub-group's mirror, with no drain current, keeps its whole channel under the gate, so the master's time constant at the 17.7 uA of ff_hot is now some 115 to 145 ns, as the fits below read it. Trials of the model deck at ff_hot, from one code to another with a one-cycle reset, showed a second cause that the step alone does not give: an element steered from DUMP to OUT draws its drain's charge from OUT, since DUMP sits below OUT, so a step that turns bit 4 on read 1.1% to 1.8% higher than the current step alone gives.
+With the output sub-groups, the first CI run at every corner missed model_agreement at ff_hot, 2.59% against 2.5%, and model_agreement_vcap_load, 3.76%, both before at 0.29% and 1.45% (extracted array, model bench). The transistors now ended on code 15 (0.61% from C·V/T) where the model kept 17. The cal deck at ff_hot, run again with VCAP, the code and VBP saved, showed the bit-4 trial, code 16 after the bit-5 trial of code 32, reading 3.4% above the replica's settled current at code 16, enough to judge it too high. The 24-unit sub-groups put about 190 more gates on VBP, and by hand a switched-off sub-group's mirror, with no drain current, keeps its whole channel under the gate, so the master's time constant at the 17.7 uA of ff_hot is now some 115 to 145 ns, as the fits below read it. Trials of the model deck at ff_hot, from one code to another with a one-cycle reset (extracted array), showed the drain-track charge of Section 7.2 on top of the current step: an element steered from DUMP to OUT draws its drain's charge from OUT, so a step that turns bit 4 on read 1.1% to 1.8% higher than the current step alone gives. The slower master now carries that charge further into the trial.
 
 The model carries the master's settling now: as each trial's reset begins, the master's current relaxes from where the last trial left it towards the new code's, with one time constant for a step down and one for a step up. A first fit took one time constant from a one-cycle step of 16 codes that only turns bit 4 off. model_agreement at ff_hot fell to 0.26%, but the case with 100 fF more on VCAP stayed at 2.59%, since that step leaves out the drain charge. The model now reads an effective tau_down and tau_up from the two kinds of step that every trial of the search follows, the bit-4 trial after bit 5 was judged too high and after bit 4 was clear, each with that trial's two-cycle reset, above the corner's bits 7 and 6. The model bench then gives codes of 67, 159 and 15 against the transistors' 67, 160 and 15 (model_agreement 0.05%, 0.51% and 0.26%), and 70, 161 and 15 against 70, 161 and 15 with 100 fF more on VCAP (0.06%, 0.06% and 0.27%), from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot` on the extracted array.
 
-Longer resets were weighed with the model, in a sweep of VREF in 0.5 mV steps through the model's calibrate function, a short script that was not kept. Within the 8 cycles that cal_cycles leaves (91.8 of 100), a schedule of 5, 5, 4, 3, 2, 2, 1 and 1 reset cycles cut the model's worst error over VREF from 0.55 to 1.3 V from 2.94%, 3.60% and 3.29% to 2.41%, 2.84% and 2.87% at tt, ss_cold and ff_hot. The model's worst case at ss_cold, VREF = 0.6755 V, is the bit-7 trial, a step of 61 codes up from the reset code, where it gave code 128; a transistor run there (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.6755`) ended on code 124, 1.61% from C·V/T, so the two time constants of the bit-4 trials over-state the larger steps. Every cal row holds with the present schedule, the 30-sample runs at vref = 0.8 V included, so the schedule was left as it is. The settling still costs accuracy where a bit-4 or lower trial lies close to C·V/T at ff_hot: the cal bench at ff_hot at the four VREF points of trim_error_beside_msb, whose own corner is tt, ended on codes 13, 14, 51 and 51 with 1.19%, 2.37%, 0.70% and 0.68% (`signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30`, run to collect the plots' data), so at VREF = 0.7675 V it is above that row's 2% though within the 5% of trim_error. The model gives code 14 and 2.65% there. No row judges that case, and no fix was tried.
+Longer resets were weighed with the model, in a sweep of VREF in 0.5 mV steps through the model's calibrate function, a short script that was not kept. Within the 8 cycles that cal_cycles leaves (91.8 of 100), a schedule of 5, 5, 4, 3, 2, 2, 1 and 1 reset cycles cut the model's worst error over VREF from 0.55 to 1.3 V from 2.94%, 3.60% and 3.29% to 2.41%, 2.84% and 2.87% at tt, ss_cold and ff_hot. The model's worst case at ss_cold, VREF = 0.6755 V, is the bit-7 trial, a step of 61 codes up from the reset code, where it gave code 128; a transistor run there (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.6755`) ended on code 124, 1.61% from C·V/T, so the two time constants of the bit-4 trials over-state the larger steps (model figures, and the transistor run on the extracted array). Every cal row holds with the present schedule, the 30-sample runs at vref = 0.8 V included, so the schedule was left as it is. The settling still costs accuracy where a bit-4 or lower trial lies close to C·V/T at ff_hot: the cal bench at ff_hot at the four VREF points of trim_error_beside_msb, whose own corner is tt, ended on codes 13, 14, 51 and 51 with 1.19%, 2.37%, 0.70% and 0.68% (`signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30`, run to collect the plots' data), so at VREF = 0.7675 V it is above that row's 2% though within the 5% of trim_error. The model gives code 14 and 2.65% there. No row judges that case, and no fix was tried.
+
+### 8.4 Margins that the sub-groups took
+
+Beside the rows of Section 8.3, some rows of the specification kept less margin in the CI run with the sub-groups than before them (extracted array, doc/results.md Sections 1 and 8); every one is met. The settling row went from 0.0001% to 0.18%, 0.074% and 0.32% at tt, ss_cold and ff_hot: the enable now closes the series switches of two sub-groups, whose channel and drain-track charge kick VBP as in Sections 8.1 and 8.2, and the S-line capacitors leave that much at 300 ns. The worst trimmed error of the 30 samples went from 2.86% to 3.12% at ff_hot and from 2.77% to 3.05% at ss_cold, and trim_error_beside_msb from 1.63% to 1.73% at tt: the master's settling of Section 8.3 moves each trial, and at ff_hot it spreads the samples' codes (sigma 1.43% against 0.76% before). model_replica_ratio went from -0.94% to -1.06% at ff_hot, against ±1.5%, and the output pair sigma from 0.72% to 0.82% at ss_cold, against 1%. Neither was looked into further. The pair sigma of 30 samples has a standard error of about 13% of itself, and the sub-groups' extra instances may change the mismatch draws of the netlist, so the move may be the draw alone; that was not checked.
+

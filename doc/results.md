@@ -181,7 +181,7 @@ With the output sub-groups, `signoff sim sweeps/crossings.toml headroom` gives -
 
 The replica carries 0.5% to 1.1% less current while it charges VCAP than its static value, and VCAP holds about 1.1% more capacitance than the MIM capacitor. Both come from the trial bench and enter the model, which is what the design review's finding R9 asks for. The comparator's noise is its input-referred density at 100 MHz from .noise, at the balanced point of the latch with the strobe high, over a bandwidth of 1/(2 t_dec) with the decision time of the comparator bench.
 
-The master does not settle within a trial's reset, since the output sub-groups put about 480 mirror gates on VBP (doc/failures.md, Section 8.3). The model takes two effective time constants from the bit-4 trial above the corner's bits 7 and 6, after a step down from bit 5 and after a step up from bit 4 clear, each with that trial's two-cycle reset, and they include the charge that an element draws from OUT as it is steered there. At ff_hot the step down leaves 17% of the step unsettled in the average over the charge, enough to move the search from the static model's code 17 to code 15, as the transistors do. The two time constants describe the bit-4 trials and over-state the bit-7 trial: at ss_cold with VREF = 0.6755 V the model ends on code 128 and the transistors on code 124 (1.61% from C·V/T, `signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.6755`), four codes or about 2.1% of the current, inside the 2.5% of model_agreement but not checked by any row. The same settling moves the transistors' search too: at ff_hot with VREF = 0.7675 V, one of the points of trim_error_beside_msb, whose own corner is tt, the cal bench ends on code 14, 2.37% from C·V/T, above that row's 2% but within the 5% of trim_error, and the model on code 14 with 2.65% (doc/failures.md, Section 8.3).
+The master does not settle within a trial's reset, since the output sub-groups put about 480 mirror gates on VBP (doc/failures.md, Section 8.3). The model takes two effective time constants from the bit-4 trial above the corner's bits 7 and 6, after a step down from bit 5 and after a step up from bit 4 clear, each with that trial's two-cycle reset, and they include the charge that an element draws from OUT as it is steered there. At ff_hot the step down leaves 17% of the step unsettled in the average over the charge, enough to move the search from the static model's code 17 to code 15, as the transistors do. The two time constants describe the bit-4 trials and over-state the bit-7 trial: at ss_cold with VREF = 0.6755 V the model ends on code 128 and the transistors on code 124 (1.61% from C·V/T, `signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.6755`), four codes or about 2.1% of the current, inside the 2.5% of model_agreement but not checked by any row. The same settling moves the transistors' search too: at ff_hot with VREF = 0.7675 V, one of the points of trim_error_beside_msb, whose own corner is tt, the cal bench ends on code 14, 2.37% from C·V/T (extracted array, `signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30`, run to collect the plots' data), above that row's 2% but within the 5% of trim_error, and the model on code 14 with 2.65% (doc/failures.md, Section 8.3).
 
 ## 11 Calibrated current of 10,000 parts
 
