@@ -115,7 +115,7 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run on a fresh clone of the project at commit 5662ef7, in a folder with nothing beside it (so the lock check had no locked files to compare and reported N/A), with an empty HOME and CI=true, and took 28 minutes 7 seconds on 8 cores. It builds from source (the unit tables, the array's drawing and merged extraction, the logic's gate netlist, the flow and the logic's transistor-cell view), runs the 83 tests, which passed, and then runs the two configurations side by side. signoff/pharb.toml ended SIGNOFF PASS, with rebuilt (8 of 8), all 45 spec items and its three planted faults passing: the bit cleared on the wrong comparator level, caught by logic_bench (1,110 failures); the start-up kick left open, caught by startup at ss_cold (0.00002 uA); the replica group entered with 44 units, caught by model_replica_ratio at every corner (-9.19% at ff_hot). signoff/pharb_core.toml ended SIGNOFF PASS, with drc, lvs, pex, spec (2 of 2) and its layout fault passing (20 bit-7 units on the bit-6 track, caught by LVS). The spec check of pharb.toml took 1,362 s and its faults 185 s. The docs were brought up to this run's figures in the commit after it. After the plots' data were collected again, which changed only the docs, their data and the plot collector, `bash .ci/run` was run again in the same way at commit ecdf614. It took 28 minutes 31 seconds, the 83 tests passed and both configurations ended SIGNOFF PASS with the same figures, every spec item and every planted fault passing (spec check 1,387 s, faults 187 s).
+`bash .ci/run` was run on a fresh clone of the project at commit 5662ef7, in a folder with nothing beside it (so the lock check had no locked files to compare and reported N/A), with an empty HOME and CI=true, and took 28 minutes 7 seconds on 8 cores. It builds from source (the unit tables, the array's drawing and merged extraction, the logic's gate netlist, the flow and the logic's transistor-cell view), runs the 83 tests, which passed, and then runs the two configurations side by side. signoff/pharb.toml ended SIGNOFF PASS, with rebuilt (8 of 8), all 45 spec items and its three planted faults passing: the bit cleared on the wrong comparator level, caught by logic_bench (1,110 failures); the start-up kick left open, caught by startup at ss_cold (0.00002 uA); the replica group entered with 44 units, caught by model_replica_ratio at every corner (-9.19% at ff_hot). signoff/pharb_core.toml ended SIGNOFF PASS, with drc, lvs, pex, spec (2 of 2) and its layout fault passing (20 bit-7 units on the bit-6 track, caught by LVS). The spec check of pharb.toml took 1,362 s and its faults 185 s. The docs were brought up to this run's figures in the commit after it. After the plots' data were collected again, which changed only the docs, their data and the plot collector, `bash .ci/run` was run again in the same way at commit ecdf614. It took 28 minutes 31 seconds, the 83 tests passed and both configurations ended SIGNOFF PASS with the same figures, every spec item and every planted fault passing (spec check 1,387 s, faults 187 s). After a tidy-up of the model's code that changed no figure, and notes in the docs, it was run once more in the same way at commit d9242e0: 28 minutes 50 seconds, the 83 tests passed, and both configurations SIGNOFF PASS with the same figures (spec check 1,392 s, faults 192 s).
 
 The run before the one at 5662ef7, at commit e86f285 with the two configurations one after the other, gave the same figures and verdicts and took 30 minutes 5 seconds, which is why the configurations now run side by side. The run before that, at commit 29b3396, ended SIGNOFF FAIL on model_agreement at ff_hot (2.59%) and model_agreement_vcap_load (3.76%), which the model's settling term mends (doc/failures.md, Section 8.3).
 
