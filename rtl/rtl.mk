@@ -7,7 +7,7 @@ NGSPICE     ?= ngspice
 RTL_BUILD   := build/rtl
 GATES       := $(RTL_BUILD)/pharb_trim_gates.spice
 COSIM_LIB   := $(RTL_BUILD)/pharb_trim_cosim.so
-RTL_SOURCES := rtl/pharb_clock_gate.sv rtl/pharb_trim.sv rtl/pharb_trim_cosim.v
+RTL_SOURCES := rtl/pharb_clock_gate.sv rtl/pharb_trim.sv rtl/pharb_trim_cosim.sv
 
 .PHONY: gates cosim
 gates: $(GATES)
@@ -24,19 +24,25 @@ $(GATES): rtl/pharb_clock_gate.sv rtl/pharb_trim.sv rtl/synth_gates.ys rtl/gates
 # ----------------------------------------------------------------------------
 # d_cosim library
 # ----------------------------------------------------------------------------
+# The RTL and the project's harness (rtl/pharb_cosim_harness.cpp) in one
+# shared library. The harness takes d_cosim's interface from the headers
+# that ngspice installs beside its vlnggen script.
+VERILATOR       ?= verilator
+CXX             ?= g++
+NGSPICE_HEADERS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
+VERILATOR_ROOT  ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+COSIM_OBJ       := $(RTL_BUILD)/cosim_obj
+
 # Verilator starts every input at 0, so a reset held low from time 0 gives
 # no negedge and the outputs stay 0 until the first clock. --x-initial-edge
 # fires that first edge and applies the reset at once.
-VERILATOR_ARGS := --top-module pharb_trim_cosim --x-initial-edge \
-                  --build-jobs 2 $(addprefix $(CURDIR)/,$(RTL_SOURCES))
-
-# vlnggen names the library after the first .v file and writes it, with its
-# object folder, into the working directory. It refuses to run beside stray
-# header files, so the old object folder is removed first. ngspice reads its
-# own options up to the "--" and exits 0 even when the build fails, hence
-# the final check.
-$(COSIM_LIB): $(RTL_SOURCES) rtl/rtl.mk
-	rm -rf $(RTL_BUILD)/pharb_trim_cosim_obj_dir $@
-	mkdir -p $(RTL_BUILD)
-	cd $(RTL_BUILD) && $(NGSPICE) -n -- vlnggen $(VERILATOR_ARGS) </dev/null
-	test -f $@
+$(COSIM_LIB): $(RTL_SOURCES) rtl/pharb_cosim_harness.cpp rtl/rtl.mk
+	test -f $(NGSPICE_HEADERS)/ngspice/cosim.h
+	rm -rf $(COSIM_OBJ) $@
+	$(VERILATOR) --cc --build --no-timing --x-initial-edge --top-module pharb_trim_cosim \
+	  --Mdir $(COSIM_OBJ) -CFLAGS -fPIC --build-jobs $(JOBS) $(RTL_SOURCES) > $(RTL_BUILD)/cosim_build.log
+	$(CXX) -O2 -fPIC -std=c++17 -I$(COSIM_OBJ) -I$(VERILATOR_ROOT)/include \
+	  -I$(VERILATOR_ROOT)/include/vltstd -I$(NGSPICE_HEADERS) \
+	  -c rtl/pharb_cosim_harness.cpp -o $(COSIM_OBJ)/pharb_cosim_harness.o
+	$(CXX) -shared -pthread -o $@ $(COSIM_OBJ)/pharb_cosim_harness.o \
+	  $(COSIM_OBJ)/Vpharb_trim_cosim__ALL.a $(COSIM_OBJ)/libverilated.a

@@ -6,7 +6,18 @@ Every mirror and DAC device is an integer number of one length-specific unit tra
 
 ## 1 Block diagram
 
-The circuit is hand-written SPICE on the sky130A kit, with one block a file under spice/. The trim logic is SystemVerilog. The RTL runs in ngspice through d_cosim and Verilator in the cal_cosim bench at tt. Because d_cosim can lose an output change after a rejected analog timestep (doc/failures.md, Section 5.2), the corner and mismatch benches simulate the logic's Yosys gate netlist, written as XSPICE flops and gates. The logic's own Verilator testbench checks the RTL, and the kit's OpenROAD flow places and routes it. model/ holds a model of the calibration whose parameters come from block simulations. The datasheet is doc/datasheet.md.
+The circuit is hand-written SPICE on the sky130A kit, with one block a file under spice/. The trim logic is SystemVerilog, and the kit's OpenROAD flow places and routes it. model/ holds a model of the calibration whose parameters come from block simulations. The datasheet is doc/datasheet.md.
+
+The benches simulate the logic in four views, listed below.
+
+| View of the logic | Built by | Benches |
+|---|---|---|
+| RTL in ngspice's d_cosim, with Verilator behind the project's harness (rtl/pharb_cosim_harness.cpp) | `make cosim` | cal_cosim, at tt, ss_cold and ff_hot and with 30 mismatch samples at tt |
+| Yosys gate netlist as XSPICE flops, latches and gates (rtl/gates_to_spice.py) | `make gates` | cal, ratio, ratio_settle, settle, model, powerup, the crossings, and logic_supply's calibration |
+| Routed netlist as the kit's transistor cells (spice/pharb_trim_io_cells.spice) | `make cells` | logic_supply's supply current after DONE |
+| RTL alone, in Verilator and Icarus | `make logic` | the logic testbench and the reset test |
+
+The gate netlist rolls back with a rejected analog timestep, where d_cosim cannot. The harness reports every output again at each step without input, so a change that d_cosim sent from a rejected timestep goes out again (doc/failures.md, Sections 5.2 and 5.3).
 
 ```
  VDD ──┬──────────────┬────────────────────────────────┬─────────────────┐

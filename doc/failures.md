@@ -58,7 +58,15 @@ Verilator starts every input at 0, so a reset held low from time zero gave no fa
 
 ### 5.2 Output change lost by the co-simulation
 
-A clean-clone CI run on another machine gave 43.0% at tt in sample 23 of trim_error_mismatch, where the same sample reads 1.9% here. The figure is what code 128 delivers in that sample, so the analog DAC kept bit 7 while the logic had cleared it. ngspice's d_cosim model cannot abandon a rejected analog timestep, and an output change that it has sent from such a step is gone once XSPICE rolls the step back, because the Verilator shim reports changes only. Which step is rejected depends on the last bits of the arithmetic, so the loss came on one host and not the other. The same loss is the likely cause of the untrimmed current at ff_hot that differed by 0.4% between a `signoff sim` run and CI, which is the half element's share. The benches now simulate the trim logic as its Yosys gate netlist, written as XSPICE flops and gates by rtl/gates_to_spice.py, which roll back with the analog step. At tt the cal deck gives the same trimmed figures as before to four digits, nominal and over 30 samples, and 91.8 cycles to DONE. The RTL itself is checked by the Verilator testbench, and the cal_cosim bench still runs it through d_cosim at tt, on a stretch row that gates nothing.
+A clean-clone CI run on another machine gave 43.0% at tt in sample 23 of trim_error_mismatch, where the same sample reads 1.9% here. The figure is what code 128 delivers in that sample, so the analog DAC kept bit 7 while the logic had cleared it. ngspice's d_cosim model cannot abandon a rejected analog timestep, and an output change that it has sent from such a step is gone once XSPICE rolls the step back, because the Verilator shim reports changes only. Which step is rejected depends on the last bits of the arithmetic, so the loss came on one host and not the other. The same loss is the likely cause of the untrimmed current at ff_hot that differed by 0.4% between a `signoff sim` run and CI, which is the half element's share. The benches now simulate the trim logic as its Yosys gate netlist, written as XSPICE flops and gates by rtl/gates_to_spice.py, which roll back with the analog step. At tt the cal deck gives the same trimmed figures as before to four digits, nominal and over 30 samples, and 91.8 cycles to DONE. The RTL itself was then checked by the Verilator testbench alone, and the cal_cosim bench ran it through d_cosim at tt on a stretch row that gated nothing, until the harness of Section 5.3 replaced vlnggen's shim.
+
+### 5.3 Every output at every step lost the reset outputs
+
+The project's own Verilator harness (rtl/pharb_cosim_harness.cpp) replaced the shim that vlnggen writes, so that a change sent from a rejected timestep goes out again. d_cosim compares each report with its record of what the analog side holds, and that record rolls back with the timestep, so a harness that reports every output at every step sends such a change again at the next step. Built that way first, it left every output of the cal_cosim bench low from time zero, the search ran on code 0 with the outputs off, and every output read 99.999% below C·V/T at tt. d_cosim writes a report into its record as it posts it, and a second report within the same timestep then finds nothing new and cancels the posts of the first. The first timestep always holds two steps (one at time zero, one at the timestep's end), and a timestep whose input changes come at two times holds one step for each.
+
+The harness now reports every output at every step except where a second report can fall in the same timestep. The step at time zero reports nothing. An input step that comes less than one maximum timestep (2 ns) after an input step that reported stays silent, and the next step without input sends every output. The d_cosim delay is set to the same 2 ns, so that d_cosim never shortens a timestep and sends a report late from the next call, where a step of that call would cancel it. tests/cosim_host.cpp stands in for d_cosim with rejected timesteps, and its five cases (the first timestep, a rise and a fall sent from a rejected timestep, a rise withdrawn by a reset before the retry, and two input changes in one timestep) pass. The same cases fail with a harness that reports every output at every step (all five) and with one that reports changes alone, as vlnggen's shim does (the two rejected timesteps). With the harness, cal_cosim gives the gate netlist's trimmed figures at tt, ss_cold and ff_hot to within 0.001% and the same codes, and 91.83 cycles to DONE against 91.80, the 1 ns more of the delay.
+
+d_cosim holds every output low through the operating point, so in cal_cosim the analog side starts from code 0 with the outputs off, where the gate netlist starts from the reset code. The untrimmed current, read 0.7 us later, is 0.25% higher than with the gate netlist at tt. No row reads cal_cosim's untrimmed figure.
 
 ## 6 Matching and speed of the mirrors
 
