@@ -27,7 +27,7 @@ build: gates cosim units layout extracted cells
 
 # The committed unit tables are rebuilt here and compared by sign-off.
 units:
-	$(PYTHON) units/characterise.py --out build/units --jobs 3
+	$(PYTHON) units/characterise.py --out build/units --jobs $(JOBS)
 
 # The drawn unit array, from its klayout.db script
 layout:
@@ -52,13 +52,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 cal: gates extracted
-	$(SIGNOFF) sim $(CONFIG) cal -j 3
+	$(SIGNOFF) sim $(CONFIG) cal -j $(JOBS)
 
 # The model bench at the three corners, and its parts drawn with mismatch
 MODEL_CORNERS := tt,ss_cold,ff_hot
 YIELD_PARTS   ?= 10000
 model: gates extracted
-	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j 3 --out build/model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model
 
 yield: model
 	$(PYTHON) model/pharb_model.py yield $(foreach corner,$(subst $(comma), ,$(MODEL_CORNERS)),build/model/spec/model/$(corner)/parameters.json) --parts $(YIELD_PARTS) --seed 1 | tee build/model/yield.txt
@@ -73,11 +73,11 @@ pending:
 # current of code 67
 ROUNDING_VREF ?= 0.8067
 rounding: gates extracted
-	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) --samples 0 -j 1 --out build/rounding
+	$(SIGNOFF) sim $(CONFIG) cal --corner tt --at vref=$(ROUNDING_VREF) --samples 0 -j $(JOBS) --out build/rounding
 
 # Calibration right after a 10 us supply ramp, CAL_EN 8 us after VDD valid
 powerup: gates extracted
-	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u --samples 0 -j 2 --out build/powerup
+	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --at tsupply=10u --samples 0 -j $(JOBS) --out build/powerup
 
 # Each block's shorter benches where the specification's ranges cross,
 # nominal and with 30 mismatch samples. Both runs go ahead when one misses

@@ -20,11 +20,13 @@ RCAL   cals   calen 1k
 VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
 * Window length 8/fclk, clock period and run times, carried as voltages for
-* the control block
+* the control block. A run stops 100 clock periods and 2.5 us after CAL_EN,
+* which is the longest search that the specification allows and then the
+* readings.
 VTW    tw     0 {8/fclk}
 VTC    tclk   0 {1/fclk}
 VTE    tcal   0 {tcal}
-VTS    tstop  0 {ratio_steps > 0 ? tstep + 7.5u : tcal + 8u}
+VTS    tstop  0 {ratio_steps > 0 ? tstep + 7.5u : tstep}
 VRS    rsteps 0 {ratio_steps}
 VTR    tstep  0 {tstep}
 

@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import os
 import re
 import shlex
 import shutil
@@ -26,6 +27,8 @@ COMPLY_STEP = 0.01
 
 STAMP = "command.txt"
 
+JOBS = os.cpu_count() or 1
+
 
 class CollectError(Exception):
     pass
@@ -37,7 +40,7 @@ class CollectError(Exception):
 
 def signoff_sim(bench, corners, samples, out, reuse, at=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
-               "--samples", str(samples), "-j", "2", "--out", str(out.relative_to(ROOT))]
+               "--samples", str(samples), "-j", str(JOBS), "--out", str(out.relative_to(ROOT))]
     for setting in at:
         command += ["--at", setting]
     stamp = out / STAMP
@@ -338,15 +341,18 @@ STAGES = {"cal": collect_cal, "dac": collect_dac, "comply": collect_comply, "tri
 
 
 def main():
+    global JOBS
     parser = argparse.ArgumentParser()
     parser.add_argument("stages", nargs="*", help=f"some of {', '.join(STAGES)}; all by default")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/plots")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once; every core by default")
     parser.add_argument("--reuse", action="store_true",
                         help="read a stage's earlier signoff run instead of running it again")
     args = parser.parse_args()
     unknown = set(args.stages) - set(STAGES)
     if unknown:
         parser.error(f"unknown stage {', '.join(sorted(unknown))}")
+    JOBS = args.jobs
     runs = args.runs.resolve()
     runs.mkdir(parents=True, exist_ok=True)
     try:

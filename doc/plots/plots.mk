@@ -7,9 +7,9 @@ PLOT_DATA := doc/data/cal_transient.csv doc/data/dac.csv doc/data/comply.csv doc
 
 .PHONY: plot-data plots
 
-# About ten minutes on two cores, most of it the 30-sample calibrations
+# Most of the time goes to the 30-sample calibrations
 plot-data: gates extracted
-	$(PYTHON) doc/plots/collect.py --runs $(PLOT_RUNS)
+	$(PYTHON) doc/plots/collect.py --runs $(PLOT_RUNS) --jobs $(JOBS)
 
 plots: $(PLOT_DATA)
 	$(PYTHON) doc/plots/plot.py --data doc/data --out doc
