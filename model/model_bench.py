@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 from string import Template
@@ -44,6 +45,14 @@ NOISE_FREQUENCY = 1e8
 SETTLE_BIT = 4
 SETTLE_RESET_CYCLES = model.reset_cycles(SETTLE_BIT)
 BIT7_RESET_CYCLES = model.reset_cycles(7)
+
+# The bias reference's error scales every DAC current alike. Its sigma is
+# summed from each bias transistor's kit threshold mismatch times the DAC
+# current's sensitivity to that threshold, read for a step of 1 mV. The
+# resistors' mismatch is left out, as it adds less than 0.01% to the sum.
+BIAS_CELL = "pharb_bias"
+THRESHOLD_STEP = 1e-3
+KIT_AVT = {"sky130_fd_pr__nfet_01v8": model.NFET_AVT, "sky130_fd_pr__pfet_01v8": model.PFET_AVT}
 
 HEADER = os.environ.get("SIGNOFF_HEADER", "header.spice")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "cells.spice")
@@ -88,6 +97,20 @@ def run(folder, name, text):
         reason = failure[0].strip() if failure else f"exit code {done.returncode}"
         raise BenchError(f"{name}.sp failed ({reason}); see {folder / (name + '.log')}")
     return done.stdout
+
+
+def series(text, name):
+    """Every value printed for name, in order."""
+    found = []
+    for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M):
+        try:
+            value = float(match[1])
+        except ValueError:
+            raise BenchError(f"{name} printed as {match[1]!r}, not a number") from None
+        if not np.isfinite(value):
+            raise BenchError(f"{name} printed as {match[1]}")
+        found.append(value)
+    return found
 
 
 def template(name, **fields):
@@ -190,7 +213,75 @@ def master_settling(folder, corner, code, cvcap_extra):
     return taus, shares, trial
 
 
-def corner_parameters(folder, environment, cvcap_extra):
+def bias_devices(text):
+    """Name, kit model and gate area (m2, times the multiplier) of every
+    transistor of the bias cell in a netlist. Sizes are read in um, the
+    kit's scale."""
+    text = re.sub(r"\n\+", " ", text)
+    cell = re.search(rf"^\.subckt\s+{BIAS_CELL}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not cell:
+        raise BenchError(f"the netlist holds no {BIAS_CELL}")
+    devices = []
+    for line in cell[0].splitlines()[1:]:
+        words = line.split()
+        kits = [word for word in words if word.startswith("sky130_fd_pr__") and "fet" in word]
+        if not words or words[0][0] not in "xX" or not kits:
+            continue
+        if kits[0] not in KIT_AVT:
+            raise BenchError(f"{words[0]}: no threshold mismatch known for {kits[0]}")
+        size = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            area = float(size["w"]) * float(size["l"]) * float(size.get("mult", size.get("m", 1))) * 1e-12
+        except (KeyError, ValueError):
+            raise BenchError(f"{words[0]}: w, l or mult is not a plain number") from None
+        devices.append((words[0].lower(), kits[0], area))
+    if not devices:
+        raise BenchError(f"{BIAS_CELL} holds no transistor")
+    return devices
+
+
+def reference_spread(i_dac, shifted, devices):
+    """Relative sigma of the DAC current from the bias devices, and each
+    device's own signed term."""
+    if len(shifted) != len(devices):
+        raise BenchError(f"{len(shifted)} shifted currents for {len(devices)} bias devices")
+    terms = {}
+    for (name, kit, area), current in zip(devices, shifted):
+        sensitivity = (current / i_dac - 1.0) / THRESHOLD_STEP
+        terms[name] = float(sensitivity * KIT_AVT[kit] / np.sqrt(area))
+    return float(np.sqrt(sum(term ** 2 for term in terms.values()))), terms
+
+
+def bias_reference(folder):
+    netlist = Path(NETLIST) if Path(NETLIST).is_absolute() else folder / NETLIST
+    try:
+        devices = bias_devices(netlist.read_text())
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    names = " ".join(f"{name}.m{kit}" for name, kit, _ in devices)
+    text = run(folder, "reference", template("reference", devices=names, step=THRESHOLD_STEP))
+    found = values(text, ["i_dac", "i_restored"])
+
+    # A device left shifted would pass its step on to every later one
+    if abs(found["i_restored"] / found["i_dac"] - 1.0) > 1e-4:
+        raise BenchError(f"the DAC current ends at {found['i_restored']:.6g} A after the steps, "
+                         f"not at its {found['i_dac']:.6g} A")
+    return reference_spread(found["i_dac"], series(text, "i_shifted"), devices)
+
+
+def comparator_figures(folder):
+    """Comparator offset and decision time, and its input noise density."""
+    text = run(folder, "comparator", adapted("comparator.sp"))
+    offset = values(text, ["offset_mv", "tdec_ns"])
+    run(folder, "noise", template("noise"))
+    frequency, spectrum = columns(folder / "inoise.txt", 1)
+    density = float(np.interp(np.log10(NOISE_FREQUENCY), np.log10(frequency), spectrum[:, 0]))
+    return offset, density
+
+
+def corner_parameters(folder, environment, cvcap_extra, comparator):
+    """Model parameters of the corner. comparator is the future of
+    comparator_figures, run beside the block runs."""
     vdd = float(environment["SIGNOFF_VDD"])
     v_ref = float(environment["SIGNOFF_VREF"])
     fclk = float(environment["SIGNOFF_FCLK"])
@@ -212,6 +303,9 @@ def corner_parameters(folder, environment, cvcap_extra):
         supply_slope=(found["mid_high_a"] / found["mid_a"] - 1.0) / 0.05,
         gm_id_dac=found["gm_id_dac"], gm_id_mirror=found["gm_id_mirror"])
 
+    # Bias reference
+    reference_sigma, reference_terms = bias_reference(folder)
+
     # Effective capacitance and window, at the code that the kit's capacitor
     # alone would give
     code = int(model.calibrate(corner)[0])
@@ -221,22 +315,18 @@ def corner_parameters(folder, environment, cvcap_extra):
     ratio_rep = found["i_rep"] / float(model.dac_current(corner, code))
     (tau_down, tau_up), shares, settle_code = master_settling(folder, corner, code, cvcap_extra)
 
-    # Comparator offset, decision time and noise
-    text = run(folder, "comparator", adapted("comparator.sp"))
-    offset = values(text, ["offset_mv", "tdec_ns"])
-    run(folder, "noise", template("noise"))
-    frequency, spectrum = columns(folder / "inoise.txt", 1)
-    density = float(np.interp(np.log10(NOISE_FREQUENCY), np.log10(frequency), spectrum[:, 0]))
+    offset, density = comparator.result()
     bandwidth = 1.0 / (2.0 * offset["tdec_ns"] * 1e-9)
 
     return replace(
         corner, ratio_rep=ratio_rep, c_eff=found["c_eff"], t_window=found["t_window"],
         c_mim=found["c_mim"], offset=offset["offset_mv"] * 1e-3,
         noise=density * np.sqrt(bandwidth), tau_down=tau_down, tau_up=tau_up,
+        reference_sigma=reference_sigma,
         extra={"code_probe": code, "ratio_rep_dc": ratio(replica_dc, dac),
                "noise_density": density, "tdec_ns": offset["tdec_ns"],
                "cvcap_extra": cvcap_extra, "settle_code": settle_code,
-               "share_down": shares[0], "share_up": shares[1]})
+               "share_down": shares[0], "share_up": shares[1], "reference_terms": reference_terms})
 
 
 def transistor_calibration(folder, cvcap_extra):
@@ -263,10 +353,16 @@ def main():
     folder = Path(environment["SIGNOFF_DIR"])
 
     cvcap_extra = float(environment.get("SIGNOFF_CVCAP_EXTRA", "0"))
+    # The transistor calibration and the comparator run beside the block
+    # runs, each ngspice on one thread, so the bench takes three cores for
+    # about its first 20 s.
     try:
-        corner = corner_parameters(folder, environment, cvcap_extra)
-        code, currents = model.calibrate(corner)
-        measured, found = transistor_calibration(folder, cvcap_extra)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            calibration = pool.submit(transistor_calibration, folder, cvcap_extra)
+            comparator = pool.submit(comparator_figures, folder)
+            corner = corner_parameters(folder, environment, cvcap_extra, comparator)
+            code, currents = model.calibrate(corner)
+            measured, found = calibration.result()
     except BenchError as error:
         sys.exit(f"model_bench: {error}")
 
@@ -294,6 +390,7 @@ def main():
     print(f"gm_id_mirror = {corner.gm_id_mirror:.3f}")
     print(f"tau_down_ns = {corner.tau_down * 1e9:.2f}")
     print(f"tau_up_ns = {corner.tau_up * 1e9:.2f}")
+    print(f"reference_sigma_pct = {100 * corner.reference_sigma:.4f}")
 
 
 if __name__ == "__main__":

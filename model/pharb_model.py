@@ -94,6 +94,7 @@ class Corner:
     gm_id_mirror: float = 0.0       # 1/V, mirror units
     tau_down: float = 0.0           # s, master settling towards a lower current
     tau_up: float = 0.0             # s, master settling towards a higher current
+    reference_sigma: float = 0.0    # relative sigma of the DAC current from the bias
     extra: dict = field(default_factory=dict)
 
     @property
@@ -185,7 +186,8 @@ def unit_sigma(gm_id, avt, area):
 
 def draw_parts(corner, parts, seed):
     """Calibrated output currents of parts drawn with unit mismatch,
-    comparator offset and noise. Each group's sigma falls with the square
+    comparator offset and noise, and with the bias reference's error, which
+    scales every DAC current alike. Each group's sigma falls with the square
     root of its unit count."""
     rng = np.random.default_rng(seed)
     dac = unit_sigma(corner.gm_id_dac, NFET_AVT, NFET_AREA)
@@ -203,10 +205,14 @@ def draw_parts(corner, parts, seed):
     offset = corner.offset + rng.standard_normal(parts) * np.sqrt(2) * NFET_AVT / np.sqrt(PAIR_AREA)
     noise = rng.standard_normal((parts, BITS)) * corner.noise
 
+    # Drawn last to keep the earlier draws of a seed
+    reference = 1.0 + rng.standard_normal(parts) * corner.reference_sigma
+    scale = reference / diode
+
     part = replace(corner,
-                   i_base=corner.i_base * base / diode,
-                   bit_weights=np.asarray(corner.bit_weights) * bits / diode[:, None],
-                   i_half=corner.i_half * half / diode,
+                   i_base=corner.i_base * base * scale,
+                   bit_weights=np.asarray(corner.bit_weights) * bits * scale[:, None],
+                   i_half=corner.i_half * half * scale,
                    ratio_out=np.asarray(corner.ratio_out) * outputs / master[:, None],
                    ratio_rep=corner.ratio_rep * replica / master)
     return calibrate(part, offset=offset, noise_draws=noise)

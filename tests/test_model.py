@@ -117,6 +117,63 @@ def test_a_share_that_no_time_constant_gives_is_an_error(share):
 
 
 # ----------------------------------------------------------------------------
+# Bias reference
+# ----------------------------------------------------------------------------
+
+def test_the_reference_error_moves_the_code_and_not_the_current():
+    # 3% of the 200-unit target is 6 codes, and the search must absorb it
+    steady = model.draw_parts(ideal(), 2000, 5)
+    spread = model.draw_parts(ideal(reference_sigma=0.03), 2000, 5)
+    assert np.std(steady[0]) < 1.0
+    assert np.std(spread[0]) > 5.0
+    assert model.summary(100 * (spread[1] / ideal().target - 1))["worst_pct"] < 1.0
+
+
+BIAS_NETLIST = """* two cells
+.subckt pharb_core VDD VSS
+XM1 A A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8
+.ends pharb_core
+.subckt pharb_bias VDD VSS VBN
+XN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 m=36 mult=36
+XP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8
++ w=5 l=2 m=2 mult=2
+XR1 NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18
+CW1 NG VSS 20f
+.ends pharb_bias
+"""
+
+
+def test_the_bias_transistors_are_read_from_the_netlist():
+    devices = bench.bias_devices(BIAS_NETLIST)
+    assert [(name, kit) for name, kit, _ in devices] == [("xn1", "sky130_fd_pr__nfet_01v8"),
+                                                         ("xp1", "sky130_fd_pr__pfet_01v8")]
+    assert [area for *_, area in devices] == pytest.approx([54e-12, 20e-12])
+
+
+@pytest.mark.parametrize("old, new, message",
+                         [("pfet_01v8\n", "pfet_01v8_hvt\n", "XP1: no threshold mismatch known"),
+                          ("w=1.5", "w=1.5u", "XN1: w, l or mult is not a plain number"),
+                          ("pharb_bias", "pharb_reference", "no pharb_bias")])
+def test_a_bias_cell_that_cannot_be_read_is_an_error(old, new, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.bias_devices(BIAS_NETLIST.replace(old, new))
+
+
+def test_the_reference_sigma_sums_every_device():
+    # 10 and -20 per volt of threshold, over kit sigmas of AVT / 2 um and AVT / 4 um
+    devices = [("xa", "sky130_fd_pr__nfet_01v8", 4e-12), ("xb", "sky130_fd_pr__pfet_01v8", 16e-12)]
+    sigma, terms = bench.reference_spread(1e-6, [1.01e-6, 0.98e-6], devices)
+    assert terms["xa"] == pytest.approx(10 * model.NFET_AVT / 2e-6)
+    assert terms["xb"] == pytest.approx(-20 * model.PFET_AVT / 4e-6)
+    assert sigma == pytest.approx(np.hypot(terms["xa"], terms["xb"]))
+
+
+def test_a_missing_shifted_current_is_an_error():
+    with pytest.raises(bench.BenchError, match="1 shifted currents for 2"):
+        bench.reference_spread(1e-6, [1.01e-6], [("xa", "sky130_fd_pr__nfet_01v8", 4e-12)] * 2)
+
+
+# ----------------------------------------------------------------------------
 # Worst cases
 # ----------------------------------------------------------------------------
 
@@ -154,6 +211,13 @@ def test_a_missing_figure_is_an_error():
 def test_a_garbled_figure_is_an_error(text):
     with pytest.raises(bench.BenchError, match="c_eff printed as"):
         bench.values(text, ["c_eff"])
+
+
+def test_a_series_keeps_every_value_in_order():
+    text = "i_shifted = 1e-06\nother = 2\ni_shifted = 1.5e-06\n"
+    assert bench.series(text, "i_shifted") == [1e-06, 1.5e-06]
+    with pytest.raises(bench.BenchError, match="i_shifted printed as"):
+        bench.series(text + "i_shifted = nan\n", "i_shifted")
 
 
 def test_a_short_transfer_is_an_error(tmp_path):

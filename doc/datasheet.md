@@ -122,15 +122,15 @@ The MIM capacitance spreads by -11.5% to +12.1% from its typical value over the 
 
 ## 5 Yield from the model
 
-The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch, comparator offset and noise, from parameters that its bench fits to block simulations at each corner, the master's settling within a trial included (`make yield`, doc/results.md Sections 10 and 11). These figures are the model's. The error of every output from C·V/T is listed below.
+The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch, the bias reference's error, comparator offset and noise, from parameters that its bench fits to block simulations at each corner, the master's settling within a trial included (`make yield`, doc/results.md Sections 10 and 11). These figures are the model's. The error of every output from C·V/T is listed below.
 
 | Corner | Mean | Sigma | Worst | Parts with every output within 5% |
 |---|---|---|---|---|
-| tt | 0.96% | 0.76% | 4.28% | 100% |
-| ss_cold | 1.04% | 0.79% | 4.57% | 100% |
-| ff_hot | -0.34% | 0.51% | 4.06% | 100% |
+| tt | 0.87% | 0.90% | 4.04% | 100% |
+| ss_cold | 1.10% | 0.85% | 5.23% | 99.98% |
+| ff_hot | 0.69% | 1.37% | 4.52% | 100% |
 
-Every output sits about 1% above C·V/T on average at tt and ss_cold, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 1.1% less current than an output while it charges. At ff_hot the master's slow settling after the bit-5 trial makes the bit-4 trial read high, which cancels that offset. There the 30 transistor samples spread wider than the model, with a sigma of 1.43% against 0.51% (doc/results.md Section 11).
+Every output sits about 1% above C·V/T on average at tt and ss_cold, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 1.1% less current than an output while it charges. The bias reference spreads the untrimmed current by 2.3% to 3.9% (sigma), which the search absorbs at tt and ss_cold. At ff_hot the master's slow settling after the bit-5 trial makes the bit-4 trial read high, so the reference's error reaches the outputs there. The model's two parts in 10,000 above 5% at ss_cold both have a reference about 8% low. The 30 transistor samples of each corner stay within 3.12% (doc/results.md Section 11).
 
 ## 6 Conditions of use
 

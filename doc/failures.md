@@ -127,3 +127,7 @@ Longer resets were weighed with the model, in a sweep of VREF in 0.5 mV steps th
 
 Beside the rows of Section 8.3, some rows of the specification kept less margin in the CI run with the sub-groups than before them (extracted array, doc/results.md Sections 1 and 8); every one is met. The settling row went from 0.0001% to 0.18%, 0.074% and 0.32% at tt, ss_cold and ff_hot: the enable now closes the series switches of two sub-groups, whose channel and drain-track charge kick VBP as in Sections 8.1 and 8.2, and the S-line capacitors leave that much at 300 ns. The worst trimmed error of the 30 samples went from 2.86% to 3.12% at ff_hot and from 2.77% to 3.05% at ss_cold, and trim_error_beside_msb from 1.63% to 1.73% at tt: the master's settling of Section 8.3 moves each trial, and at ff_hot it spreads the samples' codes (sigma 1.43% against 0.76% before). model_replica_ratio went from -0.94% to -1.06% at ff_hot, against ±1.5%, and the output pair sigma from 0.72% to 0.82% at ss_cold, against 1%. Neither was looked into further. The pair sigma of 30 samples has a standard error of about 13% of itself, and the sub-groups' extra instances may change the mismatch draws of the netlist, so the move may be the draw alone; that was not checked.
 
+
+### 8.5 The model's parts shared one reference
+
+At ff_hot the 30 transistor samples ended on codes 14, 15 and 19, with a sigma of 1.43%, and the model's 10,000 parts nearly all on code 15, with 0.51%. The model drew mismatch for every DAC and mirror group but not for the bias reference, whose error scales every DAC current alike. At tt and ss_cold the search absorbs that error and only the code moves, which hid the gap. At ff_hot the master's settling holds most parts on code 15, so the reference's error reaches the outputs. Moving the threshold of XP2 alone by 2 mV in the nominal ff_hot deck moved the untrimmed current by 3.2% and the code to 14 or 19. The model bench now reads each bias transistor's share from a 1 mV threshold step, and the model draws the reference's error of every part (doc/results.md, Section 11). The code spread of the model now follows the transistors at every corner, and its ff_hot sigma is 1.37%.
