@@ -1,6 +1,6 @@
 # PHARB recorded runs
 
-The figures here come from the drawn array of pharb_core, extracted by Magic with capacitance only and merged by group (layout/merge_extracted.py), inside the schematic of the other blocks, unless a section says otherwise. The trim logic is simulated as its synthesised gates (rtl/gates_to_spice.py). Each section names the command that made its figures.
+The figures here come from the drawn array of pharb_core, extracted by Magic with capacitance only and merged by group (layout/merge_extracted.py), inside the schematic of the other blocks, unless a section says otherwise. The trim logic is simulated as its synthesised gates (rtl/gates_to_spice.py), except in the cal_cosim bench, which runs the RTL through d_cosim. Each section names the command that made its figures.
 
 ## 1 Sign-off run
 
@@ -80,6 +80,8 @@ The cal bench with 30 samples at each corner (row trim_error_mismatch, the same 
 
 The trimmed code of the 30 samples spans 62 to 76 at tt (sigma 3.9), 145 to 178 at ss_cold (sigma 8.7) and 14 to 19 at ff_hot (sigma 1.7).
 
+The cal_cosim bench, with the RTL in d_cosim through the project's harness, was run with the same 30 samples at tt (`signoff sim signoff/pharb.toml cal_cosim --corner tt --samples 30`, extracted array). Every sample ended on the same code as with the gate netlist, and every output's error agreed within 0.0004%. The worst output of the 30 samples reads 2.67% in both views.
+
 ## 3 Block statistics under mismatch
 
 The figures below come from the same 30 fixed-seed samples of each corner, from `signoff sim signoff/pharb.toml dac match comparator --corner tt,ss_cold,ff_hot --samples 30`.
@@ -97,15 +99,15 @@ The comparator figures come from its schematic.
 
 ## 4 Start-up
 
-`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. With the output sub-groups and VCP's 2 pF of decoupling it is 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot (extracted array). Before them it was 6 us at ss_cold and at most 6 us at the crossings of Section 9, which were not run again, so CAL_EN must still follow VDD valid by at least 6 us. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
+`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. With the output sub-groups and VCP's 2 pF of decoupling it is 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot (extracted array). At the crossings of Section 9 it is at most 5.5 us, at ss_cold. Before the sub-groups it was 6 us at ss_cold, and CAL_EN must still follow VDD valid by at least 6 us. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
 
 ## 5 Power-up calibration
 
-`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid. Before the output sub-groups it ended at ss_cold on code 160 with a 1.60% error, and at ff_hot on code 17 with 1.59%, the same as the runs from an operating point then. It was not run again with the sub-groups, with which the run from an operating point ends on code 15 at ff_hot (Section 10).
+`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid (extracted array, with the output sub-groups, `make powerup JOBS=4`). It ends at ss_cold on code 160 with a 1.64% error and at ff_hot on code 15 with 0.61%, the codes and errors of the runs from an operating point in Section 1. DONE follows CAL_EN by 91.8 cycles at both corners. Before the output sub-groups it ended on code 160 with 1.60% and on code 17 with 1.59%.
 
 ## 6 Rounding and the search
 
-These runs were made before the output sub-groups and were not run again with them. `make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). The search ends on code 69 with a 1.16% error, one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4).
+`make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). Run again with the output sub-groups (`make rounding JOBS=4`, extracted array), the search ends on code 69 with a 1.16% error, as it did before them. That is one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4).
 
 The extracted array first made the search fail, and the cause was found with runs of the cal bench at ss_cold (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.8`) on logic builds with other reset lengths. With one reset cycle for every trial the search ended on code 162 (2.47%), with three on code 160 (1.60%) and with six on code 159 (1.15%), against the static code 157. The schedule now in the logic (4, 4, 3, 2, 1, 1, 1, 1 reset cycles for bits 7 to 0) ends on code 160, once the drain tracks of bits 0 to 3 were shortened (doc/failures.md, Section 7.2).
 
@@ -123,7 +125,7 @@ Earlier runs, before the output sub-groups: at commit 25e5aec `bash .ci/run` too
 
 ## 9 Crossings
 
-`make crossings` runs each block's shorter benches at the corners where the specification's ranges cross, from sweeps/crossings.toml. Its first command (nominal runs) was run by the target. The target then stopped on a row missed in that command, so its second command (dac and match with 30 samples) was run on its own with the same arguments, and the target now runs both before it fails. The corners are listed below.
+`make crossings` runs each block's shorter benches at the corners where the specification's ranges cross, from sweeps/crossings.toml: the nominal runs first, then dac and match with 30 samples. It was run whole with the output sub-groups and the cal deck's run length of Section 14 (`make crossings JOBS=4`, 50 minutes, extracted array). Its nominal command missed stack_headroom, and the target ran its mismatch command and then failed, as it is written to. The corners are listed below.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -138,28 +140,31 @@ The figures at the crossings are listed below.
 
 | Figure | ss_cold | ff_hot_low | ss_low_cold | ss_low_hot | ff_high_cold | ff_high_hot |
 |---|---|---|---|---|---|---|
-| Trimmed error, worst output (%) | 1.60 | 1.37 | 0.83 | 1.43 | 1.33 | 0.95 |
-| Trimmed code | 160 | 25 | 63 | 25 | 159 | 90 |
-| Supply current less the outputs (uA) | 47.5 | 85.3 | 62.2 | 85.2 | 47.5 | 65.5 |
-| Settling (%) | 0.0004 | 0.0000 | 0.0013 | 0.0001 | 0.0003 | 0.0001 |
-| Compliance (%) | 0.073 | 0.049 | 0.077 | 0.049 | 0.065 | 0.048 |
-| Mirror and cascode above saturation at VDD - 0.6 V (mV) | 121, 199 | 172, 219 | 114, 231 | 161, 214 | 130, 251 | 181, 191 |
+| Trimmed error, worst output (%) | 1.64 | 1.54 | 0.87 | 1.45 | 1.80 | 1.73 |
+| Trimmed code | 160 | 25 | 63 | 25 | 160 | 91 |
+| Cycles to DONE | 91.8 | 91.8 | 91.8 | 91.8 | 91.8 | 91.8 |
+| Worst of the four points beside codes 64 and 128 (%) | 1.50 | 1.44 | 1.25 | 1.34 | 1.66 | 1.34 |
+| Supply current less the outputs (uA) | 47.5 | 85.4 | 62.2 | 85.2 | 47.5 | 65.6 |
+| Settling 300 ns after enable (%) | 0.074 | 0.439 | 0.215 | 0.438 | 0.078 | 0.221 |
+| Compliance, ratio 1 (%) | 0.064 | 0.054 | 0.069 | 0.049 | 0.063 | 0.054 |
+| Mirror and cascode above saturation at VDD - 0.6 V (mV) | 115, 316 | 168, 236 | 110, 337 | 157, 243 | 126, 310 | 176, 212 |
 | Reference current (uA) | 1.87 | 3.35 | 2.55 | 3.39 | 1.85 | 2.49 |
-| t_ready (us) | 6 | 1 | 4 | 2.5 | 5.5 | 3 |
+| t_ready (us) | 5.5 | 1 | 4 | 2.5 | 5 | 3 |
 | Reference loop gain (dB) | -8.8 | -9.4 | -8.8 | -9.4 | -8.9 | -9.5 |
-| Smallest stack headroom, codes 0, 128 and 255 (mV) | 94 | 5.8 | 37.3 | -27.8 | 103 | 69.7 |
+| Smallest stack headroom, codes 0, 128 and 255 (mV) | 93.0 | 59.8 | 37.1 | -28.1 | 102.2 | 111.3 |
 | Comparator decision time (ns) | 1.21 | 0.85 | 1.21 | 1.15 | 0.84 | 0.85 |
-| Output pair sigma, 30 samples (%) | 0.72 | 0.53 | 0.75 | 0.52 | 0.72 | 0.51 |
-| Worst DNL of 30 samples (LSB) | -0.44 | -0.29 | -0.44 | -0.26 | -0.44 | -0.30 |
-| DAC span left, worse of -40 and 85 C (LSB) | 89.0 | 24.0 | 23.9 | 23.9 | 89.0 | 89.0 |
+| DAC step at the trimmed code (%) | 0.44 | 1.06 | 0.76 | 1.06 | 0.44 | 0.63 |
+| DAC span left, worse of -40 and 85 C (LSB) | 89.0 | 23.8 | 23.9 | 23.9 | 88.8 | 88.8 |
+| Output pair sigma, 30 samples (%) | 0.82 | 0.60 | 0.85 | 0.60 | 0.82 | 0.58 |
+| Pair sigma at ratio 0.5 and at ratio 2, 30 samples (%) | 1.09, 0.50 | 0.80, 0.37 | 1.13, 0.52 | 0.80, 0.37 | 1.10, 0.51 | 0.78, 0.36 |
+| Largest and smallest DNL of 30 samples (LSB) | 0.36, -0.44 | 0.23, -0.29 | 0.36, -0.43 | 0.28, -0.25 | 0.36, -0.44 | 0.23, -0.29 |
+| Smallest DAC step of 30 samples (LSB) | 0.56 | 0.71 | 0.57 | 0.75 | 0.56 | 0.71 |
 
-These figures come from runs before the output sub-groups. Every row of signoff/pharb.toml held at the crossings but stack_headroom, whose own corner is ss_cold. At ss_low_hot, ff_hot_low and ss_low_cold its smallest margin fell to -27.8, 5.8 and 37.3 mV, in the output and replica cascodes at code 255, which carries 2.7 times the trimmed current at the hot corners. The trimmed code there is near 25, and the compliance bench at that code held within 0.077% at every crossing.
-
-With the output sub-groups, `signoff sim sweeps/crossings.toml headroom` gives -28.1 mV at ss_low_hot, 37.1 mV at ss_low_cold and 59.8 mV at ff_hot_low, and `signoff sim sweeps/crossings.toml comply` holds the outputs within 0.049% at ratio 1 and at ratio 2 at the trimmed code there (extracted array). The other benches of the crossings were not run again. The case is listed in signoff/pending with these figures.
+Every row of signoff/pharb.toml that these benches feed held at every crossing but stack_headroom, whose own corner is ss_cold. Its smallest margin is -28.1 mV at ss_low_hot and 37.1 mV at ss_low_cold, in the output and replica cascodes at code 255, which carries 2.7 times the trimmed current at the hot corners. The trimmed code there is 25, and the compliance bench at that code holds the outputs within 0.054%. The case is listed in signoff/pending with these figures. Before the output sub-groups the smallest margins were -27.8, 5.8 and 37.3 mV at ss_low_hot, ff_hot_low and ss_low_cold.
 
 ## 10 Model
 
-`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, three bit-4 trials for the master's settling, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The figures below come from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot`, which runs the same bench as `make model`, on the commit that brought the master's settling into the model; the CI run of Section 8 gave the same agreement.
+`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, three bit-4 trials for the master's settling, a 1 mV threshold step of each bias transistor, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The transistor calibration and the comparator runs go beside the block runs, so the bench takes about half its former time. The figures below come from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot -j 1`, which runs the same bench as `make model`, on the commit that brought the bias reference into the model. Every figure but the reference's was the same as before it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -174,6 +179,7 @@ With the output sub-groups, `signoff sim sweeps/crossings.toml headroom` gives -
 | gm/ID of the DAC and mirror units (1/V) | 24.8, 15.5 | 31.8, 20.2 | 20.6, 12.7 |
 | Code of the settling trials | 80 | 144 | 16 |
 | Master's effective tau_down and tau_up (ns) | 106.8, 104.4 | 44.2, 138.1 | 145.3, 83.0 |
+| Bias reference's sigma of the DAC current (%) | 2.88 | 3.87 | 2.32 |
 | Trimmed code, model and transistors | 67, 67 | 159, 160 | 15, 15 |
 | model_agreement, worst output (%) | 0.05 | 0.51 | 0.26 |
 | With 100 fF added on VCAP: codes | 70, 70 | 161, 161 | 15, 15 |
@@ -185,15 +191,19 @@ The master does not settle within a trial's reset, since the output sub-groups p
 
 ## 11 Calibrated current of 10,000 parts
 
-`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seeds 1, 2 and 3. These figures are the model's, from `python3 model/pharb_model.py yield` on the parameters of the runs of Section 10, the command that `make yield` runs after `make model`. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The master's settling is the nominal part's for every part. The error of every output from C·V/T is listed below.
+`make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seed 1. These figures are the model's, from `python3 model/pharb_model.py yield` on the parameters of the model runs of Section 10, the command that `make yield` runs after `make model`. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The bias reference draws one error a part, which scales every DAC current alike. Its sigma is the sum, in quadrature, of each bias transistor's kit threshold sigma times the DAC current's sensitivity to that threshold, read by the model bench from a 1 mV step (model/decks/reference.sp). The 2-unit pfet XP2 gives most of it. The master's settling is the nominal part's for every part. The error of every output from C·V/T is listed below.
 
 | Corner | Mean (%) | Sigma (%) | Worst (%) | Parts with every output within 5% | Codes |
 |---|---|---|---|---|---|
-| tt | 0.96 | 0.76 | 4.28 | 100% | 63 to 71 |
-| ss_cold | 1.04 | 0.79 | 4.57 | 100% | 152 to 166 |
-| ff_hot | -0.34 | 0.51 | 4.06 | 100% | 15 to 19 |
+| tt | 0.87 | 0.90 | 4.04 | 100% | 53 to 86 |
+| ss_cold | 1.10 | 0.85 | 5.23 | 99.98% | 123 to 194 |
+| ff_hot | 0.69 | 1.37 | 4.52 | 100% | 7 to 26 |
 
-The transistor runs of Section 2 (30 samples, four outputs) give a mean of 0.89%, 1.07% and 0.03% and a sigma of 0.79%, 0.79% and 1.43% at tt, ss_cold and ff_hot. The model's mean agrees within 0.07% at tt and ss_cold and is 0.37% lower at ff_hot, where the static model of the earlier runs was 0.87% higher. Its sigma agrees within 0.03% at tt and ss_cold and is 0.92% lower at ff_hot: there the transistor samples end on codes 14 to 19, on either side of the bit-4 trial that the master's settling moves, and the model, which gives every part the nominal part's time constants, on 15 to 19. The trimmed codes of the transistor samples span 62 to 76, 145 to 178 and 14 to 19.
+The transistor runs of Section 2 (30 samples, four outputs) give a mean of 0.89%, 1.07% and 0.03% and a sigma of 0.79%, 0.79% and 1.43% at tt, ss_cold and ff_hot, a code sigma of 3.9, 8.7 and 1.7, and a sigma of the untrimmed output current of 2.92%, 3.93% and 2.36%, which the reference accounts for. Before the reference term the model's code sigma was 1.1, 1.7 and 0.1, its sigma at ff_hot 0.51% and its mean there -0.34%, with nearly every ff_hot part on code 15.
+
+The search absorbs the reference's error at tt and ss_cold, where only the code moves. At ff_hot the master's settling after the bit-5 trial makes the bit-4 trial read about 1.4 LSB high in the nominal part, so most parts end on code 15 over a range of reference errors and the error reaches the outputs. In the 30 ff_hot transistor samples the bit-4 trial's margin at the strobe has a sigma of 1.80 LSB and follows each sample's untrimmed current with a correlation of 0.98. Samples whose untrimmed current is 2.5% or more low end on code 19, and those 2.9% or more high on code 14. Given each ff_hot sample's own current scale, read from its bit-6 trial, the nominal model ends on that sample's code in 30 of 31 runs. These per-sample figures come from the 31 ff_hot decks of the CI run at commit d9242e0, run again in ngspice with their trial voltages saved, and each gave its CI code and error.
+
+The model's mean at ff_hot stays 0.66% above the transistors'. About 0.2% of it is the draw of the 30 samples (at their own scales the model's mean is 0.49%), and about 0.2% is the model's linear fit of the DAC, which reads 0.17% to 0.22% high near codes 15 to 19. The rest lies in the parts that end on code 19 (model 1.64%, transistors 0.40%), whose later step-down trials of bits 2 to 0 settle more slowly than the bit-4 time constant says (231 ns against 145 ns at bit 2). Two further versions of the model were tried and not kept: a time constant read for every bit, which needed negative unsettled shares at ss_cold that no exponential gives, and own time constants for bits 7 and 6 alone, a choice that the tt evidence rather than the model's equations made. The model's sigma is 0.11% higher than the transistors' at tt, because it reads the bit-6 trial there 0.9 LSB high, and two parts in 10,000 at ss_cold end on code 192 above 5%, each with a reference about 8% low. The 30 transistor samples at ss_cold go no higher than code 178.
 
 ## 12 Trim logic testbench and reset test
 
@@ -211,3 +221,15 @@ The transistor runs of Section 2 (30 samples, four outputs) give a mean of 0.89%
 | Run time on 2 cores, outside CI (s) | 78 |
 
 The worst setup path runs from the strobe flop, clocked on the falling edge, to its output port. The flow placed delay cells on RST_N and CAL_EN to hold the fast corner's hold checks, and one buffer on each enable and ratio pin ahead of its latch, as its netlist shows.
+
+## 14 Other clock frequencies
+
+The cal deck takes its run length from fCLK: a run stops 100 clock periods and 2.5 us after CAL_EN, and every reading is placed from DONE. It was run at tt at 16 and 26 MHz with `signoff sim signoff/pharb.toml cal --corner tt --at fclk=16e6` and `--at fclk=26e6` (extracted array), each judged against its own clock's C·V/T. The runs also gave the four points of trim_error_beside_msb at that clock. The results are listed below, with the CI run at 20 MHz.
+
+| fCLK | C·V/T | Code | Error, worst output | Cycles to DONE | Beside codes 64 and 128, worst of four |
+|---|---|---|---|---|---|
+| 16 MHz | 16.00 uA | 39 | 0.12% | 91.8 | 1.71% |
+| 20 MHz | 19.99 uA | 67 | 0.54% | 91.8 | 1.73% |
+| 26 MHz | 25.99 uA | 112 | 2.69% | 91.7 | 1.70% |
+
+At 26 MHz a clock period is 38 ns, so each trial's reset is 23% shorter than at 20 MHz and the master settles less before the charge. The model (before its reference term of Section 11) with the tt parameters of the CI run at commit d9242e0 and its window and clock scaled to 26 MHz gives code 112 and 2.59%, and 110 with 1.47% when the master is taken as settled at once, so the extra error is the master's settling. It is within the 5% of the specification, whose crystal is 20 MHz.
