@@ -126,7 +126,8 @@ Two commands set up and run everything on a machine with the tools of Section 5:
     make cal     # builds the logic's gate netlist and the drawn array, then runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
-`make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and routes the logic again to write its kit transistor-cell view (`make cells`, which sign-off compares with the committed spice/pharb_trim_io_cells.spice). `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). `bash .ci/run` is the CI job: it installs its packages, builds from source, runs `make test`, runs `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending.
+`make cal` took 7 minutes 0 seconds on a fresh clone on 8 cores: it runs the 97 calibration transients of the cal rows, 30 samples at each corner among them, on every core.
+`make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and routes the logic again to write its kit transistor-cell view (`make cells`, which sign-off compares with the committed spice/pharb_trim_io_cells.spice). `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). The simulation targets run as many ngspice runs at once as the machine has cores (JOBS, `nproc` by default). `bash .ci/run` is the CI job: it installs its packages, builds from source with `make -j` on every core, runs `make test`, runs `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending.
 
 ## 5 Tools
 
@@ -136,11 +137,11 @@ PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim,
 
 Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`, with the extracted array of pharb_core inside the schematic of the other blocks. The times include the tool's own set-up, about 18 s of which is Magic's extraction of the array, made again for every call to check the merged netlist's capacitance.
 
-The times are listed below. The cal, ratio, ratio_settle, logic_supply and model rows were timed with the output sub-groups, the others before them.
+The times are listed below. The cal, cal_cosim and model rows were timed with the run length from fCLK and the model's parallel runs, the ratio, ratio_settle and logic_supply rows with the output sub-groups, and the others before them. The model bench runs the transistor calibration and the comparator beside its block runs, so it takes up to three cores.
 
 | Bench | Runs at tt | Time |
 |---|---|---|
-| cal | 5 transients of 9 us with the logic (VREF = 0.8 V and the four points beside codes 64 and 128) | 148 s, 51 s with VREF = 0.8 V alone |
+| cal | 5 transients of 8.5 us with the logic (VREF = 0.8 V and the four points beside codes 64 and 128) | 164 s, 53 s with VREF = 0.8 V alone |
 | dac | 256-point DC sweep at 27, -40 and 85 C | 36 s |
 | settle | DC sweep and 2 us transient | 25 s |
 | match | DC sweep and operating point | 24 s |
@@ -150,8 +151,8 @@ The times are listed below. The cal, ratio, ratio_settle, logic_supply and model
 | noise | two .noise sweeps | 20 s |
 | comparator | 8.2 us transient | 14 s |
 | headroom | three operating points | 21 s |
-| cal_cosim | 1 transient of 9 us with the RTL in d_cosim | 33 s |
-| model | blocks, one bit-7 and three bit-4 trials, comparator, .noise and one calibration transient | 2 min 42 s |
+| cal_cosim | 1 transient of 8.5 us with the RTL in d_cosim | 52 s |
+| model | blocks, one bit-7 and three bit-4 trials, the bias transistors' threshold steps, comparator, .noise and one calibration transient, each at VREF = 0.8 V and with 100 fF more on VCAP | 84 s |
 | ratio | 1 transient of 14.5 us with the logic, through the four ratios and the outputs disabled | 63 s |
 | ratio_settle | 256-point DC sweep and a 15 us transient with ratio and enable steps through the logic | 74 s |
 | logic_supply | the cal transient at VREF = 0.8 V, then 0.7 us of the routed logic alone as the kit's transistor cells | 4 min 36 s |
