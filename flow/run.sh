@@ -31,6 +31,10 @@ RESULTS=$WORK/results/sky130hd/pharb_trim/base
 REPORTS=$WORK/reports/sky130hd/pharb_trim/base
 LOGS=$WORK/logs/sky130hd/pharb_trim/base
 
+# The flow's Makefile must run its steps in its own order, so a -j from an
+# outer make is not passed on.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 start=$SECONDS
 (cd "$WORK" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG" \
   WORK_HOME="$WORK" NUM_CORES=2 finish) > "$WORK/flow.log" 2>&1 \

@@ -66,6 +66,8 @@ The project's own Verilator harness (rtl/pharb_cosim_harness.cpp) replaced the s
 
 The harness now reports every output at every step except where a second report can fall in the same timestep. The step at time zero reports nothing. An input step that comes less than one maximum timestep (2 ns) after an input step that reported stays silent, and the next step without input sends every output. The d_cosim delay is set to the same 2 ns, so that d_cosim never shortens a timestep and sends a report late from the next call, where a step of that call would cancel it. tests/cosim_host.cpp stands in for d_cosim with rejected timesteps, and its five cases (the first timestep, a rise and a fall sent from a rejected timestep, a rise withdrawn by a reset before the retry, and two input changes in one timestep) pass. The same cases fail with a harness that reports every output at every step (all five) and with one that reports changes alone, as vlnggen's shim does (the two rejected timesteps). With the harness, cal_cosim gives the gate netlist's trimmed figures at tt, ss_cold and ff_hot to within 0.001% and the same codes, and 91.83 cycles to DONE against 91.80, the 1 ns more of the delay.
 
+The benches now simulate the logic as follows. cal_cosim runs the RTL through the harness at tt, ss_cold and ff_hot and over 30 samples at tt. The cal, ratio, ratio_settle, settle, model and powerup benches, the crossings and the calibration in logic_supply run the gate netlist of Section 5.2, and logic_supply's supply figure runs the routed netlist as the kit's transistor cells. The logic testbench and the reset test run the RTL alone.
+
 d_cosim holds every output low through the operating point, so in cal_cosim the analog side starts from code 0 with the outputs off, where the gate netlist starts from the reset code. The untrimmed current, read 0.7 us later, is 0.25% higher than with the gate netlist at tt. No row reads cal_cosim's untrimmed figure.
 
 ## 6 Matching and speed of the mirrors
