@@ -54,7 +54,8 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.64% | 0.61% | extracted |
 | The same, worst output of 30 samples | at most 5% | 2.67% | 3.05% | 3.12% | extracted |
 | The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.73% | | | extracted |
-| The same, with the RTL in d_cosim (stretch) | at most 5% | 0.54% | | | extracted |
+| The same, with the RTL in d_cosim | at most 5% | 0.54% | 1.64% | 0.61% | extracted |
+| The same, with the RTL in d_cosim, worst output of 30 samples | at most 5% | 2.67% | | | extracted |
 | Cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 | extracted |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | | extracted |
 | Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.18% | 0.074% | 0.32% | extracted |

@@ -44,7 +44,8 @@ The figures below come from the CI run of Section 8, which runs `signoff run` on
 | logic_routed (violations) | at most 0 | 0 | | |
 | logic_setup, slow corner (ns) | at least 0 | 12.13 | | |
 | logic_hold, fast corner (ns) | at least 0 | 0.142 | | |
-| calibrated_cosim, RTL in d_cosim, stretch (%) | at most 5 | 0.54 | | |
+| calibrated_cosim, RTL in d_cosim (%) | at most 5 | 0.54 | 1.64 | 0.61 |
+| calibrated_cosim_mismatch, RTL in d_cosim, worst output of 30 samples (%) | at most 5 | 2.67 | | |
 | ratio_error, worst of sixteen (%) | at most 5 | 0.56 | 1.65 | 0.74 |
 | ratio_mismatch_half, sigma of 30 samples at ratio 0.5 (%) | at most 1.5 | 0.90 | | |
 | ratio_mismatch_double, sigma of 30 samples at ratio 2 (%) | at most 1 | 0.42 | | |
@@ -117,11 +118,13 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run on a fresh clone of the project at commit 5662ef7, in a folder with nothing beside it (so the lock check had no locked files to compare and reported N/A), with an empty HOME and CI=true, and took 28 minutes 7 seconds on 8 cores. It builds from source (the unit tables, the array's drawing and merged extraction, the logic's gate netlist, the flow and the logic's transistor-cell view), runs the 83 tests, which passed, and then runs the two configurations side by side. signoff/pharb.toml ended SIGNOFF PASS, with rebuilt (8 of 8), all 45 spec items and its three planted faults passing: the bit cleared on the wrong comparator level, caught by logic_bench (1,110 failures); the start-up kick left open, caught by startup at ss_cold (0.00002 uA); the replica group entered with 44 units, caught by model_replica_ratio at every corner (-9.19% at ff_hot). signoff/pharb_core.toml ended SIGNOFF PASS, with drc, lvs, pex, spec (2 of 2) and its layout fault passing (20 bit-7 units on the bit-6 track, caught by LVS). The spec check of pharb.toml took 1,362 s and its faults 185 s. The docs were brought up to this run's figures in the commit after it. After the plots' data were collected again, which changed only the docs, their data and the plot collector, `bash .ci/run` was run again in the same way at commit ecdf614. It took 28 minutes 31 seconds, the 83 tests passed and both configurations ended SIGNOFF PASS with the same figures, every spec item and every planted fault passing (spec check 1,387 s, faults 187 s). After a tidy-up of the model's code that changed no figure, and notes in the docs, it was run once more in the same way at commit d9242e0: 28 minutes 50 seconds, the 83 tests passed, and both configurations SIGNOFF PASS with the same figures (spec check 1,392 s, faults 192 s).
+`bash .ci/run` was run on a fresh clone of the project at commit 90f2b7a, in a folder with nothing beside it (so the lock check had no locked files to compare and reported N/A), with an empty HOME and CI=true, and took 25 minutes 35 seconds on 8 cores. It builds from source with `make -j` (the unit tables, the array's drawing and merged extraction, the logic's gate netlist and its d_cosim library, the flow and the logic's transistor-cell view), runs the 96 tests, which passed, and then runs the two configurations side by side. signoff/pharb.toml ended SIGNOFF PASS, with rebuilt (8 of 8), all 47 spec items and its three planted faults passing: the bit cleared on the wrong comparator level, caught by logic_bench (1,110 failures); the start-up kick left open, caught by startup at ss_cold (0.00002 uA); the replica group entered with 44 units, caught by model_replica_ratio at every corner (-9.19% at ff_hot). signoff/pharb_core.toml ended SIGNOFF PASS, with drc, lvs, pex, spec (2 of 2) and its layout fault passing (20 bit-7 units on the bit-6 track, caught by LVS). The spec check of pharb.toml took 1,330 s and its faults 109 s. calibrated_cosim gates at tt, ss_cold and ff_hot and calibrated_cosim_mismatch runs 30 samples at tt, and every row that the earlier runs held gave the same figure.
 
-The run before the one at 5662ef7, at commit e86f285 with the two configurations one after the other, gave the same figures and verdicts and took 30 minutes 5 seconds, which is why the configurations now run side by side. The run before that, at commit 29b3396, ended SIGNOFF FAIL on model_agreement at ff_hot (2.59%) and model_agreement_vcap_load (3.76%), which the model's settling term mends (doc/failures.md, Section 8.3).
+The spec check took 62 s less than at commit d9242e0 although it now runs 32 more co-simulated calibrations, and the faults 83 s less. The model bench runs its transistor calibration and comparator beside its block runs, the cal deck stops 100 clock periods and 2.5 us after CAL_EN instead of 8 us, and the long model run with 100 fF on VCAP now starts early rather than alone at the end. From the start of the job to the start of sign-off (packages, build and tests) took 1 minute 36 seconds with `make -j`, against 2 minutes 26 seconds at d9242e0, with the build's targets one after the other.
 
-Earlier runs, before the output sub-groups: at commit 25e5aec `bash .ci/run` took 16 minutes 2 seconds with 58 tests, and at commit d7f3627 12 minutes 53 seconds with 62 tests, both configurations SIGNOFF PASS each time.
+The run before it, at commit 27cba80, failed after 12 s in the build: `make -j` passed its jobserver on to the flow's own make, which then took its floorplan steps out of order. flow/run.sh now clears MAKEFLAGS before it calls the flow.
+
+The runs before these, with the RTL in d_cosim on a stretch row at tt alone: at commit 5662ef7 `bash .ci/run` took 28 minutes 7 seconds, at ecdf614 28 minutes 31 seconds and at d9242e0 28 minutes 50 seconds, with 83 tests and both configurations SIGNOFF PASS each time. At e86f285, with the two configurations one after the other, it took 30 minutes 5 seconds, which is why they run side by side. At 29b3396 it ended SIGNOFF FAIL on model_agreement at ff_hot (2.59%) and model_agreement_vcap_load (3.76%), which the model's settling term mends (doc/failures.md, Section 8.3). Earlier runs, before the output sub-groups: at commit 25e5aec it took 16 minutes 2 seconds with 58 tests, and at commit d7f3627 12 minutes 53 seconds with 62 tests, both configurations SIGNOFF PASS each time.
 
 ## 9 Crossings
 
