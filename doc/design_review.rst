@@ -42,7 +42,7 @@ The findings of the first review are listed below.
      - High
      - Rounding with the half-LSB element, applied as corrected in case 1 of Section 2.
      - ``make rounding``: C·V/T 0.9 LSB above the delivered current of code 67 at tt (VREF = 0.8067 V).
-     - Before the output sub-groups the search ended on code 69 (1.16%), one code above the upper code, because every trial read about 0.7 LSB below the static DAC (Section 4). Not run again with the sub-groups, which slow the master within a trial (doc/failures.md, Section 8.3).
+     - The search ends on code 69 (1.16%), one code above the upper code, because every trial reads about 0.7 LSB below the static DAC (Section 4). The same before and with the output sub-groups (doc/results.md, Section 6, extracted array).
    * - R5
      - No headroom under the pfet master at 1.62 V and -40 C, and a standard-VT latch needs more than VDD.
      - High

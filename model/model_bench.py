@@ -78,13 +78,19 @@ def values(text, names):
     for name in names:
         if name not in found:
             raise BenchError(f"{name} was not printed")
-        try:
-            result[name] = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} printed as {found[name]!r}, not a number") from None
-        if not np.isfinite(result[name]):
-            raise BenchError(f"{name} printed as {found[name]}")
+        result[name] = number(name, found[name])
     return result
+
+
+def number(name, text):
+    """A printed value as a finite float."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} printed as {text!r}, not a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{name} printed as {text}")
+    return value
 
 
 def run(folder, name, text):
@@ -101,16 +107,8 @@ def run(folder, name, text):
 
 def series(text, name):
     """Every value printed for name, in order."""
-    found = []
-    for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M):
-        try:
-            value = float(match[1])
-        except ValueError:
-            raise BenchError(f"{name} printed as {match[1]!r}, not a number") from None
-        if not np.isfinite(value):
-            raise BenchError(f"{name} printed as {match[1]}")
-        found.append(value)
-    return found
+    return [number(name, match[1])
+            for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)]
 
 
 def template(name, **fields):

@@ -39,6 +39,7 @@ COSIM_OBJ       := $(RTL_BUILD)/cosim_obj
 $(COSIM_LIB): $(RTL_SOURCES) rtl/pharb_cosim_harness.cpp rtl/rtl.mk
 	test -f $(NGSPICE_HEADERS)/ngspice/cosim.h
 	rm -rf $(COSIM_OBJ) $@
+	mkdir -p $(RTL_BUILD)
 	$(VERILATOR) --cc --build --no-timing --x-initial-edge --top-module pharb_trim_cosim \
 	  --Mdir $(COSIM_OBJ) -CFLAGS -fPIC --build-jobs $(JOBS) $(RTL_SOURCES) > $(RTL_BUILD)/cosim_build.log
 	$(CXX) -O2 -fPIC -std=c++17 -I$(COSIM_OBJ) -I$(VERILATOR_ROOT)/include \

@@ -50,6 +50,7 @@ class Host {
     held_.assign(info_.out_count, 0);
     told_.assign(info_.out_count, 0);
     analog_.assign(info_.out_count, 0);
+    logic_.assign(info_.out_count, 0);
     accepted_inputs_ = inputs_;
     accepted_held_ = held_;
     accepted_analog_ = analog_;
@@ -136,7 +137,6 @@ class Host {
   double last_time() const { return last_time_; }
   int analog(unsigned bit) const { return analog_[bit]; }
   int held(unsigned bit) const { return held_[bit]; }
-  int logic(unsigned bit) const { return logic_[bit]; }
   int posted(unsigned bit) const { return posted_[bit]; }
 
   bool agrees() const { return analog_ == logic_; }
@@ -166,7 +166,6 @@ class Host {
       host.telling_ = true;
     }
     host.told_[bit] = value->state == ONE;
-    host.logic_.resize(host.told_.size());
     host.logic_[bit] = host.told_[bit];
   }
 

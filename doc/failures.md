@@ -62,13 +62,13 @@ A clean-clone CI run on another machine gave 43.0% at tt in sample 23 of trim_er
 
 ### 5.3 Every output at every step lost the reset outputs
 
-The project's own Verilator harness (rtl/pharb_cosim_harness.cpp) replaced the shim that vlnggen writes, so that a change sent from a rejected timestep goes out again. d_cosim compares each report with its record of what the analog side holds, and that record rolls back with the timestep, so a harness that reports every output at every step sends such a change again at the next step. Built that way first, it left every output of the cal_cosim bench low from time zero, the search ran on code 0 with the outputs off, and every output read 99.999% below C·V/T at tt. d_cosim writes a report into its record as it posts it, and a second report within the same timestep then finds nothing new and cancels the posts of the first. The first timestep always holds two steps (one at time zero, one at the timestep's end), and a timestep whose input changes come at two times holds one step for each.
+The project's own Verilator harness (rtl/pharb_cosim_harness.cpp) replaced the shim that vlnggen writes, so that a change sent from a rejected timestep goes out again. d_cosim compares each report with its record of what the analog side holds, and that record rolls back with the timestep, so a harness that reports every output at every step sends such a change again at the next step. Built that way first, it never delivered the logic's reset outputs, so every sub-group line stayed low and every output read 99.999% below C·V/T at tt (`signoff sim signoff/pharb.toml cal_cosim --corner tt`, extracted array). d_cosim writes a report into its record as it posts it, and a second report within the same timestep then finds nothing new and cancels the posts of the first. The first timestep always holds two steps (one at time zero, one at the timestep's end), and a timestep whose input changes come at two times holds one step for each.
 
-The harness now reports every output at every step except where a second report can fall in the same timestep. The step at time zero reports nothing. An input step that comes less than one maximum timestep (2 ns) after an input step that reported stays silent, and the next step without input sends every output. The d_cosim delay is set to the same 2 ns, so that d_cosim never shortens a timestep and sends a report late from the next call, where a step of that call would cancel it. tests/cosim_host.cpp stands in for d_cosim with rejected timesteps, and its five cases (the first timestep, a rise and a fall sent from a rejected timestep, a rise withdrawn by a reset before the retry, and two input changes in one timestep) pass. The same cases fail with a harness that reports every output at every step (all five) and with one that reports changes alone, as vlnggen's shim does (the two rejected timesteps). With the harness, cal_cosim gives the gate netlist's trimmed figures at tt, ss_cold and ff_hot to within 0.001% and the same codes, and 91.83 cycles to DONE against 91.80, the 1 ns more of the delay.
+The harness now reports every output at every step except where a second report can fall in the same timestep. The step at time zero reports nothing. An input step that comes less than one maximum timestep (2 ns) after an input step that reported stays silent, and the next step without input sends every output. The d_cosim delay is set to the same 2 ns, so that d_cosim never shortens a timestep and sends a report late from the next call, where a step of that call would cancel it. tests/cosim_host.cpp stands in for d_cosim with rejected timesteps, and its five cases (the first timestep, a rise and a fall sent from a rejected timestep, a rise withdrawn by a reset before the retry, and two input changes in one timestep) pass. The same cases fail with a harness that reports every output at every step (all five) and with one that reports changes alone, as vlnggen's shim does (the two rejected timesteps). With the harness, cal_cosim gives the gate netlist's trimmed figures at tt, ss_cold and ff_hot to within 0.001% and the same codes (CI run at commit 90f2b7a, extracted array), and 91.83 cycles to DONE against 91.80, the 1 ns more of the delay.
 
 The benches now simulate the logic as follows. cal_cosim runs the RTL through the harness at tt, ss_cold and ff_hot and over 30 samples at tt. The cal, ratio, ratio_settle, settle, model and powerup benches, the crossings and the calibration in logic_supply run the gate netlist of Section 5.2, and logic_supply's supply figure runs the routed netlist as the kit's transistor cells. The logic testbench and the reset test run the RTL alone.
 
-d_cosim holds every output low through the operating point, so in cal_cosim the analog side starts from code 0 with the outputs off, where the gate netlist starts from the reset code. The untrimmed current, read 0.7 us later, is 0.25% higher than with the gate netlist at tt. No row reads cal_cosim's untrimmed figure.
+d_cosim holds every output low through the operating point, so in cal_cosim the analog side starts from code 0 with the outputs off, where the gate netlist starts from the reset code. The untrimmed current, read 0.7 us later, is 0.25% higher than with the gate netlist at tt (`signoff sim signoff/pharb.toml cal_cosim --corner tt` against the same command for cal, extracted array). No row reads cal_cosim's untrimmed figure.
 
 ## 6 Matching and speed of the mirrors
 
@@ -132,4 +132,4 @@ Beside the rows of Section 8.3, some rows of the specification kept less margin 
 
 ### 8.5 The model's parts shared one reference
 
-At ff_hot the 30 transistor samples ended on codes 14, 15 and 19, with a sigma of 1.43%, and the model's 10,000 parts nearly all on code 15, with 0.51%. The model drew mismatch for every DAC and mirror group but not for the bias reference, whose error scales every DAC current alike. At tt and ss_cold the search absorbs that error and only the code moves, which hid the gap. At ff_hot the master's settling holds most parts on code 15, so the reference's error reaches the outputs. Moving the threshold of XP2 alone by 2 mV in the nominal ff_hot deck moved the untrimmed current by 3.2% and the code to 14 or 19. The model bench now reads each bias transistor's share from a 1 mV threshold step, and the model draws the reference's error of every part (doc/results.md, Section 11). The code spread of the model now follows the transistors at every corner, and its ff_hot sigma is 1.37%.
+At ff_hot the 30 transistor samples of trim_error_mismatch ended on codes 14, 15 and 19, with a sigma of 1.43% (CI run at commit d9242e0, extracted array), and the model's 10,000 parts of `make yield` nearly all on code 15, with 0.51%. The model drew mismatch for every DAC and mirror group but not for the bias reference, whose error scales every DAC current alike. At tt and ss_cold the search absorbs that error and only the code moves, which hid the gap. At ff_hot the master's settling holds most parts on code 15, so the reference's error reaches the outputs. Moving the threshold of XP2 alone by 2 mV in the nominal ff_hot cal deck of the CI run at commit d9242e0 (extracted array, run again in ngspice) moved the untrimmed current by 3.2% and the code to 14 or 19. The model bench now reads each bias transistor's share from a 1 mV threshold step, and the model draws the reference's error of every part (doc/results.md, Section 11). The code spread of the model now follows the transistors at every corner, and its ff_hot sigma over 10,000 parts is 1.37% (model, doc/results.md Section 11). The model's yield lost margin with it: two parts in 10,000 at ss_cold now end above 5% (5.23% at worst), both with a reference about 8% low, where every part was within 4.57% before. No transistor sample reaches that case, and no row judges the model's yield. Its mean at ff_hot stays 0.66% above the transistors', for the reasons in doc/results.md Section 11.
