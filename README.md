@@ -158,7 +158,7 @@ The times are listed below. The cal, cal_cosim and model rows were timed with th
 | ratio_settle | 256-point DC sweep and a 15 us transient with ratio and enable steps through the logic | 74 s |
 | logic_supply | the cal transient at VREF = 0.8 V, then 0.7 us of the routed logic alone as the kit's transistor cells | 4 min 36 s |
 
-The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI and 85 s in the CI run. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 25 minutes 35 seconds on 8 cores in the latest run, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI and 85 s in the CI run. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 25 minutes 35 and 25 minutes 27 seconds on 8 cores in the two latest runs, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
 
 The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds.
 

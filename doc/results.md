@@ -120,6 +120,8 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 `bash .ci/run` was run on a fresh clone of the project at commit 90f2b7a, in a folder with nothing beside it (so the lock check had no locked files to compare and reported N/A), with an empty HOME and CI=true, and took 25 minutes 35 seconds on 8 cores. It builds from source with `make -j` (the unit tables, the array's drawing and merged extraction, the logic's gate netlist and its d_cosim library, the flow and the logic's transistor-cell view), runs the 96 tests, which passed, and then runs the two configurations side by side. signoff/pharb.toml ended SIGNOFF PASS, with rebuilt (8 of 8), all 47 spec items and its three planted faults passing: the bit cleared on the wrong comparator level, caught by logic_bench (1,110 failures); the start-up kick left open, caught by startup at ss_cold (0.00002 uA); the replica group entered with 44 units, caught by model_replica_ratio at every corner (-9.19% at ff_hot). signoff/pharb_core.toml ended SIGNOFF PASS, with drc, lvs, pex, spec (2 of 2) and its layout fault passing (20 bit-7 units on the bit-6 track, caught by LVS). The spec check of pharb.toml took 1,330 s and its faults 109 s. calibrated_cosim gates at tt, ss_cold and ff_hot and calibrated_cosim_mismatch runs 30 samples at tt, and every row that the earlier runs held gave the same figure.
 
+After a tidy-up of the model bench's number check, a fix that lets `make cosim` run alone on a fresh clone, and notes in the docs, it was run once more in the same way at commit a5ea446: 25 minutes 27 seconds, the 96 tests passed, and both configurations SIGNOFF PASS with the same figures and faults (spec check 1,327 s, faults 108 s).
+
 The spec check took 62 s less than at commit d9242e0 although it now runs 32 more co-simulated calibrations, and the faults 83 s less. The model bench runs its transistor calibration and comparator beside its block runs, the cal deck stops 100 clock periods and 2.5 us after CAL_EN instead of 8 us, and the long model run with 100 fF on VCAP now starts early rather than alone at the end. From the start of the job to the start of sign-off (packages, build and tests) took 1 minute 36 seconds with `make -j`, against 2 minutes 26 seconds at d9242e0, with the build's targets one after the other.
 
 The run before it, at commit 27cba80, failed after 12 s in the build: `make -j` passed its jobserver on to the flow's own make, which then took its floorplan steps out of order. flow/run.sh now clears MAKEFLAGS before it calls the flow.
