@@ -42,28 +42,13 @@ XLVCO ivco 0 bench_load
 XLBB  ibb  0 bench_load
 
 .control
-* Target code
+* Trimmed code
 * The LNA pin is forced, so the code search reads the MIX output.
-dc vcode 0 255 1
-let t_window = v(tw)[0]
-let v_ref = v(vrefs)[0]
+set search_output = vmix
+.endc
+.include trimmed_code.spice
+.control
 let v_top = v(vdd)[0] - 0.6
-let c_mim = @c.xa.xrep.xcal.c1[capacitance]
-let i_target = v(ratio)[0] * c_mim * v_ref / t_window
-let iout = i(vmix)
-let k = 0
-while k < 254
-  if iout[k+1] <= i_target
-    let k = k + 1
-  else
-    break
-  end
-end
-if iout[k+1] - i_target < i_target - iout[k]
-  let k = k + 1
-end
-let code = k
-alter vcode dc = code
 set v_top = $&v_top
 
 * Margins of the LNA path at the top of the range
@@ -71,6 +56,7 @@ alter vpin dc = v_top
 op
 let lna_mirror_margin_mv = 1000 * (abs(@m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[vdsat]))
 let lna_cascode_margin_mv = 1000 * (abs(@m.xa.xout.xclna0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xa.xout.xclna0.msky130_fd_pr__pfet_01v8[vdsat]))
+print lna_mirror_margin_mv lna_cascode_margin_mv
 
 * Output sweep
 dc vpin 0.2 $v_top 0.01
@@ -80,9 +66,7 @@ let i_high = ipin[length(ipin) - 1]
 let delta_pct = 100 * (vecmax(ipin) - vecmin(ipin)) / i_low
 let i_low_ua = i_low * 1e6
 let i_high_ua = i_high * 1e6
-let code = dc1.code
-let lna_mirror_margin_mv = op1.lna_mirror_margin_mv
-let lna_cascode_margin_mv = op1.lna_cascode_margin_mv
-print delta_pct i_low_ua i_high_ua code lna_mirror_margin_mv lna_cascode_margin_mv
+let code = $trimmed_code
+print delta_pct i_low_ua i_high_ua code
 .endc
 .end

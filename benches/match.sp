@@ -45,26 +45,10 @@ XLBB  ibb  0 bench_load
 
 .control
 * Trimmed code
-* The code nearest C*V/T with the half element on, as the search delivers it
-dc vcode 0 255 1
-let t_window = v(tw)[0]
-let v_ref = v(vrefs)[0]
-let c_mim = @c.xa.xrep.xcal.c1[capacitance]
-let i_target = v(ratio)[0] * c_mim * v_ref / t_window
-let iout = i(vlna)
-let k = 0
-while k < 254
-  if iout[k+1] <= i_target
-    let k = k + 1
-  else
-    break
-  end
-end
-if iout[k+1] - i_target < i_target - iout[k]
-  let k = k + 1
-end
-let code = k
-alter vcode dc = code
+set search_output = vlna
+.endc
+.include trimmed_code.spice
+.control
 
 * Pair at that code
 op
@@ -73,7 +57,7 @@ let i_mix = i(vmix)
 let pair_pct = 200 * (i_lna - i_mix) / (i_lna + i_mix)
 let gm_id_mirror = @m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xa.xcore.xlna0.msky130_fd_pr__pfet_01v8[id])
 let i_lna_ua = i_lna * 1e6
-let code = dc1.code
+let code = $trimmed_code
 print pair_pct gm_id_mirror i_lna_ua code
 .endc
 .end

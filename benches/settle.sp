@@ -17,6 +17,7 @@ VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 VTW    tw     0 {8/fclk}
+VRATIO ratio  0 1
 
 * ----------------------------------------------------------------------------
 * LNA enable step at ratio 1, through the logic
@@ -50,27 +51,12 @@ XLVCO ivco 0 bench_load
 XLBB  ibb  0 bench_load
 
 .control
-* Target code
+* Trimmed code
 * The LNA output is disabled at DC, so the code search reads the MIX output.
-dc vcode 0 255 1
-let t_window = v(tw)[0]
-let v_ref = v(vrefs)[0]
-let c_mim = @c.xa.xrep.xcal.c1[capacitance]
-let i_target = c_mim * v_ref / t_window
-let iout = i(vmix)
-let k = 0
-while k < 254
-  if iout[k+1] <= i_target
-    let k = k + 1
-  else
-    break
-  end
-end
-if iout[k+1] - i_target < i_target - iout[k]
-  let k = k + 1
-end
-let code = k
-alter vcode dc = code
+set search_output = vmix
+.endc
+.include trimmed_code.spice
+.control
 
 * Enable step
 * Gear integration is used because trapezoidal steps ring point to point in
@@ -83,7 +69,7 @@ meas tran i_check find i(vlna) at=$&t_check
 meas tran i_final avg i(vlna) from=1.5u to=2u
 let error_pct = 100 * abs(i_check - i_final) / i_final
 let i_final_ua = i_final * 1e6
-let code = dc1.code
+let code = $trimmed_code
 print error_pct i_final_ua code
 .endc
 .end
