@@ -60,6 +60,7 @@ TRACK_PITCH   = 440    # m2.2 spacing of 140
 DRAIN_PITCH   = 600    # nfet drain tracks, 300 apart to halve their coupling
 FIRST_TRACK   = 580    # lowest track centre, so a drain stub clears the source pad by m1.2
 SHIELDED_DRAIN = 2480  # first drain track of a shielded array, 40 past the gate poly
+COVERED_DRAIN = 2980   # first drain track of a separated array, its plate 145 past the drain pads
 TAP_HEIGHT    = 340
 TAP_GAP       = 300    # difftap.3 asks 270 from the unit's diffusion
 TAP_CONTACT   = 500    # contact pitch along a tap strip
@@ -72,6 +73,8 @@ RAIL_TOP      = -105   # one m1 space below the source pad
 STRAP         = 600
 STRAP_PITCH   = 1200   # m3.2 is 300
 STRAP_GAP     = 1000   # between the array's last shape and its first strap
+HOP           = 160    # met1 and met2 past the via1 where a track drops to met1
+SHIELD_GAP    = 300    # met2 strip to a strap's landing pad
 WELL_AROUND   = 600    # nwell past ntap and pdiff (180 asked)
 ARRAY_GAP     = 12000  # between the nfet straps and the pfet straps
 
@@ -187,6 +190,7 @@ class Array:
     gate: str
     shield: bool = False   # the gate track and the gates lie under rail metal
     packed: bool = False   # a row's drain tracks are stacked from the groups it holds
+    separate: bool = False # rail tracks and straps part the drains of different families
     unit: Unit | None = None
     pitch_y: int = 0
     slots: dict = field(default_factory=dict)   # (row, column) inner: (group, position)
@@ -208,9 +212,14 @@ def arrays(small):
         nfet = [Group(one.name, 4, one.drain, near_centre=one.near_centre) for one in NFET_FULL]
         pfet = [Group(one.name, 4, one.drain, one.near_centre) for one in PFET_FULL]
         return (Array("nfet", False, 8, 6, nfet, "VSS", "VBN", shield=True),
-                Array("pfet", True, 10, 8, pfet, "VDD", "VBP", packed=True))
+                Array("pfet", True, 10, 8, pfet, "VDD", "VBP", shield=True, packed=True, separate=True))
     return (Array("nfet", False, 64, 50, NFET_FULL, "VSS", "VBN", shield=True),
-            Array("pfet", True, 10, 50, PFET_FULL, "VDD", "VBP", packed=True))
+            Array("pfet", True, 10, 50, PFET_FULL, "VDD", "VBP", shield=True, packed=True, separate=True))
+
+
+def family(group):
+    """The four sub-groups of an output are one family, every other group is its own."""
+    return next((output for output in OUTPUTS if group.name.startswith(output)), group.name)
 
 
 def deal(array):
@@ -264,7 +273,7 @@ def centroids(array):
 # Rails and tracks run on past the array to the met3 straps at both edges.
 #
 # The pfet array has 19 drains, and a track for each over every row would
-# set a row pitch of 9.9 um against 3.7 um. Its tracks are packed instead:
+# set a row pitch near 10 um. Its tracks are packed instead:
 # a row stacks the gate and then the drains of the groups it holds, at most
 # one for each column of its half, so a net's track moves from row to row
 # and each strap takes it where it lies.
@@ -281,6 +290,20 @@ def centroids(array):
 # rail is doubled in met2, a met2 plate on the rail net covers the gates
 # above the VBN track, and the drain tracks start above the gate poly, so
 # no drain stub crosses a gate.
+#
+# In the pfet array the drains of different families are kept apart. An
+# output's sub-group switch drops its drain by about 0.23 V in a nanosecond,
+# and through the tracks beside it that step pulled the other outputs by up
+# to 41% for 20 ns. A family is an output's four sub-groups, or any other
+# group alone. Within a row the tracks of one family are stacked together,
+# and a met2 track on the rail lies between two families. The plate over the
+# gates reaches past the drain pads as well, so no drain track runs over
+# another group's pad. The straps carry a rail strap between two families in
+# the same way. Beside the array each track drops to met1 and runs to its
+# own strap under a met2 strip on the rail, because a met2 track crossing
+# the met3 straps of every other net added about 20 fF between each two
+# outputs. There the rail tracks and the plate are doubled in met1, to keep
+# the met1 runs of two families apart.
 
 def track_nets(array):
     # The diode's drain is the gate net, so it shares the gate track
@@ -290,14 +313,43 @@ def track_nets(array):
 
 def drain_tracks(array):
     """The first drain track's centre and the drain track pitch."""
+    if array.separate:
+        return COVERED_DRAIN, TRACK_PITCH
     return (SHIELDED_DRAIN, DRAIN_PITCH) if array.shield else (FIRST_TRACK + TRACK_PITCH, TRACK_PITCH)
 
 
-def track_places(array, row):
-    """Track centres of an inner row, above the row's base."""
-    gate, *others = row_nets(array, row) if array.packed else track_nets(array)
+def parted(array, nets):
+    """The nets in order, with the rail between two drains of different families."""
+    families = {group.drain: family(group) for group in array.groups}
+    order = []
+    for net in nets:
+        if array.separate and order and families[order[-1]] != families[net]:
+            order.append(array.rail)
+        order.append(net)
+    return order
+
+
+def track_stack(array, row):
+    """Nets and centres of an inner row's tracks, above the row's base."""
+    held = row_nets(array, row)
+    gate, *others = held if array.packed else track_nets(array)
     first, pitch = drain_tracks(array)
-    return {gate: FIRST_TRACK, **{net: first + index * pitch for index, net in enumerate(others)}}
+    stack = [(gate, FIRST_TRACK)] + [(net, first + index * pitch) for index, net in enumerate(parted(array, others))]
+    return [(net, centre) for net, centre in stack if net in held or net == array.rail]
+
+
+def track_places(array, row):
+    """Track centres of an inner row's gate and drains."""
+    return {net: centre for net, centre in track_stack(array, row) if net != array.rail}
+
+
+def strap_nets(array):
+    """Straps from the outside in on the left, and from the inside out on the right."""
+    gate, *others = track_nets(array)
+    straps = [array.rail, gate] + parted(array, others)
+    if array.separate:
+        straps.insert(2, array.rail)
+    return straps
 
 
 def row_nets(array, row):
@@ -307,17 +359,20 @@ def row_nets(array, row):
     return [net for net in track_nets(array) if net == array.gate or net in held]
 
 
-def shield_span():
+def shield_span(array):
     """The met2 plate between the gate track and the first drain track."""
-    return (FIRST_TRACK + TRACK // 2 + M1_SPACE, SHIELDED_DRAIN - TRACK // 2 - M1_SPACE)
+    return (FIRST_TRACK + TRACK // 2 + M1_SPACE, drain_tracks(array)[0] - TRACK // 2 - M1_SPACE)
 
 
 def row_pitch(array):
     # Mirror images share a row, so a packed row holds the groups of at
-    # most half its columns.
+    # most half its columns, and in the worst case each of another family.
     drains = len(track_nets(array)) - 1
     if array.packed:
         drains = min(drains, array.columns // 2)
+    if array.separate:
+        families = {family(group) for group in array.groups if group.drain != array.gate}
+        drains += min(drains, len(families)) - 1
     first, pitch = drain_tracks(array)
     last = first + (drains - 1) * pitch if drains else FIRST_TRACK
     tracks = last + VIA1_SIZE // 2 + VIA1_END + M1_SPACE - RAIL_BOTTOM
@@ -341,13 +396,12 @@ def draw_array(layout, top, array, origin_x, origin_y):
     unit = array.unit
     layers = (NWELL, TAP, NSDM, PSDM, LICON, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3, MET3_LABEL)
     shapes = {layer: top.shapes(layout.layer(*layer)) for layer in layers}
-    nets = track_nets(array)
     all_rows, all_columns = array.rows + 2, array.columns + 2
     pitch_x, pitch_y = unit.pitch_x, array.pitch_y
 
     body_left = origin_x - BODY_LEFT
     body_right = origin_x + (all_columns - 1) * pitch_x + unit.width + BODY_RIGHT
-    straps = [array.rail] + nets
+    straps = strap_nets(array)
     strap_span = len(straps) * STRAP_PITCH
     left_straps = body_left - STRAP_GAP - strap_span
     right_straps = body_right + STRAP_GAP
@@ -386,21 +440,37 @@ def draw_array(layout, top, array, origin_x, origin_y):
             wire_unit(shapes, unit, x, y, position, group, array, track_y)
 
     # Tracks over the inner rows
+    margin = (STRAP_PITCH - STRAP) // 2
+    edges = {start: [start + index * STRAP_PITCH + margin for index in range(len(straps))] for start in (left_straps, right_straps)}
+    hops = {left_straps: body_left - STRAP_GAP // 2, right_straps: body_right + STRAP_GAP // 2}
+    rail_straps = [left + STRAP // 2 for start in edges for left, net in zip(edges[start], straps) if net == array.rail]
     for row in range(1, array.rows + 1):
         base = origin_y + row * pitch_y
-        track_y = track_places(array, row)
-        for net in row_nets(array, row):
-            centre = base + track_y[net]
-            box(shapes[MET2], wire_left, centre - TRACK // 2, wire_right, centre + TRACK // 2)
+        # Rail tracks and plate doubled in met1 beside the array
+        if array.separate:
+            spans = [(place - TRACK // 2, place + TRACK // 2) for net, place in track_stack(array, row) if net == array.rail]
+            for bottom, top in spans + [shield_span(array)]:
+                box(shapes[MET1], wire_left, base + bottom, hops[left_straps] + HOP, base + top)
+                box(shapes[MET1], hops[right_straps] - HOP, base + bottom, wire_right, base + top)
+                for x in [*hops.values(), *rail_straps]:
+                    via1(shapes, x, base + (bottom + top) // 2)
+        for net, place in track_stack(array, row):
+            if not array.separate or net == array.rail:
+                box(shapes[MET2], wire_left, base + place - TRACK // 2, wire_right, base + place + TRACK // 2)
+                continue
+            box(shapes[MET2], hops[left_straps] - HOP, base + place - TRACK // 2, hops[right_straps] + HOP, base + place + TRACK // 2)
+            for start, hop in hops.items():
+                lead(shapes, straps, edges[start], net, array.rail, hop, base + place)
         if array.shield:
-            box(shapes[MET2], wire_left, base + shield_span()[0], wire_right, base + shield_span()[1])
+            box(shapes[MET2], wire_left, base + shield_span(array)[0], wire_right, base + shield_span(array)[1])
 
     # Straps at both edges
     strap_bottom = origin_y + RAIL_BOTTOM
     strap_top = origin_y + all_rows * pitch_y + RAIL_TOP
+    labelled = set()
     for side, start in (("left", left_straps), ("right", right_straps)):
         for index, net in enumerate(straps):
-            left = start + index * STRAP_PITCH + (STRAP_PITCH - STRAP) // 2
+            left = start + index * STRAP_PITCH + margin
             centre = left + STRAP // 2
             box(shapes[MET3], left, strap_bottom, left + STRAP, strap_top)
             if net == array.rail:
@@ -410,12 +480,13 @@ def draw_array(layout, top, array, origin_x, origin_y):
                     box(shapes[MET2], left, middle - TRACK // 2, left + STRAP, middle + TRACK // 2)
                     via2(shapes, centre, middle)
                     if array.shield and 0 < row <= array.rows:
-                        via2(shapes, centre, origin_y + row * pitch_y + sum(shield_span()) // 2)
-            else:
-                for row in range(1, array.rows + 1):
-                    if net in row_nets(array, row):
-                        via2(shapes, centre, origin_y + row * pitch_y + track_places(array, row)[net])
-            if side == "left":
+                        via2(shapes, centre, origin_y + row * pitch_y + sum(shield_span(array)) // 2)
+            for row in range(1, array.rows + 1):
+                for other, place in track_stack(array, row):
+                    if other == net:
+                        via2(shapes, centre, origin_y + row * pitch_y + place)
+            if side == "left" and net not in labelled:
+                labelled.add(net)
                 text = db.Text(net, db.Trans(db.Vector(centre, (strap_bottom + strap_top) // 2)))
                 shapes[MET3_LABEL].insert(text)
 
@@ -426,6 +497,27 @@ def draw_array(layout, top, array, origin_x, origin_y):
     width = (wire_right - wire_left) / 1000
     height = (strap_top - strap_bottom) / 1000
     return wire_left, wire_right, width, height, drawn.get("", 0)
+
+
+def lead(shapes, straps, edges, net, rail, hop, y):
+    """A track's run in met1 from the array's edge to its own strap, under a rail strip."""
+    own = edges[straps.index(net)]
+    half = TRACK // 2
+    if hop > own:
+        run, strip = (own, hop + HOP), (own + STRAP + SHIELD_GAP, hop - HOP - SHIELD_GAP)
+    else:
+        run, strip = (hop - HOP, own + STRAP), (hop + HOP + SHIELD_GAP, own - SHIELD_GAP)
+    box(shapes[MET1], run[0], y - half, run[1], y + half)
+    via1(shapes, hop, y)
+    via1(shapes, own + STRAP // 2, y)
+    box(shapes[MET2], own, y - half, own + STRAP, y + half)
+
+    # The strip needs a rail strap to hold it
+    rails = [left for left, other in zip(edges, straps) if other == rail and strip[0] <= left and left + STRAP <= strip[1]]
+    if rails:
+        box(shapes[MET2], strip[0], y - half, strip[1], y + half)
+        for left in rails:
+            via2(shapes, left + STRAP // 2, y)
 
 
 def wire_unit(shapes, unit, x, y, position, group, array, track_y):
@@ -492,7 +584,7 @@ def main():
             failed |= far
             print(f"  {name:<8} centroid offset x {dx:+.3f} um, y {dy:+.3f} um" + ("  MORE THAN ONE PITCH" if far else ""))
         if array is nfet:
-            origin_x = right + ARRAY_GAP + BODY_LEFT + STRAP_GAP + (len(track_nets(pfet)) + 1) * STRAP_PITCH
+            origin_x = right + ARRAY_GAP + BODY_LEFT + STRAP_GAP + len(strap_nets(pfet)) * STRAP_PITCH
             spare = (nfet.rows + 2) * nfet.pitch_y - (pfet.rows + 2) * pfet.pitch_y
             origin_y = spare // 200 * 100
 

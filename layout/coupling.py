@@ -1,0 +1,66 @@
+# ============================================================================
+# coupling.py    Coupling between the mirror outputs' drain nets
+# ============================================================================
+
+import argparse
+import sys
+from collections import defaultdict
+from itertools import combinations
+from pathlib import Path
+
+from merge_extracted import MergeError, joined_lines, number
+
+OUTPUTS = ("LNA", "MIX", "VCO", "BB")
+PARTS   = 4
+OTHERS  = ("VBP", "DM", "DREP", "DC")
+
+
+def drains(output):
+    return [f"D{output}{part}" for part in range(PARTS)]
+
+
+def read_capacitors(path):
+    """Capacitance between each unordered pair of different nets, in fF."""
+    between = defaultdict(float)
+    for line in joined_lines(Path(path).read_text()):
+        words = line.split()
+        if words[0][0].upper() != "C" or len(words) < 4 or words[1] == words[2]:
+            continue
+        between[frozenset(words[1:3])] += number(words[3]) * 1e15
+    return between
+
+
+def total(between, first, second):
+    pairs = [(one, other, between.get(frozenset((one, other)), 0.0)) for one in first for other in second]
+    largest = max(pairs, key=lambda pair: pair[2])
+    return sum(value for _, _, value in pairs), largest
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the coupling between the outputs' drain nets of an extraction.")
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted/pharb_core.spice"))
+    arguments = parser.parse_args(argv)
+
+    try:
+        between = read_capacitors(arguments.extracted)
+    except (OSError, MergeError) as error:
+        print(f"coupling: {error}", file=sys.stderr)
+        return 1
+
+    # Output against output
+    print(f"{'outputs':<10} {'total fF':>9}   {'largest pair':<14} {'fF':>7}")
+    for first, second in combinations(OUTPUTS, 2):
+        value, (one, other, most) = total(between, drains(first), drains(second))
+        print(f"{first + '-' + second:<10} {value:9.2f}   {one + '-' + other:<14} {most:7.2f}")
+
+    # Output against the gate and the other mirror drains
+    print()
+    print(f"{'output':<10}" + "".join(f" {net + ' fF':>9}" for net in OTHERS))
+    for output in OUTPUTS:
+        values = [total(between, drains(output), [net])[0] for net in OTHERS]
+        print(f"{output:<10}" + "".join(f" {value:9.2f}" for value in values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
