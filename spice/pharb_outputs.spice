@@ -44,105 +44,199 @@ XDEC   VCP  VDD  sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
 * ----------------------------------------------------------------------------
 * Output sub-groups
 * ----------------------------------------------------------------------------
-* Each sub-group has its own switch and cascode, half the master's, and its
-* cascode gate stays on VCP at every code. A 10/0.15 switch drops about
-* 10 mV at 10 uA. Sub-group k of an output conducts while S_<output>k is
-* high. A disabled output conducts nothing.
-* When a sub-group turns on, its 24 mirror gates leave triode and give up
-* channel charge to VBP, and its drain falls about 0.23 V and couples
-* through the drawn drain track (27 to 174 fF to VBP in the extraction).
-* VBP dips and recovers through the master in some 70 to 140 ns a time
-* constant. The 4.8 by 4.8 um MIM (about 50 fF) from each S line to VBP puts
-* back about that charge on the same edge; it is sized on the extracted array
-* at the three corners, with all 16 sub-groups switched at once.
+* Each sub-group has its own switch and cascode, half the master's. Sub-group
+* k of an output conducts while S_<output>k is high, and a disabled output
+* conducts nothing. A 10/0.15 switch drops about 10 mV at 10 uA.
+* When a switch closes, its drain falls about 0.23 V and its cascode's source
+* rises, so the sub-group's 24 mirror gates give up channel charge to VBP and
+* the cascode's gate charge lands on its cascode bias. Three measures keep
+* that from the other outputs:
+* - The switch gate SN is driven by a weak inverter and holds a 50 fF MIM, so
+*   it ramps in about 20 ns at tt, and the kick spreads over the ramp.
+* - The 4 by 4 um MIM (about 35 fF) from VBP to SP puts back the mirror's
+*   charge. SP is driven by a matched weak inverter from the complement of S,
+*   so it ramps with SN and its charge arrives with the kick. It is sized on
+*   the extracted array at the three corners, with every output stepped and
+*   all 16 sub-groups enabled at once.
+* - Each output's cascode gates sit on their own node, VCP_<output>, fed from
+*   VCP through 30 kOhm with 1 pF to VDD, so one output's cascode charge
+*   stays off the others' cascodes.
 
 * lna
-XILNA0P SNLNA0  S_LNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XILNA0N SNLNA0  S_LNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSLNA0  DLNA0   SNLNA0 NLNA0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCLNA0  I_LNA   VCP  NLNA0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKLNA0  VBP     S_LNA0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XILNA1P SNLNA1  S_LNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XILNA1N SNLNA1  S_LNA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSLNA1  DLNA1   SNLNA1 NLNA1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCLNA1  I_LNA   VCP  NLNA1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKLNA1  VBP     S_LNA1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XILNA2P SNLNA2  S_LNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XILNA2N SNLNA2  S_LNA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSLNA2  DLNA2   SNLNA2 NLNA2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCLNA2  I_LNA   VCP  NLNA2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKLNA2  VBP     S_LNA2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XILNA3P SNLNA3  S_LNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XILNA3N SNLNA3  S_LNA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSLNA3  DLNA3   SNLNA3 NLNA3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCLNA3  I_LNA   VCP  NLNA3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKLNA3  VBP     S_LNA3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XFLNA   VCP   VCP_LNA VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFCLNA  VCP_LNA VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XILNA0P SNLNA0 S_LNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XILNA0N SNLNA0 S_LNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLLNA0  SNLNA0 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJLNA0P SBLNA0 S_LNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJLNA0N SBLNA0 S_LNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA0P SPLNA0 SBLNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA0N SPLNA0 SBLNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKLNA0  VBP   SPLNA0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSLNA0  DLNA0  SNLNA0 NLNA0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLNA0  I_LNA  VCP_LNA NLNA0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XILNA1P SNLNA1 S_LNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XILNA1N SNLNA1 S_LNA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLLNA1  SNLNA1 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJLNA1P SBLNA1 S_LNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJLNA1N SBLNA1 S_LNA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA1P SPLNA1 SBLNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA1N SPLNA1 SBLNA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKLNA1  VBP   SPLNA1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSLNA1  DLNA1  SNLNA1 NLNA1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLNA1  I_LNA  VCP_LNA NLNA1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XILNA2P SNLNA2 S_LNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XILNA2N SNLNA2 S_LNA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLLNA2  SNLNA2 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJLNA2P SBLNA2 S_LNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJLNA2N SBLNA2 S_LNA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA2P SPLNA2 SBLNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA2N SPLNA2 SBLNA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKLNA2  VBP   SPLNA2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSLNA2  DLNA2  SNLNA2 NLNA2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLNA2  I_LNA  VCP_LNA NLNA2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XILNA3P SNLNA3 S_LNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XILNA3N SNLNA3 S_LNA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLLNA3  SNLNA3 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJLNA3P SBLNA3 S_LNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJLNA3N SBLNA3 S_LNA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA3P SPLNA3 SBLNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRLNA3N SPLNA3 SBLNA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKLNA3  VBP   SPLNA3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSLNA3  DLNA3  SNLNA3 NLNA3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCLNA3  I_LNA  VCP_LNA NLNA3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * mix
-XIMIX0P SNMIX0  S_MIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIMIX0N SNMIX0  S_MIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSMIX0  DMIX0   SNMIX0 NMIX0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMIX0  I_MIX   VCP  NMIX0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKMIX0  VBP     S_MIX0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIMIX1P SNMIX1  S_MIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIMIX1N SNMIX1  S_MIX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSMIX1  DMIX1   SNMIX1 NMIX1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMIX1  I_MIX   VCP  NMIX1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKMIX1  VBP     S_MIX1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIMIX2P SNMIX2  S_MIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIMIX2N SNMIX2  S_MIX2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSMIX2  DMIX2   SNMIX2 NMIX2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMIX2  I_MIX   VCP  NMIX2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKMIX2  VBP     S_MIX2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIMIX3P SNMIX3  S_MIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIMIX3N SNMIX3  S_MIX3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSMIX3  DMIX3   SNMIX3 NMIX3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMIX3  I_MIX   VCP  NMIX3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKMIX3  VBP     S_MIX3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XFMIX   VCP   VCP_MIX VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFCMIX  VCP_MIX VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XIMIX0P SNMIX0 S_MIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMIX0N SNMIX0 S_MIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLMIX0  SNMIX0 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJMIX0P SBMIX0 S_MIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJMIX0N SBMIX0 S_MIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX0P SPMIX0 SBMIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX0N SPMIX0 SBMIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKMIX0  VBP   SPMIX0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSMIX0  DMIX0  SNMIX0 NMIX0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMIX0  I_MIX  VCP_MIX NMIX0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIMIX1P SNMIX1 S_MIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMIX1N SNMIX1 S_MIX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLMIX1  SNMIX1 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJMIX1P SBMIX1 S_MIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJMIX1N SBMIX1 S_MIX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX1P SPMIX1 SBMIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX1N SPMIX1 SBMIX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKMIX1  VBP   SPMIX1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSMIX1  DMIX1  SNMIX1 NMIX1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMIX1  I_MIX  VCP_MIX NMIX1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIMIX2P SNMIX2 S_MIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMIX2N SNMIX2 S_MIX2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLMIX2  SNMIX2 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJMIX2P SBMIX2 S_MIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJMIX2N SBMIX2 S_MIX2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX2P SPMIX2 SBMIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX2N SPMIX2 SBMIX2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKMIX2  VBP   SPMIX2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSMIX2  DMIX2  SNMIX2 NMIX2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMIX2  I_MIX  VCP_MIX NMIX2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIMIX3P SNMIX3 S_MIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMIX3N SNMIX3 S_MIX3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLMIX3  SNMIX3 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJMIX3P SBMIX3 S_MIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJMIX3N SBMIX3 S_MIX3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX3P SPMIX3 SBMIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRMIX3N SPMIX3 SBMIX3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKMIX3  VBP   SPMIX3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSMIX3  DMIX3  SNMIX3 NMIX3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMIX3  I_MIX  VCP_MIX NMIX3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * vco
-XIVCO0P SNVCO0  S_VCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIVCO0N SNVCO0  S_VCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVCO0  DVCO0   SNVCO0 NVCO0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCVCO0  I_VCO   VCP  NVCO0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKVCO0  VBP     S_VCO0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIVCO1P SNVCO1  S_VCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIVCO1N SNVCO1  S_VCO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVCO1  DVCO1   SNVCO1 NVCO1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCVCO1  I_VCO   VCP  NVCO1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKVCO1  VBP     S_VCO1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIVCO2P SNVCO2  S_VCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIVCO2N SNVCO2  S_VCO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVCO2  DVCO2   SNVCO2 NVCO2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCVCO2  I_VCO   VCP  NVCO2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKVCO2  VBP     S_VCO2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIVCO3P SNVCO3  S_VCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIVCO3N SNVCO3  S_VCO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSVCO3  DVCO3   SNVCO3 NVCO3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCVCO3  I_VCO   VCP  NVCO3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKVCO3  VBP     S_VCO3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XFVCO   VCP   VCP_VCO VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFCVCO  VCP_VCO VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XIVCO0P SNVCO0 S_VCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIVCO0N SNVCO0 S_VCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLVCO0  SNVCO0 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJVCO0P SBVCO0 S_VCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJVCO0N SBVCO0 S_VCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO0P SPVCO0 SBVCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO0N SPVCO0 SBVCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKVCO0  VBP   SPVCO0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSVCO0  DVCO0  SNVCO0 NVCO0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCVCO0  I_VCO  VCP_VCO NVCO0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIVCO1P SNVCO1 S_VCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIVCO1N SNVCO1 S_VCO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLVCO1  SNVCO1 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJVCO1P SBVCO1 S_VCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJVCO1N SBVCO1 S_VCO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO1P SPVCO1 SBVCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO1N SPVCO1 SBVCO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKVCO1  VBP   SPVCO1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSVCO1  DVCO1  SNVCO1 NVCO1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCVCO1  I_VCO  VCP_VCO NVCO1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIVCO2P SNVCO2 S_VCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIVCO2N SNVCO2 S_VCO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLVCO2  SNVCO2 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJVCO2P SBVCO2 S_VCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJVCO2N SBVCO2 S_VCO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO2P SPVCO2 SBVCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO2N SPVCO2 SBVCO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKVCO2  VBP   SPVCO2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSVCO2  DVCO2  SNVCO2 NVCO2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCVCO2  I_VCO  VCP_VCO NVCO2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIVCO3P SNVCO3 S_VCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIVCO3N SNVCO3 S_VCO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLVCO3  SNVCO3 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJVCO3P SBVCO3 S_VCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJVCO3N SBVCO3 S_VCO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO3P SPVCO3 SBVCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRVCO3N SPVCO3 SBVCO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKVCO3  VBP   SPVCO3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSVCO3  DVCO3  SNVCO3 NVCO3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCVCO3  I_VCO  VCP_VCO NVCO3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * bb
-XIBB0P SNBB0   S_BB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIBB0N SNBB0   S_BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSBB0  DBB0    SNBB0 NBB0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCBB0  I_BB    VCP  NBB0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKBB0   VBP     S_BB0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIBB1P SNBB1   S_BB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIBB1N SNBB1   S_BB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSBB1  DBB1    SNBB1 NBB1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCBB1  I_BB    VCP  NBB1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKBB1   VBP     S_BB1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIBB2P SNBB2   S_BB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIBB2N SNBB2   S_BB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSBB2  DBB2    SNBB2 NBB2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCBB2  I_BB    VCP  NBB2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKBB2   VBP     S_BB2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
-XIBB3P SNBB3   S_BB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIBB3N SNBB3   S_BB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSBB3  DBB3    SNBB3 NBB3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCBB3  I_BB    VCP  NBB3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-XKBB3   VBP     S_BB3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XFBB    VCP   VCP_BB VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFCBB   VCP_BB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XIBB0P  SNBB0 S_BB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBB0N  SNBB0 S_BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLBB0   SNBB0 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJBB0P  SBBB0 S_BB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJBB0N  SBBB0 S_BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB0P  SPBB0 SBBB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB0N  SPBB0 SBBB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKBB0   VBP   SPBB0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSBB0   DBB0  SNBB0 NBB0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCBB0   I_BB  VCP_BB NBB0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIBB1P  SNBB1 S_BB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBB1N  SNBB1 S_BB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLBB1   SNBB1 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJBB1P  SBBB1 S_BB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJBB1N  SBBB1 S_BB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB1P  SPBB1 SBBB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB1N  SPBB1 SBBB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKBB1   VBP   SPBB1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSBB1   DBB1  SNBB1 NBB1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCBB1   I_BB  VCP_BB NBB1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIBB2P  SNBB2 S_BB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBB2N  SNBB2 S_BB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLBB2   SNBB2 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJBB2P  SBBB2 S_BB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJBB2N  SBBB2 S_BB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB2P  SPBB2 SBBB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB2N  SPBB2 SBBB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKBB2   VBP   SPBB2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSBB2   DBB2  SNBB2 NBB2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCBB2   I_BB  VCP_BB NBB2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XIBB3P  SNBB3 S_BB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBB3N  SNBB3 S_BB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLBB3   SNBB3 VDD  sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=1
+XJBB3P  SBBB3 S_BB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XJBB3N  SBBB3 S_BB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB3P  SPBB3 SBBB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRBB3N  SPBB3 SBBB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKBB3   VBP   SPBB3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XSBB3   DBB3  SNBB3 NBB3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCBB3   I_BB  VCP_BB NBB3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * ----------------------------------------------------------------------------
 * Replica
