@@ -62,7 +62,7 @@ set search_output = vmix
 * Gear integration is used because trapezoidal steps ring point to point in
 * the ammeter current into the 2 pF load, by about 1% at the slow corner.
 option method=gear
-tran 1n 2u
+tran 1n 2u 0 5n
 meas tran t_on when v(ens)=0.9 rise=1
 let t_check = t_on + 300e-9
 meas tran i_check find i(vlna) at=$&t_check
