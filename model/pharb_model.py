@@ -29,6 +29,7 @@ next step.
 
 import argparse
 import json
+import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -53,21 +54,101 @@ HALF_UNITS = 4
 # Comparator pair (spice/pharb_comparator.spice)
 PAIR_AREA = 32e-6 * 1e-6
 
-# Search schedule (rtl/pharb_trim.sv): the code held before a search, the
-# reset cycles of the trials of bits 7 to 0, and the charge and compare cycles
-RESET_CODE = 67
-RESET_CYCLES = (4, 4, 3, 2, 1, 1, 1, 1)
+# Charge and compare cycles of every trial
 CHARGE_CYCLES = 8
 COMPARE_CYCLES = 1
+
+TRIM_RTL = Path(__file__).resolve().parents[1] / "rtl" / "pharb_trim.sv"
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Search schedule from the RTL
+# ----------------------------------------------------------------------------
+
+RESET_CODE_PARAMETER = re.compile(r"\bparameter\b[^;)]*?\bRESET_CODE\s*=\s*([^,;)\s]+)")
+COMBINATIONAL = re.compile(r"\balways_comb\s+begin\b(.*?)\bend\b", re.S)
+CHARGE_CHOICE = re.compile(r"(?:\belse\s+)?(?:\bif\s*\(([^)]*)\)\s*)?\bfirst_charge\s*=\s*([^;\s]+)\s*;")
+TRIAL_BIT = re.compile(r"\s*trial\s*\[\s*(\d+)\s*\]\s*")
+
+
+def verilog_number(text):
+    """Value of a plain or based Verilog literal (67, 8'd67, 8'h43); None if
+    the text is neither."""
+    match = re.fullmatch(r"(?:(\d+)?'([dDhHbBoO]))?([0-9a-fA-F_]+)", text.strip())
+    if not match:
+        return None
+    radix = {"d": 10, "h": 16, "b": 2, "o": 8}[(match[2] or "d").lower()]
+    try:
+        value = int(match[3].replace("_", ""), radix)
+    except ValueError:
+        return None
+    if match[1] and value >= 2 ** int(match[1]):
+        return None
+    return value
+
+
+def rtl_schedule(text, source=TRIM_RTL.name):
+    """RESET_CODE and the reset cycles of the trials of bits 7 to 0, read
+    from the trim RTL. Anything the parse does not recognise is an error."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    found = RESET_CODE_PARAMETER.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"{source}: expected one parameter RESET_CODE, found {len(found)}")
+    reset_code = verilog_number(found[0])
+    if reset_code is None or reset_code > TOP:
+        raise ModelError(f"{source}: RESET_CODE = {found[0]} is not a code from 0 to {TOP}")
+
+    # The reset cycles sit in an if-else chain on first_charge, one trial bit
+    # or several a branch, and a bit in no branch takes the final else. A
+    # block holding anything else is refused rather than read in part.
+    blocks = [body for body in COMBINATIONAL.findall(text) if re.search(r"\bfirst_charge\s*=", body)]
+    if len(blocks) != 1:
+        raise ModelError(f"{source}: expected one always_comb block setting first_charge, found {len(blocks)}")
+    if CHARGE_CHOICE.sub("", blocks[0]).strip():
+        raise ModelError(f"{source}: the always_comb block on first_charge is not a plain if-else chain")
+    cycles = {}
+    default = None
+    for condition, value in CHARGE_CHOICE.findall(blocks[0]):
+        number = verilog_number(value)
+        if not number:
+            raise ModelError(f"{source}: first_charge = {value} is not a count of cycles")
+        if default is not None:
+            raise ModelError(f"{source}: a branch on first_charge follows its final else")
+        if not condition:
+            default = number
+            continue
+        terms = condition.split("||")
+        bits = [TRIAL_BIT.fullmatch(term) for term in terms]
+        if not all(bits):
+            raise ModelError(f"{source}: first_charge branch ({condition.strip()}) is not a test of trial bits")
+        for bit in bits:
+            cycles.setdefault(int(bit[1]), number)
+    if default is None:
+        raise ModelError(f"{source}: the branches on first_charge end without an else")
+    if any(bit >= BITS for bit in cycles):
+        raise ModelError(f"{source}: first_charge tests a trial bit above {BITS - 1}")
+    return reset_code, tuple(cycles.get(bit, default) for bit in reversed(range(BITS)))
+
+
+def read_schedule(path=TRIM_RTL):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    return rtl_schedule(text, path)
+
+
+# The code held before a search and the reset cycles of bits 7 to 0
+RESET_CODE, RESET_CYCLES = read_schedule()
 
 
 def reset_cycles(bit):
     """Reset cycles of the trial of bit."""
     return RESET_CYCLES[BITS - 1 - bit]
-
-
-class ModelError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
