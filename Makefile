@@ -47,12 +47,22 @@ extracted: layout
 # ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
-test:
+# The d_cosim harness test loads the co-simulation library
+test: cosim
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
+# The run count comes first and the table of rows last, and a failing
+# signoff sim still fails the target once the table is printed.
+CAL_OUT := build/cal
 cal: gates extracted
-	$(SIGNOFF) sim $(CONFIG) cal -j $(JOBS)
+	@$(PYTHON) signoff/sim_runs.py count $(CONFIG) cal -j $(JOBS)
+	@rm -f $(CAL_OUT)/spec/table.md
+	@status=0; \
+	echo "$(SIGNOFF) sim $(CONFIG) cal -j $(JOBS) --out $(CAL_OUT)"; \
+	$(SIGNOFF) sim $(CONFIG) cal -j $(JOBS) --out $(CAL_OUT) || status=$$?; \
+	$(PYTHON) signoff/sim_runs.py table $(CAL_OUT) cal || status=1; \
+	exit $$status
 
 # The model bench at the three corners, and its parts drawn with mismatch
 MODEL_CORNERS := tt,ss_cold,ff_hot
