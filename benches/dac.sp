@@ -36,6 +36,13 @@ XLMIX imix 0 bench_load
 XLVCO ivco 0 bench_load
 XLBB  ibb  0 bench_load
 
+* Solver
+* signoff runs ngspice in HSPICE compatibility mode, where every point of a
+* DC sweep is solved from scratch and most points need gmin stepping. Going
+* straight to gmin stepping in large steps halves the sweep's time and moves
+* the currents by less than 1e-6 of their value.
+.option noopiter gminfactor=1000
+
 .control
 dc vcode 0 255 1
 let t_window = v(tw)[0]
