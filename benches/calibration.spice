@@ -11,8 +11,20 @@
 .param tsupply = 0
 .param tcal    = {tsupply > 0 ? tsupply + 8.0125u : 1.0125u}
 VDD    vdd    0 PWL(0 {tsupply > 0 ? 0 : vdd} {tsupply + 1n} {vdd})
-VCLK   clks   0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 RCLK   clks   clk 100
+
+* The clock is XSPICE's square model, not a PULSE source. ngspice meets its
+* edges as temporary breakpoints, with no cut of the step to a tenth after
+* each corner, so an edge costs two timepoints rather than about ten. The
+* model holds its low level for the first half period, so its levels are
+* swapped. The clock then starts high, falls at 25 ns and rises at 50 ns, on
+* the edges of a PULSE that rises at 0.
+ACLK   clkctl clks   bench_clock
+VCLKC  clkctl 0      0
+.model bench_clock square(cntl_array=[-1 1] freq_array=[{fclk} {fclk}]
++                         out_low={vdd} out_high=0 duty_cycle=0.5
++                         rise_time=1n fall_time=1n)
+
 VRSTN  rstns  0 PULSE(0 {vdd} {tsupply + 100n} 1n 1n 1 2)
 RRSTN  rstns  rstn 1k
 VCAL   cals   0 PULSE(0 {vdd} {tcal} 1n 1n 1 2)
@@ -29,6 +41,11 @@ VTE    tcal   0 {tcal}
 VTS    tstop  0 {ratio_steps > 0 ? tstep + 7.5u : tstep}
 VRS    rsteps 0 {ratio_steps}
 VTR    tstep  0 {tstep}
+
+* Largest timestep, reached only while the circuit settles between clock
+* edges. The cal_cosim deck sets its own.
+.param max_step = 10n
+VTM    tmax   0 {max_step}
 
 * ----------------------------------------------------------------------------
 * Output pins
@@ -64,12 +81,18 @@ XLBB  nbb  0 bench_load
 .save v(vdd) v(clk) v(calen) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 +     i(vdd) i(vlna) i(vmix) i(vvco) i(vbb) v(tw) v(tclk) v(vrefs) v(tcal) v(tstop)
 +     v(xtop.xa.vcap) v(vref) v(xtop.strobe) v(xtop.cap_rst) v(xtop.rep_en)
-+     v(rsteps) v(tstep) v(en) v(r0) v(r1)
++     v(rsteps) v(tstep) v(en) v(r0) v(r1) v(tmax)
 
 .control
+* ngspice cuts trtol to 1 in any deck that holds XSPICE devices. Here those
+* are the logic's gates and bridges, which hold no analog state, so
+* ngspice's usual 7 is restored.
+set xtrtol=7
+
 op
 let t_stop = v(tstop)
-tran 0.5n $&t_stop 0 2n
+let t_max = v(tmax)
+tran 0.5n $&t_stop 0 $&t_max
 let t_from = v(tcal)[0] - 0.3u
 let t_to = v(tcal)[0] - 0.05u
 

@@ -71,7 +71,10 @@ Vpar_span    par_span    0  {span}
 Vpar_turn    par_turn    0  {tturn}
 Vpar_stop    par_stop    0  {tstop}
 
-.tran 0.1n {tstop}
+* Without a largest step ngspice holds every step to the 0.1 ns print step,
+* which cost about 90,000 timepoints on the slow ramps between strobes. The
+* strobes themselves are resolved by the truncation error.
+.tran 0.1n {tstop} 0 2n
 
 * ----------------------------------------------------------------------------
 * Measurements

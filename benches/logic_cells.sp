@@ -14,7 +14,7 @@ PHARB trim logic as the kit's transistor cells
 
 .param period = {1/fclk}
 .param edge   = 0.5n
-.param t_cal  = {7.5*period}
+.param t_cal  = {4.5*period}
 
 * ----------------------------------------------------------------------------
 * Supply and pins
@@ -47,19 +47,21 @@ CE  REP_EN  0 20f
 CS  STROBE  0 20f
 CD  DONE    0 20f
 
+.save i(VDD) v(B7) v(B6) v(per)
+
 .control
 set num_threads=1
 op
-let t_stop = 14 * v(per)
+let t_stop = 11 * v(per)
 tran 0.5n $&t_stop 0 2n
 
-* Four cycles each: gated after reset, and searching from two cycles after
-* the synchroniser has passed CAL_EN
+* Gated for two cycles after reset, one whole period of CMP, and searching
+* for four from two cycles after the synchroniser has passed CAL_EN
 let period = v(per)[0]
-let t_gated = 3 * period
-let t_gated_end = 7 * period
-let t_search = 10 * period
-let t_search_end = 14 * period
+let t_gated = 2 * period
+let t_gated_end = 4 * period
+let t_search = 7 * period
+let t_search_end = 11 * period
 meas tran i_gated  avg i(VDD) from=$&t_gated to=$&t_gated_end
 meas tran i_search avg i(VDD) from=$&t_search to=$&t_search_end
 let gated_ua = -i_gated * 1e6
