@@ -133,3 +133,32 @@ Beside the rows of Section 8.3, some rows of the specification kept less margin 
 ### 8.5 The model's parts shared one reference
 
 At ff_hot the 30 transistor samples of trim_error_mismatch ended on codes 14, 15 and 19, with a sigma of 1.43% (CI run at commit d9242e0, extracted array), and the model's 10,000 parts of `make yield` nearly all on code 15, with 0.51%. The model drew mismatch for every DAC and mirror group but not for the bias reference, whose error scales every DAC current alike. At tt and ss_cold the search absorbs that error and only the code moves, which hid the gap. At ff_hot the master's settling holds most parts on code 15, so the reference's error reaches the outputs. Moving the threshold of XP2 alone by 2 mV in the nominal ff_hot cal deck of the CI run at commit d9242e0 (extracted array, run again in ngspice) moved the untrimmed current by 3.2% and the code to 14 or 19. The model bench now reads each bias transistor's share from a 1 mV threshold step, and the model draws the reference's error of every part (doc/results.md, Section 11). The code spread of the model now follows the transistors at every corner, and its ff_hot sigma over 10,000 parts is 1.37% (model, doc/results.md Section 11). The model's yield lost margin with it: two parts in 10,000 at ss_cold now end above 5% (5.23% at worst), both with a reference about 8% low, where every part was within 4.57% before. No transistor sample reaches that case, and no row judges the model's yield. Its mean at ff_hot stays 0.66% above the transistors', for the reasons in doc/results.md Section 11.
+
+### 8.6 Drain tracks of different outputs side by side
+
+A ratio step of the LNA output from 0.5 to 2 pulled the mixer output 41.3% below its current within a few nanoseconds and the VCO and baseband outputs about 18% (ratio_settle bench at tt, extracted array). With every output stepped in turn and enabled at ratio 2, the worst was the VCO output after the mixer's enable, 54.3% and 126 fC within 100 ns (`signoff sim signoff/pharb.toml ratio_settle --corner tt` with the crosstalk steps added, extracted array). The packed rows of the pfet array stacked the drain tracks of different outputs 140 nm apart, and Magic's extraction gave 480 fF between the LNA's and the mixer's drains, 431 fF between the mixer's and the VCO's and 372 fF between the VCO's and the baseband's. A switched drain falls about 0.23 V within a nanosecond, so a neighbour's drain fell some 50 mV and its cascode cut back until the mirror had recharged it. Each row now stacks one output's tracks together, a VDD track in met2 runs between the tracks of different outputs, and the master, the replica and the copy count as groups of their own. The coupling between any two drains of different outputs is now at most 2.5 fF (doc/results.md, Section 15). The row pitch of the pfet array grew from 3.7 to 7.5 um.
+
+### 8.7 The S-line capacitors over-corrected on the repacked array
+
+On the repacked array the ratio_settle bench at tt read the enable settling at 1.27% against 1% (0.17% before), with the LNA's steps moving the other outputs 15.1%. The repacking also took each output's drains from 150 to 346 fF of coupling to VBP down to about 37 fF, and the 50 fF capacitors from each S line to VBP, sized for the old coupling (Section 8.2), now put back too much charge. In copies of the bench's deck run in ngspice at tt, 4.4 um capacitors gave 0.56% and 4.0 um gave 0.089%, but the LNA's steps then moved the others 16.7%.
+
+### 8.8 The kick that the repacking left
+
+With the coupling between different outputs' drains deleted from the old array's netlist, the ratio_settle deck at tt still read 25.2% (copies of the deck run in ngspice). Holding the outputs' mirror gates on an ideal copy of VBP gave 21.2%, and holding their cascode gates on an ideal copy of VCP as well gave 17.1%. When a sub-group's switch closes, its cascode's source jumps up and the cascode's gate charge lifts VCP by about 13 mV within a few nanoseconds, so every other cascode cuts back until its source follows. The S line's fast edge also puts the compensation charge on VBP about a nanosecond before the mirror's charge arrives. The attempts are listed below, each a copy of the ratio_settle deck with every output stepped in turn, run in ngspice on the repacked array at tt unless it says otherwise.
+
+| Attempt | Crosstalk | Enable settling |
+|---|---|---|
+| Switch gate driven by a weak inverter with 50 fF (20 ns ramp), 4 um compensation capacitor on a matched shaped node | 15.6% | 0.050% |
+| 30 kOhm and 1 pF filter on each output's cascode gates, fast edges, 4.8 um capacitors on the S lines | 11.9% | 1.42% |
+| Both, 4 um capacitors | 8.32% | 0.16% |
+| Both, 3.6 um capacitors | 7.08% | 0.48% |
+| Both, 3.2 um capacitors | 5.88% | 1.00% |
+| 40 ns ramps and no filter, old array with the coupling between outputs deleted | 11.0% | 1.56% |
+
+The design takes both with 4 um capacitors, because the smaller capacitors buy crosstalk with enable settling. `signoff sim signoff/pharb.toml ratio_settle settle --corner tt,ss_cold,ff_hot` then gives a crosstalk of 8.32%, 8.33% and 8.27% and an enable settling of 0.16%, 0.41% and 0.16% (extracted array). The worst case is now an output's step back from ratio 2 to 0.5, with a net charge of 19 to 31 fC on the others within 100 ns.
+
+## 9 Sign-off time
+
+### 9.1 A DC sweep in HSPICE compatibility mode solves every point from scratch
+
+signoff starts ngspice with `ngbehavior=hsa`, and in that mode a DC sweep solves each point as a new operating point instead of continuing from the last one. The dac bench's 256 codes took 9 to 10 s at tt, against 5.5 s for the same deck without the mode, and 228 of its points fell back to gmin stepping. The iteration limits, gmin stepping, rshunt and the tolerances were tried in copies of the deck and changed neither the count nor the time by more than noise, so the dac bench still sweeps every code. The benches that only need the trimmed code now find it from a coarse and a fine sweep (benches/trimmed_code.spice), 34 points in place of 256.

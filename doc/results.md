@@ -238,3 +238,43 @@ The cal deck takes its run length from fCLK: a run stops 100 clock periods and 2
 | 26 MHz | 25.99 uA | 112 | 2.69% | 91.7 | 1.70% |
 
 At 26 MHz a clock period is 38 ns, so each trial's reset is 23% shorter than at 20 MHz and the master settles less before the charge. The model (before its reference term of Section 11) with the tt parameters of the CI run at commit d9242e0 and its window and clock scaled to 26 MHz gives code 112 and 2.59%, and 110 with 1.47% when the master is taken as settled at once, so the extra error is the master's settling. It is within the 5% of the specification, whose crystal is 20 MHz.
+
+## 15 Coupling between the outputs and crosstalk
+
+Each row of the pfet array stacks one output's drain tracks together, with a VDD track between the tracks of different outputs (doc/failures.md, Section 8.6). The coupling below was read from Magic's C-only extraction of pharb_core (build/extracted/pharb_core.spice) by `python3 layout/coupling.py`, before and after the change, in fF. Each total adds every capacitor between a drain of one output and a drain of the other.
+
+| Outputs | Total before | Largest pair before | Total after | Largest pair after |
+|---|---|---|---|---|
+| LNA and MIX | 480.41 | DLNA2-DMIX0, 88.91 | 16.39 | DLNA2-DMIX0, 2.48 |
+| LNA and VCO | 75.71 | DLNA0-DVCO1, 30.96 | 1.80 | DLNA3-DVCO3, 0.59 |
+| LNA and BB | 46.15 | DLNA0-DBB1, 3.91 | 2.35 | DLNA0-DBB0, 0.52 |
+| MIX and VCO | 430.72 | DMIX3-DVCO0, 88.84 | 12.68 | DMIX3-DVCO0, 2.45 |
+| MIX and BB | 191.16 | DMIX2-DBB1, 33.38 | 2.27 | DMIX2-DBB0, 0.48 |
+| VCO and BB | 372.49 | DVCO3-DBB2, 92.39 | 3.62 | DVCO0-DBB3, 0.60 |
+
+The coupling of each output's four drains to the master's gate and the other mirror drains fell as listed below, in fF, before and after.
+
+| Output | VBP | DM (master) | DREP (replica) | DC (copy) |
+|---|---|---|---|---|
+| LNA | 345.6 / 36.7 | 273.8 / 6.2 | 50.8 / 6.7 | 6.1 / 0.9 |
+| MIX | 189.2 / 36.7 | 48.6 / 0.8 | 47.2 / 1.0 | 6.2 / 0.9 |
+| VCO | 227.2 / 36.6 | 46.4 / 0.8 | 48.7 / 1.6 | 5.9 / 0.9 |
+| BB | 149.5 / 36.6 | 18.2 / 10.5 | 255.2 / 1.7 | 6.8 / 0.7 |
+
+What remains between outputs comes from drain stubs that cross another output's tracks in rows shared by two outputs, about 0.1 fF a crossing. The pfet row pitch grew from 3.7 to 7.5 um, set by a row that holds five groups.
+
+The ratio_settle bench steps each output in turn, from ratio 0.5 to 2 and back and then enabled at ratio 2, with the others at ratio 1, every output into 2 pF and a diode-connected nfet. It prints the largest excursion of the outputs that were not switched, within 0.4 us of each pin change and against their mean over the 0.25 us before it, as crosstalk_pct, and the largest net charge of such an output in the 100 ns after the pin as crosstalk_fc. A disable is judged by no row, and its excursion is printed apart as crosstalk_off_pct. The steps of doc/failures.md, Sections 8.6 to 8.8, gave the figures below at tt (extracted array, `signoff sim signoff/pharb.toml ratio_settle --corner tt`, except where the failure note says a copy of the deck was run).
+
+| Design | crosstalk_pct | crosstalk_fc | excursion_pct (LNA steps only) |
+|---|---|---|---|
+| Before: old array, fast switch edges | 54.3% | 126 fC | 41.3% |
+| Repacked array, circuit unchanged | | | 15.1% |
+| Repacked array, shaped edges, compensation on the shaped node, filtered cascode gates | 8.32% | 23.7 fC | 8.32% |
+
+## 16 Trimmed code from two sweeps
+
+The match, settle, comply and ratio_settle benches find the code that the search delivers at their corner from a coarse DC sweep in steps of 16 codes and a fine sweep over the step that holds C·V/T (benches/trimmed_code.spice), 34 points in place of the 256 of a sweep over every code. `signoff sim signoff/pharb.toml match settle comply -j 3` (extracted array) ran the 155 runs of their rows, 90 mismatch samples at tt (at ratios 0.5, 1 and 2), 30 at ss_cold and 30 at ff_hot among them. Every run ended on the same code as the same run of the clean-clone CI run at commit 4bb86a5, and every row gave the same figure to four digits. A match run took 2 s at tt against 12 s before.
+
+## 17 Tests on a fresh clone
+
+A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build.
