@@ -55,7 +55,7 @@ set search_output = vmix
 .endc
 .include trimmed_code.spice
 .control
-let v_top = v(vdd)[0] - 0.6
+let v_top = v(vdd) - 0.6
 set v_top = $&v_top
 
 * Margins of the LNA path at the top of the range

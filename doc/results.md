@@ -271,9 +271,9 @@ The ratio_settle bench steps each output in turn, from ratio 0.5 to 2 and back a
 | Repacked array, circuit unchanged | | | 15.1% |
 | Repacked array, shaped edges, compensation on the shaped node, filtered cascode gates | 8.32% | 23.7 fC | 8.32% |
 
-## 16 Trimmed code from two sweeps
+## 16 Trimmed code by bisection
 
-The match, settle, comply and ratio_settle benches find the code that the search delivers at their corner from a coarse DC sweep in steps of 16 codes and a fine sweep over the step that holds C·V/T (benches/trimmed_code.spice), 34 points in place of the 256 of a sweep over every code. `signoff sim signoff/pharb.toml match settle comply -j 3` (extracted array) ran the 155 runs of their rows, 90 mismatch samples at tt (at ratios 0.5, 1 and 2), 30 at ss_cold and 30 at ff_hot among them. Every run ended on the same code as the same run of the clean-clone CI run at commit 4bb86a5, and every row gave the same figure to four digits. A match run took 2 s at tt against 12 s before.
+The match, settle, comply and ratio_settle benches find the code that the search delivers at their corner by a bisection of operating points (benches/trimmed_code.spice): eight or nine operating points halve the range to the largest code whose current does not exceed C·V/T, and the code above is taken where it lies nearer. A sweep over all 256 codes did this before. The bisection was checked in two steps, each on 155 runs, the runs of the rows of match, settle and comply (`signoff sim signoff/pharb.toml match settle comply`, extracted array): 90 mismatch samples at tt at ratios 0.5, 1 and 2, 30 at ss_cold, 30 at ff_hot and the nominal runs at the three corners. First a coarse sweep in steps of 16 codes with a fine sweep of the step that holds C·V/T, on the netlists of commit 4bb86a5, ended every run on the same code as that commit's clean-clone CI run, with every row's figure the same to four digits. Then the bisection, on the netlists of this change, ended every run on the same code as the coarse and fine sweeps on the same netlists. The 150 match runs took 2.9 CPU minutes on six cores, against 31.0 in the CI run at commit 4bb86a5.
 
 ## 17 Tests on a fresh clone
 
