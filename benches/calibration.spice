@@ -86,8 +86,13 @@ XLBB  nbb  0 bench_load
 .control
 * ngspice cuts trtol to 1 in any deck that holds XSPICE devices. Here those
 * are the logic's gates and bridges, which hold no analog state, so
-* ngspice's usual 7 is restored.
+* ngspice's usual 7 is restored. A trtol of 14 moved the trimmed code of a
+* mismatch sample whose last trial lies at the comparator's threshold.
 set xtrtol=7
+
+* KLU factors faster than the default solver. It stays out of the project's
+* options because it breaks .noise.
+option klu
 
 op
 let t_stop = v(tstop)

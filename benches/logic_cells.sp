@@ -51,6 +51,12 @@ CD  DONE    0 20f
 
 .control
 set num_threads=1
+
+* KLU factors this matrix of some 14,000 equations in a fifth of the default
+* solver's time. It stays out of the project's options because it breaks
+* .noise.
+option klu
+
 op
 let t_stop = 11 * v(per)
 tran 0.5n $&t_stop 0 2n
