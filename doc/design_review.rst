@@ -246,3 +246,43 @@ Two readings of the plan's modes beyond the specification and of the whole macro
      - An nfet-input amplifier forces VBE across the CTAT resistor.
      - Rows ctat_loop and ctat_startup.
      - Not built yet.
+
+6 Review of the ratios and the co-simulated RTL
+===============================================
+
+A review of the built ratio mode and the co-simulated RTL found the cases L1 to L3 from the netlists, the benches and a clean-clone CI run at commit 4bb86a5, and the review of the held outputs added H5 to the fix of L1. Figures come from the extracted array of pharb_core inside the schematic of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 20 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - L1
+     - A ratio step of the LNA output from 0.5 to 2 at tt pulls the mixer output 41% low within a few nanoseconds and the VCO and baseband outputs about 18%. Each output stepped in turn moved another by up to 54.3% (126 fC).
+     - High
+     - The pfet rows keep each output's drain tracks apart (H5). Each series switch's gate ramps in about 20 ns from a weak inverter, the compensation capacitor to VBP hangs on a matched shaped node, and each output's cascode gates sit behind a 30 kOhm and 1 pF filter from VCP (doc/failures.md, Sections 8.6 to 8.8).
+     - Project row ratio_crosstalk (ratio_settle bench): the largest excursion of every output that was not switched after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2, within 10% at tt, ss_cold and ff_hot, with its charge printed.
+     - Met. 8.32%, 8.33% and 8.27%, with 24, 31 and 19 fC, at tt, ss_cold and ff_hot (`signoff sim signoff/pharb.toml ratio_settle`).
+   * - L2
+     - ``make test`` on a fresh clone with an empty HOME ends with 91 passed and 5 errors, because the harness tests need the d_cosim library.
+     - Medium
+     - ``make test`` builds the d_cosim library first.
+     - ``HOME=$(mktemp -d) make test`` on a fresh clone.
+     - Met. 129 passed on a fresh clone of commit 0e5db42 (doc/results.md, Section 17).
+   * - L3
+     - The clean-clone CI run at commit 4bb86a5 took 73 minutes on one 8-core host, and its spec check 506 CPU minutes, a quarter of them in the match bench's 256-point DC sweeps.
+     - High
+     - The benches that need only the trimmed code find it from a coarse and a fine sweep, the DC benches go straight to gmin stepping in large steps, the cal decks take a square-wave clock, ngspice's usual trtol and steps of up to 10 ns between edges, and the comparator and enable transients a largest step.
+     - The CPU minutes of each bench, read from the run folders of a clean-clone CI run before and after on the same host (doc/results.md, Section 18).
+     - CPU_RESULT
+   * - H5
+     - The crosstalk fix of the plan moved only the tracks that carry the kick's common part: the LNA's switched drains coupled about 150 fF to the mixer's first sub-group against 2 to 4 fF to the VCO's or the baseband's.
+     - High
+     - The packing keeps any two drains of different outputs at most 2.5 fF apart, and the compensation capacitors moved from the S lines to a shaped node that ramps with the switch gate.
+     - The coupling read from the extraction by layout/coupling.py (doc/results.md, Section 15), and ratio_crosstalk.
+     - Met. As in L1.

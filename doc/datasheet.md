@@ -43,7 +43,7 @@ The timing is listed below.
 
 The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low when CAL_EN rises. A new rising edge of CAL_EN restarts the search.
 
-The enables and ratio codes pass through latches in the logic. While the search runs the latches hold the values that the pins had when it started, so a change that arrives then takes effect at DONE and no trial sees a switch move. At other times the latches are transparent, so a change acts at once, through the latch and a kit buffer, and needs no clock edge: the clock may be stopped once DONE is high. From DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, so that its flops and clock tree stop switching; a rising edge of CAL_EN opens it again. Each output's sub-group 0 conducts whenever the output is enabled, and its ratio code adds sub-groups 1 to 3, each through its own series switch. The mirror gates stay on VBP and the cascode gates on VCP at every code.
+The enables and ratio codes pass through latches in the logic. While the search runs the latches hold the values that the pins had when it started, so a change that arrives then takes effect at DONE and no trial sees a switch move. At other times the latches are transparent, so a change acts at once, through the latch and a kit buffer, and needs no clock edge: the clock may be stopped once DONE is high. From DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, so that its flops and clock tree stop switching; a rising edge of CAL_EN opens it again. Each output's sub-group 0 conducts whenever the output is enabled, and its ratio code adds sub-groups 1 to 3, each through its own series switch. The mirror gates stay on VBP at every code, and each output's cascode gates sit on their own copy of VCP behind a 30 kOhm and 1 pF filter. A weak inverter ramps each switch's gate in about 20 ns, and a capacitor from VBP to a node that ramps with it puts back the charge that the sub-group's mirror gives up, so a ratio step or an enable of one output moves the other outputs for a few tens of nanoseconds only (ratio_crosstalk in the table below).
 
 ## 3 Electrical characteristics
 
@@ -159,7 +159,7 @@ Each plot is drawn by doc/plots/plot.py from the CSV files in doc/data/, which d
 
 ## 8 Layout
 
-The unit array pharb_core holds 3,180 nfet and 484 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies, so that the centroid of every group, each output sub-group included, lies on the centre. The nfet array is 361 by 458 um, the pfet array 125 by 193 um, and the whole cell 497.8 by 458.3 um, 228,122 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
+The unit array pharb_core holds 3,180 nfet and 484 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies, so that the centroid of every group, each output sub-group included, lies on the centre. Each row of the pfet array keeps one output's drain tracks together, with a VDD track between the tracks of different outputs, so that any two drains of different outputs couple by at most 2.5 fF. The nfet array is 361 by 458 um, the pfet array 142 by 391 um, and the whole cell 514.6 by 458.3 um, 235,820 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
 
 ![Layout of pharb_core](pharb_core_layout.png)
 

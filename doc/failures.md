@@ -157,6 +157,10 @@ With the coupling between different outputs' drains deleted from the old array's
 
 The design takes both with 4 um capacitors, because the smaller capacitors buy crosstalk with enable settling. `signoff sim signoff/pharb.toml ratio_settle settle --corner tt,ss_cold,ff_hot` then gives a crosstalk of 8.32%, 8.33% and 8.27% and an enable settling of 0.16%, 0.41% and 0.16% (extracted array). The worst case is now an output's step back from ratio 2 to 0.5, with a net charge of 19 to 31 fC on the others within 100 ns.
 
+### 8.9 The switch drivers moved marginal trials at ss_cold
+
+In the first clean-clone CI run with the shaped switches, trim_error_mismatch at ss_cold read 3.64% against 3.05% before (limit 5%). Ten of the 30 samples ended one code away from their codes before, and sample 26 two codes higher, on code 152 with 3.64%. Its deck was run again in ngspice with each half of the change swapped back. The old cal deck with the new netlists gave 3.64%, the new deck with the old netlists 2.70%, and the new array with the old pharb_outputs 2.69%, so the move comes from pharb_outputs and not from the step control of the cal deck or from the repacked array. The sub-group switches do not move during a calibration, but the block now loads VBP and VCP differently: the compensation capacitors hang on weakly driven nodes instead of the logic's S lines, and the outputs' cascode gates sit behind their filters. A version with VCP's own capacitor halved, 0.5 pF filter capacitors and 60 kOhm, which keeps VCP's total capacitance as it was, gave the same 3.64% and was not kept. Each trial of the search now settles a little differently, and a sample whose trial lies near the comparator's threshold can end a code away. The master's settling within a trial is the subject of the held outputs of the plan's Section 9.5, where it will be measured again.
+
 ## 9 Sign-off time
 
 ### 9.1 A DC sweep in HSPICE compatibility mode solves every point from scratch
