@@ -107,7 +107,7 @@ set search_output = vmix
 * Gear integration, as in the enable bench, keeps the ammeter currents into
 * the 2 pF loads from ringing point to point.
 option method=gear
-tran 1n 24.4u 0 5n
+tran 1n 24.4u 0 10n
 
 * Ratio steps
 * Each output 300 ns after the LNA's ratio pin changes, against its mean

@@ -40,6 +40,7 @@ The timing is listed below.
 | Enable or ratio change while the search runs | applied at DONE | logic testbench |
 | Enable or ratio change outside the search | applied at once, with or without a clock | logic testbench |
 | Output within 1% of its final value after a ratio or enable change, into 2 pF and a diode-connected nfet | at most 300 ns | ratio_settle bench, Section 3 |
+| Largest excursion of the other outputs after one output's ratio step or enable at ratio 2, and its net charge within 100 ns | 8.32% and 24 fC at tt, 8.33% and 31 fC at ss_cold, 8.27% and 19 fC at ff_hot, within 10% | ratio_settle bench, extracted array |
 
 The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low when CAL_EN rises. A new rising edge of CAL_EN restarts the search.
 
@@ -91,6 +92,7 @@ The rows of the programmable outputs are listed below, from the same run. Their 
 | Output change at ratio 2 from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
 | Every output 300 ns after one output's ratio steps from 0.5 to 2 and back, into 2 pF and a diode-connected nfet | within 1% | 0.12% | 0.052% | 0.29% | extracted |
 | Output 300 ns after its enable, at ratio 0.5, at ratio 2 and all four at once at ratio 2 | within 1% | 0.17% | 0.26% | 0.35% | extracted |
+| Largest excursion of every other output after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2 | within 10% | 8.32% | 8.33% | 8.27% | extracted |
 | Supply current less the outputs, every output at ratio 2 | at most 120 uA | 67.1 uA | | | extracted |
 | Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.009 uA | | | extracted |
 | Supply current less the outputs after calibration, CLK running, the logic as the kit's transistor cells | at most 120 uA | 72.0 uA | | | extracted, logic as transistor cells |

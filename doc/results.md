@@ -58,7 +58,7 @@ The figures below come from the CI run of Section 8, which runs `signoff run` on
 
 The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself. The core_dac_dnl figures come from the drawn array alone in signoff/pharb_core.toml.
 
-The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.09 uA, and 0.7 us of the routed logic alone as the kit's transistor cells with CLK running, first gated after a reset, 4.96 uA, then searching, 15.85 uA. Its figure is the sum with the logic gated, 72.04 uA.
+The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.09 uA, and 0.55 us of the routed logic alone as the kit's transistor cells with CLK running, first gated for two cycles after a reset, 4.96 uA, then searching for four, 15.85 uA. Its figure is the sum with the logic gated, 72.04 uA.
 
 ## 2 Trimmed error under mismatch
 
