@@ -267,7 +267,7 @@ A review of the built ratio mode and the co-simulated RTL found the cases L1 to 
      - High
      - The pfet rows keep each output's drain tracks apart (H5). Each series switch's gate ramps in about 20 ns from a weak inverter, the compensation capacitor to VBP hangs on a matched shaped node, and each output's cascode gates sit behind a 30 kOhm and 1 pF filter from VCP (doc/failures.md, Sections 8.6 to 8.8).
      - Project row ratio_crosstalk (ratio_settle bench): the largest excursion of every output that was not switched after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2, within 10% at tt, ss_cold and ff_hot, with its charge printed.
-     - Met. 8.32%, 8.33% and 8.27%, with 24, 31 and 19 fC, at tt, ss_cold and ff_hot (`signoff sim signoff/pharb.toml ratio_settle`).
+     - Met. 8.32%, 8.33% and 8.27%, with 24, 31 and 19 fC, at tt, ss_cold and ff_hot, in the clean-clone CI run at commit abf2ff7. Enable and ratio settling stay within 0.41% and 0.20% at 300 ns.
    * - L2
      - ``make test`` on a fresh clone with an empty HOME ends with 91 passed and 5 errors, because the harness tests need the d_cosim library.
      - Medium
@@ -279,7 +279,7 @@ A review of the built ratio mode and the co-simulated RTL found the cases L1 to 
      - High
      - The benches that need only the trimmed code find it from a coarse and a fine sweep, the DC benches go straight to gmin stepping in large steps, the cal decks take a square-wave clock, ngspice's usual trtol and steps of up to 10 ns between edges, and the comparator and enable transients a largest step.
      - The CPU minutes of each bench, read from the run folders of a clean-clone CI run before and after on the same host (doc/results.md, Section 18).
-     - CPU_RESULT
+     - Not met. In two clean-clone CI runs on the host of the run at 4bb86a5 the spec check took 77.2 and 83.7 CPU minutes against 153.3 (50.4% and 54.6%), and the whole job 12 minutes 54 seconds and 14 minutes 7 seconds against 23 minutes 5 seconds. Every row, corner and sample is kept. The case is listed in signoff/pending.
    * - H5
      - The crosstalk fix of the plan moved only the tracks that carry the kick's common part: the LNA's switched drains coupled about 150 fF to the mixer's first sub-group against 2 to 4 fF to the VCO's or the baseband's.
      - High

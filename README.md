@@ -76,20 +76,20 @@ The pins of pharb_top are listed below. The datasheet gives their timing.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/pharb.toml`, in the run recorded in doc/results.md Section 1. pharb_core is simulated from its extracted layout, with each group's parallel units merged, inside the schematic of the other blocks. Each row is judged at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), unless the row names fewer corners.
+The figures below come from `signoff run signoff/pharb.toml`, in the clean-clone CI run at commit abf2ff7 recorded in doc/results.md Sections 1 and 8. pharb_core is simulated from its extracted layout, with each group's parallel units merged, inside the schematic of the other blocks. Each row is judged at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), unless the row names fewer corners.
 
 The main figures are listed below. doc/results.md has every row and the mismatch statistics, and doc/design_review.rst the block figures that the design review asks for.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.64% | 0.61% |
-| The same, worst of 30 mismatch samples | at most 5% | 2.67% | 3.05% | 3.12% |
-| The same, with the RTL in d_cosim, nominal and worst of 30 samples at tt | at most 5% | 0.54%, 2.67% | 1.64% | 0.61% |
+| Output error from C·V/T after trim, worst output | at most 5% | 0.53% | 1.63% | 0.62% |
+| The same, worst of 30 mismatch samples | at most 5% | 2.63% | 3.64% | 3.11% |
+| The same, with the RTL in d_cosim, nominal and worst of 30 samples at tt | at most 5% | 0.53%, 2.63% | 1.63% | 0.62% |
 | Clock cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 |
 | Output error at the reset code (untrimmed) | reported | 0.55% | 39.4% | 60.4% |
 | MIM capacitance of the calibration capacitor | reported | 10.00 pF | 11.21 pF | 8.85 pF |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | |
-| Settling 300 ns after output enable | at most 1% | 0.18% | 0.074% | 0.32% |
+| Settling 300 ns after output enable | at most 1% | 0.018% | 0.050% | 0.021% |
 | Output pair mismatch, sigma of 30 samples | at most 1% | 0.68% | 0.82% | 0.60% |
 | Compliance, 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | |
 | DAC DNL, nominal | within ±0.7 LSB | 0.015 LSB | 0.012 LSB | -0.015 LSB |
@@ -99,8 +99,8 @@ The main figures are listed below. doc/results.md has every row and the mismatch
 | DAC span left at -40 and 85 C, worse end | at least 0 | 48.7 LSB | 89.0 LSB | 15.6 LSB |
 | Reference current after a 1 ms ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA |
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB |
-| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.4 | 3.9 | 7.2 |
-| Model against transistors, calibrated current | at most 2.5% | 0.05% | 0.51% | 0.26% |
+| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.3 | 3.8 | 7.1 |
+| Model against transistors, calibrated current | at most 2.5% | 0.04% | 0.50% | 0.28% |
 | Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | |
 | Logic routed on sky130hd: violations, worst setup and hold slack at the slow and fast corners | 0, at least 0, at least 0 | 0, 12.13 ns, 0.142 ns | | |
 
@@ -112,10 +112,11 @@ The ratio and supply rows of the programmable outputs come from the same run. Th
 | Output pair mismatch at ratio 0.5, sigma of 30 samples | at most 1.5% | 0.90% | | |
 | Output pair mismatch at ratio 2, sigma of 30 samples | at most 1% | 0.42% | | |
 | Output change at ratio 2, 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | |
-| Every output 300 ns after a ratio step from 0.5 to 2 and back | within 1% | 0.12% | 0.052% | 0.29% |
-| Output 300 ns after its enable, at ratio 0.5, at 2, and all four at once at 2 | within 1% | 0.17% | 0.26% | 0.35% |
+| Every output 300 ns after a ratio step from 0.5 to 2 and back | within 1% | 0.097% | 0.076% | 0.20% |
+| Output 300 ns after its enable, at ratio 0.5, at 2, and all four at once at 2 | within 1% | 0.16% | 0.41% | 0.16% |
+| Largest excursion of every other output after each output in turn steps from 0.5 to 2 and back and is enabled at 2, and its net charge | within 10% | 8.32%, 24 fC | 8.33%, 31 fC | 8.27%, 19 fC |
 | Supply current less the outputs, every output at ratio 2 | at most 120 uA | 67.1 uA | | |
-| Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.009 uA | | |
+| Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.007 uA | | |
 | Supply current less the outputs, with the logic as the kit's transistor cells and its clock gated | at most 120 uA | 72.0 uA | | |
 
 The drawn array passes the kit's KLayout DRC deck, Magic's full rules and LVS in `signoff run signoff/pharb_core.toml`, and its planted fault (20 bit-7 units wired to the bit-6 track) is caught by LVS.
@@ -127,7 +128,7 @@ Two commands set up and run everything on a machine with the tools of Section 5:
     make cal     # builds the logic's gate netlist and the drawn array, then runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
-`make cal` took 7 minutes 0 seconds on a fresh clone on 8 cores: it runs the 97 calibration transients of the cal rows, 30 samples at each corner among them, on every core.
+`make cal` runs the 97 calibration transients of the cal rows, 30 samples at each corner among them, on every core. It says how many runs it starts and on how many cores (counted from the configuration by signoff/sim_runs.py), and when they end it prints the table of its rows from build/cal/spec/table.md, with each row's limit, worst figure and corner. On a fresh clone of commit abf2ff7 on 8 cores it took 3 minutes 46 seconds, the build included, and printed every row met. `make test` builds the d_cosim library that the harness tests load, and passes on a fresh clone with an empty HOME (doc/results.md, Section 17).
 `make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and routes the logic again to write its kit transistor-cell view (`make cells`, which sign-off compares with the committed spice/pharb_trim_io_cells.spice). `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). The simulation targets run as many ngspice runs at once as the machine has cores (JOBS, `nproc` by default). `bash .ci/run` is the CI job: it installs its packages, builds from source with `make -j` on every core, runs `make test`, runs `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending.
 
 ## 5 Tools
@@ -136,31 +137,34 @@ PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim,
 
 ## 6 Simulation time
 
-Each bench was timed at tt on one ngspice thread with `signoff sim signoff/pharb.toml BENCH --corner tt --samples 0 -j 1`, with the extracted array of pharb_core inside the schematic of the other blocks. The times include the tool's own set-up, about 18 s of which is Magic's extraction of the array, made again for every call to check the merged netlist's capacitance.
+The CPU time of each bench is read from the run folders that `signoff run signoff/pharb.toml` leaves under build/signoff/pharb/spec, each run's last file time less its first, summed over the bench's runs (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`). Each run uses one ngspice thread, and a run under the 8-way load of CI takes about twice its time alone. The table below gives the clean-clone CI run of commit abf2ff7 on 8 cores, with the extracted array of pharb_core inside the schematic of the other blocks. doc/results.md, Section 18, has the same table for the run before the benches were tuned.
 
-The times are listed below. The cal, cal_cosim and model rows were timed with the run length from fCLK and the model's parallel runs, the ratio, ratio_settle and logic_supply rows with the output sub-groups, and the others before them. The model bench runs the transistor calibration and the comparator beside its block runs, so it takes up to three cores.
+| Bench | What a run simulates | Runs | CPU minutes | Longest run |
+|---|---|---|---|---|
+| cal | 8.5 us calibration transient with the logic's gate netlist, at the corners, the four points beside codes 64 and 128 at tt and 30 samples at each corner | 97 | 29.6 | 38 s |
+| dac | 256 operating points, one a code, at the corners, at -40 and 85 C and 30 samples at each corner | 99 | 19.2 | 28 s |
+| cal_cosim | the cal transient with the RTL in d_cosim, at the corners and 30 samples at tt | 33 | 12.5 | 26 s |
+| comparator | 8.2 us transient, a ramp across VREF with a strobe a cycle, at the corners and 30 samples at each | 93 | 7.7 | 6 s |
+| match | trimmed code by bisection and one operating point, 30 samples at tt at three ratios, and at ss_cold and ff_hot | 150 | 3.5 | 4 s |
+| model | block runs, trials and the transistor calibration, at the corners and with 100 fF more on VCAP | 4 | 2.7 | 46 s |
+| logic_supply | the cal transient at tt, then 0.55 us of the routed logic as the kit's transistor cells | 1 | 2.4 | 146 s |
+| flow | place and route of the logic and its two timing corners | 1 | 1.7 | 105 s |
+| ratio_settle | trimmed code and a 24.4 us transient of ratio and enable steps through the logic | 3 | 1.6 | 35 s |
+| ratio | 14.5 us transient through the four ratios and the outputs disabled | 3 | 1.0 | 21 s |
+| comply | trimmed code and a DC sweep of the pin at ratios 1 and 2, ss_cold | 2 | 0.4 | 17 s |
+| settle | trimmed code and a 2 us enable transient | 3 | 0.4 | 8 s |
+| logic | Verilator testbench and Icarus reset test | 1 | 0.4 | 21 s |
+| startup | 1.2 ms and 150 us supply-ramp transients | 3 | 0.3 | 7 s |
+| noise | two .noise sweeps | 3 | 0.1 | 4 s |
+| loop | two AC sweeps | 3 | 0.1 | 1 s |
+| headroom | three operating points, ss_cold | 1 | 0.0 | 1 s |
+| total | | 500 | 83.7 | |
 
-| Bench | Runs at tt | Time |
-|---|---|---|
-| cal | 5 transients of 8.5 us with the logic (VREF = 0.8 V and the four points beside codes 64 and 128) | 164 s, 53 s with VREF = 0.8 V alone |
-| dac | 256-point DC sweep at 27, -40 and 85 C | 36 s |
-| settle | DC sweep and 2 us transient | 25 s |
-| match | DC sweep and operating point | 24 s |
-| comply | DC sweeps | 30 s |
-| startup | 1.2 ms and 150 us transients | 22 s |
-| loop | two AC sweeps | 20 s |
-| noise | two .noise sweeps | 20 s |
-| comparator | 8.2 us transient | 14 s |
-| headroom | three operating points | 21 s |
-| cal_cosim | 1 transient of 8.5 us with the RTL in d_cosim | 52 s |
-| model | blocks, one bit-7 and three bit-4 trials, the bias transistors' threshold steps, comparator, .noise and one calibration transient, each at VREF = 0.8 V and with 100 fF more on VCAP | 84 s |
-| ratio | 1 transient of 14.5 us with the logic, through the four ratios and the outputs disabled | 63 s |
-| ratio_settle | 256-point DC sweep and a 15 us transient with ratio and enable steps through the logic | 74 s |
-| logic_supply | the cal transient at VREF = 0.8 V, then 0.7 us of the routed logic alone as the kit's transistor cells | 4 min 36 s |
+The model bench runs the transistor calibration and the comparator beside its block runs, so each of its runs takes up to three cores. The cal and logic_supply decks solve with KLU, which the project's options leave out because it breaks .noise. cal_cosim keeps a 2 ns largest step, because the d_cosim harness reports its outputs on a 2 ns window. The dac bench's 256 codes take about 10 s a run, because signoff runs ngspice in HSPICE compatibility mode, where each point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
 
-The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI and 85 s in the CI run. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 25 minutes 35 and 25 minutes 27 seconds on 8 cores in the two latest runs, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 14 minutes 7 seconds on 8 cores in the latest run, against 23 minutes 5 seconds on the same host before the benches were tuned, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
 
-The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds.
+The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds, before the array was repacked.
 
 ## 7 Repository
 

@@ -52,14 +52,14 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Output error from C·V/T after trim, worst output | at most 5% | 0.54% | 1.64% | 0.61% | extracted |
-| The same, worst output of 30 samples | at most 5% | 2.67% | 3.05% | 3.12% | extracted |
-| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.73% | | | extracted |
-| The same, with the RTL in d_cosim | at most 5% | 0.54% | 1.64% | 0.61% | extracted |
-| The same, with the RTL in d_cosim, worst output of 30 samples | at most 5% | 2.67% | | | extracted |
+| Output error from C·V/T after trim, worst output | at most 5% | 0.53% | 1.63% | 0.62% | extracted |
+| The same, worst output of 30 samples | at most 5% | 2.63% | 3.64% | 3.11% | extracted |
+| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.72% | | | extracted |
+| The same, with the RTL in d_cosim | at most 5% | 0.53% | 1.63% | 0.62% | extracted |
+| The same, with the RTL in d_cosim, worst output of 30 samples | at most 5% | 2.63% | | | extracted |
 | Cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 | extracted |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | | extracted |
-| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.18% | 0.074% | 0.32% | extracted |
+| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.018% | 0.050% | 0.021% | extracted |
 | Output pair mismatch, sigma of 30 samples | at most 1% | 0.68% | 0.82% | 0.60% | extracted |
 | Output change from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
 | DAC DNL, nominal, largest and smallest | within ±0.7 LSB | 0.015, -0.013 LSB | 0.012, -0.011 LSB | 0.013, -0.015 LSB | extracted |
@@ -73,12 +73,12 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB | extracted |
 | Reference resistor noise over 4kTR | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic |
 | Comparator offset, nominal | within ±4 mV | 0.002 mV | 0.001 mV | 0.002 mV | schematic |
-| Comparator offset, mean and 3 sigma of 30 samples | within ±4 mV | -2.83 to 3.08 mV | -2.80 to 3.03 mV | -2.88 to 3.11 mV | schematic |
-| Comparator decision time for 1 mV | at most 25 ns | 0.88 ns | 1.21 ns | 0.74 ns | schematic |
-| Model against transistors, calibrated current | at most 2.5% | 0.05% | 0.51% | 0.26% | model and extracted |
-| The same, with 100 fF more on VCAP | at most 2.5% | | | 0.27% | model and extracted |
-| Replica against the outputs while it charges VCAP | within ±1.5% | -0.55% | -0.88% | -1.06% | model bench, extracted |
-| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.4 | 3.9 | 7.2 | extracted |
+| Comparator offset, mean and 3 sigma of 30 samples | within ±4 mV | -2.81 to 3.07 mV | -2.78 to 3.02 mV | -2.88 to 3.12 mV | schematic |
+| Comparator decision time for 1 mV | at most 25 ns | 0.88 ns | 1.22 ns | 0.74 ns | schematic |
+| Model against transistors, calibrated current | at most 2.5% | 0.04% | 0.50% | 0.28% | model and extracted |
+| The same, with 100 fF more on VCAP | at most 2.5% | | | 0.28% | model and extracted |
+| Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.85% | -1.04% | model bench, extracted |
+| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.3 | 3.8 | 7.1 | extracted |
 
 The row beside codes 64 and 128 is judged at tt, where its four VREF points lie beside those trial currents. At ff_hot the same four points end on codes 13, 14, 51 and 51, and the master's settling within a trial leaves the output 2.37% from C·V/T at VREF = 0.7675 V, within the 5% of the first row (cal bench on the extracted array, in the `signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` run that first collected the plots' data; doc/failures.md, Section 8.3).
 
@@ -90,22 +90,22 @@ The rows of the programmable outputs are listed below, from the same run. Their 
 | Output pair mismatch at ratio 0.5, sigma of 30 samples | at most 1.5% | 0.90% | | | extracted |
 | Output pair mismatch at ratio 2, sigma of 30 samples | at most 1% | 0.42% | | | extracted |
 | Output change at ratio 2 from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
-| Every output 300 ns after one output's ratio steps from 0.5 to 2 and back, into 2 pF and a diode-connected nfet | within 1% | 0.12% | 0.052% | 0.29% | extracted |
-| Output 300 ns after its enable, at ratio 0.5, at ratio 2 and all four at once at ratio 2 | within 1% | 0.17% | 0.26% | 0.35% | extracted |
+| Every output 300 ns after one output's ratio steps from 0.5 to 2 and back, into 2 pF and a diode-connected nfet | within 1% | 0.097% | 0.076% | 0.20% | extracted |
+| Output 300 ns after its enable, at ratio 0.5, at ratio 2 and all four at once at ratio 2 | within 1% | 0.16% | 0.41% | 0.16% | extracted |
 | Largest excursion of every other output after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2 | within 10% | 8.32% | 8.33% | 8.27% | extracted |
 | Supply current less the outputs, every output at ratio 2 | at most 120 uA | 67.1 uA | | | extracted |
-| Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.009 uA | | | extracted |
+| Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.007 uA | | | extracted |
 | Supply current less the outputs after calibration, CLK running, the logic as the kit's transistor cells | at most 120 uA | 72.0 uA | | | extracted, logic as transistor cells |
 
-The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.009 uA at tt, 0.014 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 13 nA, 12 nA and 248 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 5.0 uA the logic's with its clock gated; while the search runs the logic draws 15.9 uA. The gated logic still draws current in the free-running clock's buffers, which the routed netlist puts ahead of the gate, and in the synchroniser's two flops.
+The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.007 uA at tt, 0.010 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 14 nA, 13 nA and 249 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 5.0 uA the logic's with its clock gated; while the search runs the logic draws 15.9 uA. The gated logic still draws current in the free-running clock's buffers, which the routed netlist puts ahead of the gate, and in the synchroniser's two flops.
 
 The current of each output at each ratio after trim is listed below, from the ratio bench of the same run (extracted array). The four outputs agree within 0.01 uA at every ratio, and the percentage is the worst output's distance from ratio × C·V/T.
 
 | Corner | C·V/T (uA) | Ratio 0.5 (code 11) | Ratio 1 (code 00) | Ratio 1.5 (code 01) | Ratio 2 (code 10) |
 |---|---|---|---|---|---|
-| tt | 19.99 | 10.05 uA, +0.56% | 20.10 uA, +0.54% | 30.16 uA, +0.55% | 40.21 uA, +0.55% |
-| ss_cold | 22.41 | 11.39 uA, +1.65% | 22.78 uA, +1.64% | 34.17 uA, +1.64% | 45.56 uA, +1.64% |
-| ff_hot | 17.70 | 8.83 uA, -0.21% | 17.59 uA, -0.61% | 26.37 uA, -0.68% | 35.14 uA, -0.74% |
+| tt | 19.99 | 10.05 uA, +0.56% | 20.10 uA, +0.53% | 30.16 uA, +0.55% | 40.21 uA, +0.55% |
+| ss_cold | 22.41 | 11.39 uA, +1.65% | 22.78 uA, +1.63% | 34.17 uA, +1.64% | 45.56 uA, +1.64% |
+| ff_hot | 17.70 | 8.83 uA, -0.21% | 17.59 uA, -0.62% | 26.37 uA, -0.68% | 35.14 uA, -0.74% |
 
 The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.13 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
 

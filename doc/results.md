@@ -4,18 +4,18 @@ The figures here come from the drawn array of pharb_core, extracted by Magic wit
 
 ## 1 Sign-off run
 
-The figures below come from the CI run of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml, read from its report (build/signoff/pharb/spec/values.csv and table.md). Each figure is the worst of its row at the corner: the largest size for a row with a bound on both sides. Rows with fewer corners keep their own corners.
+The figures below come from the CI run at commit abf2ff7 of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml, read from its report (build/signoff/pharb/spec/values.csv and table.md). Each figure is the worst of its row at the corner: the largest size for a row with a bound on both sides. Rows with fewer corners keep their own corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| calibrated_tt (%) | at most 5 | 0.54 | | |
-| trim_error (%) | at most 5 | 0.54 | 1.64 | 0.61 |
-| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.67 | 3.05 | 3.12 |
+| calibrated_tt (%) | at most 5 | 0.53 | | |
+| trim_error (%) | at most 5 | 0.53 | 1.63 | 0.62 |
+| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.63 | 3.64 | 3.11 |
 | cal_cycles | at most 100 | 91.8 | 91.8 | 91.8 |
 | untrimmed_error (%) | reported | 0.55 | 39.4 | 60.4 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
 | supply_current (uA) | at most 120 | 67.1 | | |
-| settling (%) | at most 1 | 0.18 | 0.074 | 0.32 |
+| settling (%) | at most 1 | 0.018 | 0.050 | 0.021 |
 | output_mismatch and output_mismatch_corners, sigma of 30 samples (%) | at most 1 | 0.68 | 0.82 | 0.60 |
 | compliance (%) | at most 2 | | 0.064 | |
 | dac_dnl_high (LSB) | at most 0.7 | 0.015 | 0.012 | 0.013 |
@@ -28,32 +28,33 @@ The figures below come from the CI run of Section 8, which runs `signoff run` on
 | dac_span, worse of -40 and 85 C (LSB) | at least 0 | 48.7 | 89.0 | 15.6 |
 | startup (uA) | at least 1 | 2.58 | 1.87 | 3.48 |
 | bias_loop (dB) | at most -3 | -9.3 | -8.8 | -9.6 |
-| output_noise, stretch (pA/rtHz) | at most 10 | 5.4 | 3.9 | 7.2 |
+| output_noise, stretch (pA/rtHz) | at most 10 | 5.3 | 3.8 | 7.1 |
 | resistor_noise (ratio to 4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 |
-| trim_error_beside_msb, worst of four (%) | at most 2 | 1.73 | | |
+| trim_error_beside_msb, worst of four (%) | at most 2 | 1.72 | | |
 | comparator_offset (mV) | from -4 to 4 | 0.002 | 0.001 | 0.002 |
-| comparator_offset_mismatch, mean and three sigma (mV) | from -4 to 4 | -2.83 to 3.08 | -2.80 to 3.03 | -2.88 to 3.11 |
-| comparator_decision (ns) | at most 25 | 0.88 | 1.21 | 0.74 |
+| comparator_offset_mismatch, mean and three sigma (mV) | from -4 to 4 | -2.81 to 3.07 | -2.78 to 3.02 | -2.88 to 3.12 |
+| comparator_decision (ns) | at most 25 | 0.88 | 1.22 | 0.74 |
 | stack_headroom (mV) | at least 50 | | 93 | |
-| core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | -0.000003 | 0.000002 | -0.000002 |
-| model_agreement (%) | at most 2.5 | 0.05 | 0.51 | 0.26 |
-| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 0.27 |
-| model_replica_ratio (%) | from -1.5 to 1.5 | -0.55 | -0.88 | -1.06 |
+| core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | -0.000002 | 0.000002 | -0.000001 |
+| model_agreement (%) | at most 2.5 | 0.04 | 0.50 | 0.28 |
+| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 0.28 |
+| model_replica_ratio (%) | from -1.5 to 1.5 | -0.53 | -0.85 | -1.04 |
 | logic_bench (failures) | at most 0 | 0 | | |
 | logic_reset (unknown outputs) | at most 0 | 0 | | |
 | logic_routed (violations) | at most 0 | 0 | | |
 | logic_setup, slow corner (ns) | at least 0 | 12.13 | | |
 | logic_hold, fast corner (ns) | at least 0 | 0.142 | | |
-| calibrated_cosim, RTL in d_cosim (%) | at most 5 | 0.54 | 1.64 | 0.61 |
-| calibrated_cosim_mismatch, RTL in d_cosim, worst output of 30 samples (%) | at most 5 | 2.67 | | |
+| calibrated_cosim, RTL in d_cosim (%) | at most 5 | 0.53 | 1.63 | 0.62 |
+| calibrated_cosim_mismatch, RTL in d_cosim, worst output of 30 samples (%) | at most 5 | 2.63 | | |
 | ratio_error, worst of sixteen (%) | at most 5 | 0.56 | 1.65 | 0.74 |
 | ratio_mismatch_half, sigma of 30 samples at ratio 0.5 (%) | at most 1.5 | 0.90 | | |
 | ratio_mismatch_double, sigma of 30 samples at ratio 2 (%) | at most 1 | 0.42 | | |
 | ratio_compliance, ratio 2 (%) | at most 2 | | 0.064 | |
-| ratio_settling (%) | at most 1 | 0.12 | 0.052 | 0.29 |
-| ratio_enable_settling (%) | at most 1 | 0.17 | 0.26 | 0.35 |
+| ratio_settling (%) | at most 1 | 0.097 | 0.076 | 0.20 |
+| ratio_enable_settling (%) | at most 1 | 0.16 | 0.41 | 0.16 |
+| ratio_crosstalk, largest excursion of the outputs not switched (%) | at most 10 | 8.32 | 8.33 | 8.27 |
 | supply_ratio, every output at ratio 2 (uA) | at most 120 | 67.1 | | |
-| output_off_current (uA) | at most 1 | 0.009 | | |
+| output_off_current (uA) | at most 1 | 0.007 | | |
 | supply_logic, logic as the kit's transistor cells (uA) | at most 120 | 72.0 | | |
 
 The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself. The core_dac_dnl figures come from the drawn array alone in signoff/pharb_core.toml.
@@ -117,6 +118,19 @@ The extracted array first made the search fail, and the cause was found with run
 The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extraction of pharb_core (3,828 units and their wiring), from a configuration without the merged netlist, and once on the merged netlist, each deck then run again in ngspice alone on one thread. The flat run did not finish within the bench's 10 minutes under signoff, and took 12 minutes 45 seconds in ngspice alone. The merged netlist took 10.1 seconds. Both gave an error of 0.53941%. CI therefore simulates the merged netlist.
 
 ## 8 CI run
+
+`bash .ci/run` was run on a fresh clone of commit abf2ff7, with the locked files beside it as in CI, an empty HOME and CI=true, and took 14 minutes 7 seconds (847 s) on 8 cores. The 129 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 48 spec items, the new ratio_crosstalk among them, and its three planted faults, and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault, on the repacked array (cell area 235,820 um2). The spec check of pharb.toml took 660 s and its faults 92 s. The run before it, at commit 799e0b3, which differs only in the largest step of the ratio transient, took 12 minutes 54 seconds (774 s, spec check 606 s) with the same verdicts and the same figures to two digits. The same job on a fresh clone of commit 4bb86a5 on the same host, before the work of Sections 15 to 18, took 23 minutes 5 seconds (1,385 s, spec check 1,185 s). A run at commit c6619a7, with two simulations of another job on the host beside it, took 20 minutes 48 seconds and is not used for the timing.
+
+Every figure of the rows stayed within a tenth of its margin of the run at commit 4bb86a5, except the ones listed below, whose causes are in doc/failures.md.
+
+| Row | Corner | 4bb86a5 | abf2ff7 | Cause |
+|---|---|---|---|---|
+| settling | tt, ff_hot | 0.18%, 0.32% | 0.018%, 0.021% | shaped switch edges and resized compensation, Sections 8.7 and 8.8 |
+| ratio_settling | ff_hot | 0.29% | 0.20% | the same |
+| ratio_enable_settling | ss_cold, ff_hot | 0.26%, 0.35% | 0.41%, 0.16% | the same |
+| trim_error_mismatch | ss_cold | 3.05% | 3.64% | the switch drivers moved marginal trials, Section 8.9 |
+
+The earlier runs are recorded below.
 
 `bash .ci/run` was run on a fresh clone of the project at commit 90f2b7a, in a folder with nothing beside it (so the lock check had no locked files to compare and reported N/A), with an empty HOME and CI=true, and took 25 minutes 35 seconds on 8 cores. It builds from source with `make -j` (the unit tables, the array's drawing and merged extraction, the logic's gate netlist and its d_cosim library, the flow and the logic's transistor-cell view), runs the 96 tests, which passed, and then runs the two configurations side by side. signoff/pharb.toml ended SIGNOFF PASS, with rebuilt (8 of 8), all 47 spec items and its three planted faults passing: the bit cleared on the wrong comparator level, caught by logic_bench (1,110 failures); the start-up kick left open, caught by startup at ss_cold (0.00002 uA); the replica group entered with 44 units, caught by model_replica_ratio at every corner (-9.19% at ff_hot). signoff/pharb_core.toml ended SIGNOFF PASS, with drc, lvs, pex, spec (2 of 2) and its layout fault passing (20 bit-7 units on the bit-6 track, caught by LVS). The spec check of pharb.toml took 1,330 s and its faults 109 s. calibrated_cosim gates at tt, ss_cold and ff_hot and calibrated_cosim_mismatch runs 30 samples at tt, and every row that the earlier runs held gave the same figure.
 
@@ -278,3 +292,39 @@ The match, settle, comply and ratio_settle benches find the code that the search
 ## 17 Tests on a fresh clone
 
 A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build.
+
+## 18 Sign-off CPU time
+
+The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on the same 8-core host. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5 and the two runs of this change.
+
+| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 |
+|---|---|---|---|---|
+| cal | 97 | 46.3 | 26.3 | 29.6 |
+| match | 150 | 31.0 | 3.5 | 3.5 |
+| dac | 99 | 21.6 | 16.8 | 19.2 |
+| comparator | 93 | 20.0 | 7.0 | 7.7 |
+| cal_cosim | 33 | 15.3 | 11.9 | 12.5 |
+| logic_supply | 1 | 5.3 | 2.3 | 2.4 |
+| model | 4 | 3.3 | 2.6 | 2.7 |
+| ratio_settle | 3 | 2.9 | 2.3 | 1.6 |
+| settle | 3 | 2.3 | 0.5 | 0.4 |
+| ratio | 3 | 2.0 | 1.0 | 1.0 |
+| flow | 1 | 1.7 | 1.7 | 1.7 |
+| comply | 2 | 0.8 | 0.3 | 0.4 |
+| logic | 1 | 0.4 | 0.4 | 0.4 |
+| startup | 3 | 0.3 | 0.5 | 0.3 |
+| noise | 3 | 0.1 | 0.1 | 0.1 |
+| loop | 3 | 0.1 | 0.1 | 0.1 |
+| headroom | 1 | 0.0 | 0.0 | 0.0 |
+| total | 500 | 153.3 | 77.2 | 83.7 |
+
+The total fell to 50.4% and 54.6% of the run at 4bb86a5, so the half that was aimed at is not reached. The two runs of the same benches differ by 8%, and the cal and dac benches alone by 13%, which is the spread of a shared host. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
+
+- The match, settle, comply and ratio_settle benches find the trimmed code by a bisection of operating points (Section 16) in place of a sweep over 256 codes.
+- The DC benches go straight to gmin stepping with a factor of 1000, because in HSPICE compatibility mode every point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
+- The cal decks take their clock from XSPICE's square model, whose edges cost two timepoints where a PULSE corner cost about ten, restore ngspice's trtol of 7, which it cuts to 1 in any deck with XSPICE devices, let the step grow to 10 ns between edges (2 ns under d_cosim, whose harness reports on a 2 ns window) and solve with KLU.
+- The comparator bench takes a largest step of 2 ns in place of its 0.1 ns print step, which had held every step to 0.1 ns.
+- The logic's transistor-cell run of logic_supply is gated for two cycles instead of four, saves only what it reads and solves with KLU.
+- The enable and ratio transients take steps of up to 5 and 10 ns between edges.
+
+Settings tried in copies of the cal deck and not kept: trtol 14 and chgtol 1e-13, which moved a mismatch sample at tt from code 66 to 67, because its last trial lies at the comparator's threshold; slower clock edges, which moved the codes beside 64 and 128; and a shorter wait before CAL_EN, which saved 2%. The remaining time is mostly the dac bench's 256 operating points a run, the cal deck's 97 transients and cal_cosim's 2 ns step.
