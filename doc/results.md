@@ -291,7 +291,7 @@ The match, settle, comply and ratio_settle benches find the code that the search
 
 ## 17 Tests on a fresh clone
 
-A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build.
+A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s.
 
 ## 18 Sign-off CPU time
 
@@ -317,6 +317,14 @@ The CPU time of each bench was read from the run folders of `signoff run signoff
 | loop | 3 | 0.1 | 0.1 | 0.1 |
 | headroom | 1 | 0.0 | 0.0 | 0.0 |
 | total | 500 | 153.3 | 77.2 | 83.7 |
+
+The host has 8 cores. The wall time of each configuration, the sum of the times that signoff prints for its checks, and of the whole job are listed below, in seconds. The two configurations run side by side, so the job takes its build and tests (about 100 s) and then the longer of the two.
+
+| Run | signoff/pharb.toml (spec, faults) | signoff/pharb_core.toml (pex, lvs, drc, spec, faults) | Whole job |
+|---|---|---|---|
+| 4bb86a5 | 1,282 (1,185, 97) | 216 (26, 32, 52, 75, 31) | 1,385 |
+| 799e0b3 | 691 (606, 85) | 187 (23, 28, 46, 58, 32) | 774 |
+| abf2ff7 | 752 (660, 92) | 211 (28, 31, 49, 69, 34) | 847 |
 
 The total fell to 50.4% and 54.6% of the run at 4bb86a5, so the half that was aimed at is not reached. The two runs of the same benches differ by 8%, and the cal and dac benches alone by 13%, which is the spread of a shared host. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
 
