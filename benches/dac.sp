@@ -5,6 +5,7 @@ PHARB trim DAC linearity, step and span
 
 .include ../spice/pharb_analog.spice
 .include common.spice
+.include dc_solver.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and controls
@@ -35,13 +36,6 @@ XLLNA nlna 0 bench_load
 XLMIX imix 0 bench_load
 XLVCO ivco 0 bench_load
 XLBB  ibb  0 bench_load
-
-* Solver
-* signoff runs ngspice in HSPICE compatibility mode, where every point of a
-* DC sweep is solved from scratch and most points need gmin stepping. Going
-* straight to gmin stepping in large steps halves the sweep's time and moves
-* the currents by less than 1e-6 of their value.
-.option noopiter gminfactor=1000
 
 .control
 dc vcode 0 255 1
