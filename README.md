@@ -57,7 +57,7 @@ After CAL_EN is synchronised (two cycles) the search tries bits 7 to 0. Each tri
 
 The outputs are valid from DONE. While the search runs they carry each trial's current, which reaches about 1.4 times the final current in the first trial at tt, so a radio block biased from PHARB must not rely on its bias before DONE. The outputs are not held at the previous code during calibration, because the replica and the four outputs share the master and its gate node VBP, and a held output would need a second DAC and master of its own. A block that must never see the trial currents keeps its enable low when CAL_EN rises, and its output then conducts nothing until the enable takes effect.
 
-Each output has an enable and a two-bit ratio code, which set it to 0.5, 1, 1.5 or 2 times the calibrated current (ratio code 00 gives 1, 01 gives 1.5, 10 gives 2 and 11 gives 0.5, RATIO_x1 the more significant bit), so pins tied low give 20 uA. Sub-group 0 of an output conducts whenever the output is enabled and the code adds up to three more, each through its own series pfet between its mirror and its cascode. No mirror gate leaves VBP, each output's cascode gates sit on their own copy of VCP behind a 30 kOhm and 1 pF filter, and a disabled output conducts nothing. A weak inverter ramps each series switch's gate in about 20 ns, so a ratio step or an enable of one output moves the others' currents by at most 8.3% for a few tens of nanoseconds (ratio_crosstalk). The logic holds the enables and ratio codes while the search runs, so a change that arrives then takes effect at DONE and no trial sees it. After DONE its latches are transparent and a change acts at once without a clock edge, and the logic gates its own clock off with the kit's clock-gate cell until CAL_EN rises again.
+Each output has an enable and a two-bit ratio code, which set it to 0.5, 1, 1.5 or 2 times the calibrated current (ratio code 00 gives 1, 01 gives 1.5, 10 gives 2 and 11 gives 0.5, RATIO_x1 the more significant bit), so pins tied low give 20 uA. Sub-group 0 of an output conducts whenever the output is enabled and the code adds up to three more, each through its own series pfet between its mirror and its cascode. No mirror gate leaves VBP, each output's cascode gates sit on their own copy of VCP behind a 30 kOhm and 1 pF filter, and a disabled output conducts nothing. A weak inverter ramps each series switch's gate in about 20 ns, so a ratio step or an enable of one output moves the others' currents by at most 8.33% for a few tens of nanoseconds (ratio_crosstalk, extracted array, CI run at commit abf2ff7). The logic holds the enables and ratio codes while the search runs, so a change that arrives then takes effect at DONE and no trial sees it. After DONE its latches are transparent and a change acts at once without a clock edge, and the logic gates its own clock off with the kit's clock-gate cell until CAL_EN rises again.
 
 The pins of pharb_top are listed below. The datasheet gives their timing.
 

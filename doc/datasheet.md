@@ -40,7 +40,7 @@ The timing is listed below.
 | Enable or ratio change while the search runs | applied at DONE | logic testbench |
 | Enable or ratio change outside the search | applied at once, with or without a clock | logic testbench |
 | Output within 1% of its final value after a ratio or enable change, into 2 pF and a diode-connected nfet | at most 300 ns | ratio_settle bench, Section 3 |
-| Largest excursion of the other outputs after one output's ratio step or enable at ratio 2, and its net charge within 100 ns | 8.32% and 24 fC at tt, 8.33% and 31 fC at ss_cold, 8.27% and 19 fC at ff_hot, within 10% | ratio_settle bench, extracted array |
+| Largest excursion of the other outputs after one output's ratio step or enable at ratio 2, and its net charge within 100 ns | 8.32% and 24 fC at tt, 8.33% and 31 fC at ss_cold, 8.27% and 19 fC at ff_hot, within 10% | ratio_settle bench in the CI run at commit abf2ff7, extracted array |
 
 The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low when CAL_EN rises. A new rising edge of CAL_EN restarts the search.
 

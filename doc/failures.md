@@ -166,3 +166,7 @@ In the first clean-clone CI run with the shaped switches, trim_error_mismatch at
 ### 9.1 A DC sweep in HSPICE compatibility mode solves every point from scratch
 
 signoff starts ngspice with `ngbehavior=hsa`, and in that mode a DC sweep solves each point as a new operating point instead of continuing from the last one. The dac bench's 256 codes took 9 to 10 s at tt, against 5.5 s for the same deck without the mode, and 228 of its points fell back to gmin stepping. The iteration limits, gmin stepping, rshunt and the tolerances were tried in copies of the deck and changed neither the count nor the time by more than noise, so the dac bench still sweeps every code. The benches that only need the trimmed code now find it by a bisection of operating points (benches/trimmed_code.spice), nine solutions in place of 256, and the DC benches go straight to gmin stepping with a factor of 1000, which halved the dac bench's time at tt and ff_hot in copies of its deck and moved the DNL figures by less than 1e-6 LSB. A first version of the bisection kept the code in a vector named code, which an operating point's plot also holds as the voltage of the node CODE, and it ended up to 70 of the 155 runs one code off. The vectors now have names that no node has.
+
+### 9.2 Vectors that a later analysis hides
+
+The first version of the code search in benches/trimmed_code.spice, a coarse and a fine DC sweep, failed in every run with "first + k invalid": the vectors made after the coarse sweep belong to its plot, and the fine sweep starts a plot of its own where they are not seen. The comply bench then read its saturation margins as op1.lna_mirror_margin_mv, a plot name that the extra sweeps had moved, and took v(vdd)[0] of an operating point's plot, which holds a scalar. The bisection now keeps its vectors in the const plot, made before any analysis, which every plot sees, comply prints its margins right after their operating point, and the deck reads v(vdd) without an index.

@@ -326,7 +326,7 @@ The host has 8 cores. The wall time of each configuration, the sum of the times 
 | 799e0b3 | 691 (606, 85) | 187 (23, 28, 46, 58, 32) | 774 |
 | abf2ff7 | 752 (660, 92) | 211 (28, 31, 49, 69, 34) | 847 |
 
-The total fell to 50.4% and 54.6% of the run at 4bb86a5, so the half that was aimed at is not reached. The two runs of the same benches differ by 8%, and the cal and dac benches alone by 13%, which is the spread of a shared host. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
+No bench took more CPU time at abf2ff7 than at 4bb86a5. At 799e0b3 the startup bench took 0.5 minutes against 0.3, with the same deck as at abf2ff7, which is the host's spread. The total fell to 50.4% and 54.6% of the run at 4bb86a5, so the half that was aimed at is not reached. The two runs of the same benches differ by 8%, and the cal and dac benches alone by 13%, which is the spread of a shared host. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
 
 - The match, settle, comply and ratio_settle benches find the trimmed code by a bisection of operating points (Section 16) in place of a sweep over 256 codes.
 - The DC benches go straight to gmin stepping with a factor of 1000, because in HSPICE compatibility mode every point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
