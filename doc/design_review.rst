@@ -279,7 +279,7 @@ A review of the built ratio mode and the co-simulated RTL found the cases L1 to 
      - High
      - The benches that need only the trimmed code find it from a coarse and a fine sweep, the DC benches go straight to gmin stepping in large steps, the cal decks take a square-wave clock, ngspice's usual trtol and steps of up to 10 ns between edges, and the comparator and enable transients a largest step.
      - The CPU minutes of each bench, read from the run folders of a clean-clone CI run before and after on the same host (doc/results.md, Section 18).
-     - Not met. In two clean-clone CI runs on the host of the run at 4bb86a5 the spec check took 77.2 and 83.7 CPU minutes against 153.3 (50.4% and 54.6%), and the whole job 12 minutes 54 seconds and 14 minutes 7 seconds against 23 minutes 5 seconds. Every row, corner and sample is kept. The case is listed in signoff/pending.
+     - Not met reliably. In three clean-clone CI runs on the host of the run at 4bb86a5 the spec check took 77.2, 83.7 and 75.7 CPU minutes against 153.3 (50.4%, 54.6% and 49.4%, 51.4% on average), and the whole job 12 to 14 minutes against 23 minutes 5 seconds. Every row, corner and sample is kept. The case is listed in signoff/pending.
    * - H5
      - The crosstalk fix of the plan moved only the tracks that carry the kick's common part: the LNA's switched drains coupled about 150 fF to the mixer's first sub-group against 2 to 4 fF to the VCO's or the baseband's.
      - High

@@ -137,32 +137,32 @@ PHARB needs the sky130A kit under $PDK_ROOT, ngspice 45 with XSPICE and d_cosim,
 
 ## 6 Simulation time
 
-The CPU time of each bench is read from the run folders that `signoff run signoff/pharb.toml` leaves under build/signoff/pharb/spec, each run's last file time less its first, summed over the bench's runs (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`). Each run uses one ngspice thread, and a run under the 8-way load of CI takes about twice its time alone. The table below gives the clean-clone CI run of commit abf2ff7 on 8 cores, with the extracted array of pharb_core inside the schematic of the other blocks. doc/results.md, Section 18, has the same table for the run before the benches were tuned.
+The CPU time of each bench is read from the run folders that `signoff run signoff/pharb.toml` leaves under build/signoff/pharb/spec, each run's last file time less its first, summed over the bench's runs (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`). Each run uses one ngspice thread, and a run under the 8-way load of CI takes about twice its time alone. The table below gives the clean-clone CI run of commit a822013 on 8 cores, with the extracted array of pharb_core inside the schematic of the other blocks. doc/results.md, Section 18, has the same table for the run before the benches were tuned.
 
 | Bench | What a run simulates | Runs | CPU minutes | Longest run |
 |---|---|---|---|---|
-| cal | 8.5 us calibration transient with the logic's gate netlist, at the corners, the four points beside codes 64 and 128 at tt and 30 samples at each corner | 97 | 29.6 | 38 s |
-| dac | 256 operating points, one a code, at the corners, at -40 and 85 C and 30 samples at each corner | 99 | 19.2 | 28 s |
-| cal_cosim | the cal transient with the RTL in d_cosim, at the corners and 30 samples at tt | 33 | 12.5 | 26 s |
-| comparator | 8.2 us transient, a ramp across VREF with a strobe a cycle, at the corners and 30 samples at each | 93 | 7.7 | 6 s |
-| match | trimmed code by bisection and one operating point, 30 samples at tt at three ratios, and at ss_cold and ff_hot | 150 | 3.5 | 4 s |
-| model | block runs, trials and the transistor calibration, at the corners and with 100 fF more on VCAP | 4 | 2.7 | 46 s |
-| logic_supply | the cal transient at tt, then 0.55 us of the routed logic as the kit's transistor cells | 1 | 2.4 | 146 s |
-| flow | place and route of the logic and its two timing corners | 1 | 1.7 | 105 s |
-| ratio_settle | trimmed code and a 24.4 us transient of ratio and enable steps through the logic | 3 | 1.6 | 35 s |
-| ratio | 14.5 us transient through the four ratios and the outputs disabled | 3 | 1.0 | 21 s |
-| comply | trimmed code and a DC sweep of the pin at ratios 1 and 2, ss_cold | 2 | 0.4 | 17 s |
-| settle | trimmed code and a 2 us enable transient | 3 | 0.4 | 8 s |
+| cal | 8.5 us calibration transient with the logic's gate netlist, at the corners, the four points beside codes 64 and 128 at tt and 30 samples at each corner | 97 | 24.9 | 32 s |
+| dac | 256 operating points, one a code, at the corners, at -40 and 85 C and 30 samples at each corner | 99 | 17.3 | 30 s |
+| cal_cosim | the cal transient with the RTL in d_cosim, at the corners and 30 samples at tt | 33 | 11.7 | 25 s |
+| comparator | 8.2 us transient, a ramp across VREF with a strobe a cycle, at the corners and 30 samples at each | 93 | 7.3 | 5 s |
+| match | trimmed code by bisection and one operating point, 30 samples at tt at three ratios, and at ss_cold and ff_hot | 150 | 3.3 | 4 s |
+| model | block runs, trials and the transistor calibration, at the corners and with 100 fF more on VCAP | 4 | 2.7 | 43 s |
+| logic_supply | the cal transient at tt, then 0.55 us of the routed logic as the kit's transistor cells | 1 | 2.2 | 131 s |
+| ratio_settle | trimmed code and a 24.4 us transient of ratio and enable steps through the logic | 3 | 1.7 | 35 s |
+| flow | place and route of the logic and its two timing corners | 1 | 1.7 | 100 s |
+| ratio | 14.5 us transient through the four ratios and the outputs disabled | 3 | 1.1 | 24 s |
+| startup | 1.2 ms and 150 us supply-ramp transients | 3 | 0.5 | 12 s |
+| comply | trimmed code and a DC sweep of the pin at ratios 1 and 2, ss_cold | 2 | 0.4 | 15 s |
+| settle | trimmed code and a 2 us enable transient | 3 | 0.4 | 9 s |
 | logic | Verilator testbench and Icarus reset test | 1 | 0.4 | 21 s |
-| startup | 1.2 ms and 150 us supply-ramp transients | 3 | 0.3 | 7 s |
-| noise | two .noise sweeps | 3 | 0.1 | 4 s |
-| loop | two AC sweeps | 3 | 0.1 | 1 s |
+| noise | two .noise sweeps | 3 | 0.1 | 3 s |
+| loop | two AC sweeps | 3 | 0.1 | 2 s |
 | headroom | three operating points, ss_cold | 1 | 0.0 | 1 s |
-| total | | 500 | 83.7 | |
+| total | | 500 | 75.7 | |
 
 The model bench runs the transistor calibration and the comparator beside its block runs, so each of its runs takes up to three cores. The cal and logic_supply decks solve with KLU, which the project's options leave out because it breaks .noise. cal_cosim keeps a 2 ns largest step, because the d_cosim harness reports its outputs on a 2 ns window. The dac bench's 256 codes take about 10 s a run, because signoff runs ngspice in HSPICE compatibility mode, where each point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
 
-The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 14 minutes 7 seconds on 8 cores in the latest run, against 23 minutes 5 seconds on the same host before the benches were tuned, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 12 minutes 47 seconds on 8 cores in the latest run, against 23 minutes 5 seconds on the same host before the benches were tuned, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
 
 The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds, before the array was repacked.
 

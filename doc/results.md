@@ -119,7 +119,7 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run on a fresh clone of commit abf2ff7, with the locked files beside it as in CI, an empty HOME and CI=true, and took 14 minutes 7 seconds (847 s) on 8 cores. The 129 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 48 spec items, the new ratio_crosstalk among them, and its three planted faults, and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault, on the repacked array (cell area 235,820 um2). The spec check of pharb.toml took 660 s and its faults 92 s. The run before it, at commit 799e0b3, which differs only in the largest step of the ratio transient, took 12 minutes 54 seconds (774 s, spec check 606 s) with the same verdicts and the same figures to two digits. The same job on a fresh clone of commit 4bb86a5 on the same host, before the work of Sections 15 to 18, took 23 minutes 5 seconds (1,385 s, spec check 1,185 s). A run at commit c6619a7, with two simulations of another job on the host beside it, took 20 minutes 48 seconds and is not used for the timing.
+`bash .ci/run` was run last on a fresh clone of commit a822013, which changes only an include of the DC benches and the documents after abf2ff7, and took 12 minutes 47 seconds (767 s, spec check 597 s) with every figure the same as at abf2ff7 and both configurations SIGNOFF PASS. Before it, it was run on a fresh clone of commit abf2ff7, with the locked files beside it as in CI, an empty HOME and CI=true, and took 14 minutes 7 seconds (847 s) on 8 cores. The 129 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 48 spec items, the new ratio_crosstalk among them, and its three planted faults, and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault, on the repacked array (cell area 235,820 um2). The spec check of pharb.toml took 660 s and its faults 92 s. The run before it, at commit 799e0b3, which differs only in the largest step of the ratio transient, took 12 minutes 54 seconds (774 s, spec check 606 s) with the same verdicts and the same figures to two digits. The same job on a fresh clone of commit 4bb86a5 on the same host, before the work of Sections 15 to 18, took 23 minutes 5 seconds (1,385 s, spec check 1,185 s). A run at commit c6619a7, with two simulations of another job on the host beside it, took 20 minutes 48 seconds and is not used for the timing.
 
 Every figure of the rows stayed within a tenth of its margin of the run at commit 4bb86a5, except the ones listed below, whose causes are in doc/failures.md.
 
@@ -295,28 +295,28 @@ A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -
 
 ## 18 Sign-off CPU time
 
-The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on the same 8-core host. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5 and the two runs of this change.
+The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on the same 8-core host. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5 and the three runs of this change.
 
-| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 |
-|---|---|---|---|---|
-| cal | 97 | 46.3 | 26.3 | 29.6 |
-| match | 150 | 31.0 | 3.5 | 3.5 |
-| dac | 99 | 21.6 | 16.8 | 19.2 |
-| comparator | 93 | 20.0 | 7.0 | 7.7 |
-| cal_cosim | 33 | 15.3 | 11.9 | 12.5 |
-| logic_supply | 1 | 5.3 | 2.3 | 2.4 |
-| model | 4 | 3.3 | 2.6 | 2.7 |
-| ratio_settle | 3 | 2.9 | 2.3 | 1.6 |
-| settle | 3 | 2.3 | 0.5 | 0.4 |
-| ratio | 3 | 2.0 | 1.0 | 1.0 |
-| flow | 1 | 1.7 | 1.7 | 1.7 |
-| comply | 2 | 0.8 | 0.3 | 0.4 |
-| logic | 1 | 0.4 | 0.4 | 0.4 |
-| startup | 3 | 0.3 | 0.5 | 0.3 |
-| noise | 3 | 0.1 | 0.1 | 0.1 |
-| loop | 3 | 0.1 | 0.1 | 0.1 |
-| headroom | 1 | 0.0 | 0.0 | 0.0 |
-| total | 500 | 153.3 | 77.2 | 83.7 |
+| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 | a822013 |
+|---|---|---|---|---|---|
+| cal | 97 | 46.3 | 26.3 | 29.6 | 24.9 |
+| match | 150 | 31.0 | 3.5 | 3.5 | 3.3 |
+| dac | 99 | 21.6 | 16.8 | 19.2 | 17.3 |
+| comparator | 93 | 20.0 | 7.0 | 7.7 | 7.3 |
+| cal_cosim | 33 | 15.3 | 11.9 | 12.5 | 11.7 |
+| logic_supply | 1 | 5.3 | 2.3 | 2.4 | 2.2 |
+| model | 4 | 3.3 | 2.6 | 2.7 | 2.7 |
+| ratio_settle | 3 | 2.9 | 2.3 | 1.6 | 1.7 |
+| settle | 3 | 2.3 | 0.5 | 0.4 | 0.4 |
+| ratio | 3 | 2.0 | 1.0 | 1.0 | 1.1 |
+| flow | 1 | 1.7 | 1.7 | 1.7 | 1.7 |
+| comply | 2 | 0.8 | 0.3 | 0.4 | 0.4 |
+| logic | 1 | 0.4 | 0.4 | 0.4 | 0.4 |
+| startup | 3 | 0.3 | 0.5 | 0.3 | 0.5 |
+| noise | 3 | 0.1 | 0.1 | 0.1 | 0.1 |
+| loop | 3 | 0.1 | 0.1 | 0.1 | 0.1 |
+| headroom | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| total | 500 | 153.3 | 77.2 | 83.7 | 75.7 |
 
 The host has 8 cores. The wall time of each configuration, the sum of the times that signoff prints for its checks, and of the whole job are listed below, in seconds. The two configurations run side by side, so the job takes its build and tests (about 100 s) and then the longer of the two.
 
@@ -325,8 +325,9 @@ The host has 8 cores. The wall time of each configuration, the sum of the times 
 | 4bb86a5 | 1,282 (1,185, 97) | 216 (26, 32, 52, 75, 31) | 1,385 |
 | 799e0b3 | 691 (606, 85) | 187 (23, 28, 46, 58, 32) | 774 |
 | abf2ff7 | 752 (660, 92) | 211 (28, 31, 49, 69, 34) | 847 |
+| a822013 | 686 (597, 89) | 180 (23, 27, 42, 58, 30) | 767 |
 
-No bench took more CPU time at abf2ff7 than at 4bb86a5. At 799e0b3 the startup bench took 0.5 minutes against 0.3, with the same deck as at abf2ff7, which is the host's spread. The total fell to 50.4% and 54.6% of the run at 4bb86a5, so the half that was aimed at is not reached. The two runs of the same benches differ by 8%, and the cal and dac benches alone by 13%, which is the spread of a shared host. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
+Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
 
 - The match, settle, comply and ratio_settle benches find the trimmed code by a bisection of operating points (Section 16) in place of a sweep over 256 codes.
 - The DC benches go straight to gmin stepping with a factor of 1000, because in HSPICE compatibility mode every point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
