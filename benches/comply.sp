@@ -32,7 +32,7 @@ XRATIO 0 s1 s2 s3 ratio bench_ratio subgroups={subgroups}
 * ----------------------------------------------------------------------------
 * PHARB and loads
 * ----------------------------------------------------------------------------
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half 0
 +  en s1 s2 s3 en s1 s2 s3 en s1 s2 s3 en s1 s2 s3
 +  ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1

@@ -27,7 +27,7 @@ XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 * The pins sit at VDD - 0.6 V, which leaves the output cascodes the least
 * room. Every output runs at ratio 2, so every sub-group conducts and is
 * judged. Each carries the same current at every ratio.
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half 0
 +  en en en en en en en en en en en en en en en en
 +  ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1

@@ -30,7 +30,7 @@ XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 * ----------------------------------------------------------------------------
 * PHARB and loads
 * ----------------------------------------------------------------------------
-XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half
+XA vdd 0 vref rst repen strobe cmp b0 b1 b2 b3 b4 b5 b6 b7 half 0
 +  en en 0 0 en en 0 0 en en 0 0 en en 0 0
 +  ilna imix ivco ibb pharb_analog
 XCMPL cmp 0 0 vdd vdd cmpb sky130_fd_sc_hd__inv_1

@@ -23,7 +23,7 @@ LATCHES = {"$_DLATCH_P_": False, "$_DLATCH_N_": True}
 # spice/pharb_trim_cosim.spice defines it
 PORTS = ["clk", "rst_n", "cal_en", "cmp", *(f"en{bit}" for bit in range(4)),
          *(f"ratio{bit}" for bit in range(8)), *(f"code{bit}" for bit in range(7, -1, -1)),
-         "half", "cap_rst", "rep_en", "strobe", "done", *(f"sub{bit}" for bit in range(16))]
+         "half", "cap_rst", "rep_en", "strobe", "done", "hold", *(f"sub{bit}" for bit in range(16))]
 
 MODELS = """\
 .model pharb_and d_and      (rise_delay=0.2n fall_delay=0.2n input_load=1f)

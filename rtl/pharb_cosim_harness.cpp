@@ -30,7 +30,7 @@
 namespace {
 
 constexpr unsigned input_bits  = 16;
-constexpr unsigned output_bits = 29;
+constexpr unsigned output_bits = 30;
 
 struct Harness {
   VerilatedContext context;

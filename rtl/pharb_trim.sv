@@ -17,6 +17,7 @@ module pharb_trim #(
   output logic        rep_en,
   output logic        strobe,
   output logic        done,
+  output logic        hold,
   output logic [15:0] sub
 );
 
@@ -35,15 +36,16 @@ module pharb_trim #(
   logic [7:0] ratio_held;
 
   // Reset cycles of each trial
-  // The master settles after each code step with a time constant of about
-  // 100 ns at the slow cold corner, so a trial waits in proportion to its
+  // While the outputs are held, the master settles the mirror gates of the
+  // master, the replica and the copy with the DAC's tracks on OUT, with
+  // time constants of up to about 90 ns. A trial waits in proportion to its
   // step: four cycles after the steps of 61 and 64 codes into the first two
-  // trials, down to one cycle once the step is 8 codes or less.
+  // trials, three after bit 5's, and two for each later trial, whose small
+  // steps settle the slowest at the fast hot corner.
   always_comb begin
     if (trial[7] || trial[6]) first_charge = 4'd4;
     else if (trial[5])        first_charge = 4'd3;
-    else if (trial[4])        first_charge = 4'd2;
-    else                      first_charge = 4'd1;
+    else                      first_charge = 4'd2;
   end
 
   assign last_charge = first_charge + 4'd7;
@@ -72,11 +74,16 @@ module pharb_trim #(
   );
 
   // Trial sequencer
-  // The first phases reset the capacitor, the next eight charge it and the
-  // last compares. The switch controls are registered so they cannot glitch.
+  // A start opens the outputs' hold switches and keeps the code for one
+  // cycle, so the first code step lands on the master alone. Trial 0 marks
+  // that cycle. Each trial's first phases then reset the capacitor, the next
+  // eight charge it and the last compares. The switch controls are
+  // registered so they cannot glitch. A restart keeps the switches open, and
+  // a reset closes them with the reset code applied.
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       busy    <= 1'b0;
+      hold    <= 1'b0;
       phase   <= '0;
       trial   <= '0;
       code    <= RESET_CODE;
@@ -86,13 +93,16 @@ module pharb_trim #(
       done    <= 1'b0;
     end else if (start) begin
       busy    <= 1'b1;
+      hold    <= 1'b1;
       phase   <= '0;
-      trial   <= 8'h80;
-      code    <= 8'h80;
-      half    <= 1'b0;
+      trial   <= '0;
       cap_rst <= 1'b1;
       rep_en  <= 1'b0;
       done    <= 1'b0;
+    end else if (busy && trial == '0) begin
+      trial   <= 8'h80;
+      code    <= 8'h80;
+      half    <= 1'b0;
     end else if (busy) begin
       if (phase != compare) begin
         phase   <= phase + 4'd1;
@@ -107,6 +117,7 @@ module pharb_trim #(
         // against the open reset switch, which takes it off the supply.
         if (trial[0]) begin
           busy   <= 1'b0;
+          hold   <= 1'b0;
           done   <= 1'b1;
           half   <= 1'b1;
           rep_en <= 1'b1;

@@ -7,7 +7,7 @@
 
 module pharb_trim_cosim (
   input  logic [15:0] in,
-  output logic [28:0] out
+  output logic [29:0] out
 );
 
   pharb_trim trim (
@@ -23,7 +23,8 @@ module pharb_trim_cosim (
     .rep_en  (out[10]),
     .strobe  (out[11]),
     .done    (out[12]),
-    .sub     (out[28:13])
+    .sub     (out[28:13]),
+    .hold    (out[29])
   );
 
 endmodule

@@ -8,9 +8,9 @@
 * differ from each other are separate instances.
 * Junctions: ad = as = 0.29*w, pd = ps = 2*(w + 0.29) for each unit.
 
-.subckt pharb_core VDD VSS VBN VBP DB D0 D1 D2 D3 D4 D5 D6 D7 DH DM DLNA0 DLNA1
-+ DLNA2 DLNA3 DMIX0 DMIX1 DMIX2 DMIX3 DVCO0 DVCO1 DVCO2 DVCO3 DBB0 DBB1 DBB2
-+ DBB3 DREP DC
+.subckt pharb_core VDD VSS VBN VBP VBPO DB D0 D1 D2 D3 D4 D5 D6 D7 DH DM DLNA0
++ DLNA1 DLNA2 DLNA3 DMIX0 DMIX1 DMIX2 DMIX3 DVCO0 DVCO1 DVCO2 DVCO3 DBB0 DBB1
++ DBB2 DBB3 DREP DC
 
 * ----------------------------------------------------------------------------
 * DAC diode and elements (nfet)
@@ -43,23 +43,24 @@ XMAST  DM   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58
 XREP   DREP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=48 mult=48
 * Each output is four sub-groups of 24 units, half the master, so every unit
 * carries the same current at every ratio and each sub-group draws its own
-* mismatch
-XLNA0  DLNA0  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XLNA1  DLNA1  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XLNA2  DLNA2  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XLNA3  DLNA3  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XMIX0  DMIX0  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XMIX1  DMIX1  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XMIX2  DMIX2  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XMIX3  DMIX3  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XVCO0  DVCO0  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XVCO1  DVCO1  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XVCO2  DVCO2  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XVCO3  DVCO3  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XBB0   DBB0   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XBB1   DBB1   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XBB2   DBB2   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-XBB3   DBB3   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+* mismatch. Their gates are on VBPO, which is held apart from VBP while the
+* search runs.
+XLNA0  DLNA0  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XLNA1  DLNA1  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XLNA2  DLNA2  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XLNA3  DLNA3  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XMIX0  DMIX0  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XMIX1  DMIX1  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XMIX2  DMIX2  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XMIX3  DMIX3  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XVCO0  DVCO0  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XVCO1  DVCO1  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XVCO2  DVCO2  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XVCO3  DVCO3  VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XBB0   DBB0   VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XBB1   DBB1   VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XBB2   DBB2   VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
+XBB3   DBB3   VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
 * Trimmed copy for the cascode bias, 4 units (1.7 uA)
 XCOPY  DC   VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  mult=4
 

@@ -9,10 +9,10 @@
 * between its mirror and its cascode, so the master, the replica and every
 * output sub-group lose the same drop.
 
-.subckt pharb_outputs VDD VSS VBP DM DLNA0 DLNA1 DLNA2 DLNA3 DMIX0 DMIX1 DMIX2
-+ DMIX3 DVCO0 DVCO1 DVCO2 DVCO3 DBB0 DBB1 DBB2 DBB3 DREP DC OUT S_LNA0 S_LNA1
-+ S_LNA2 S_LNA3 S_MIX0 S_MIX1 S_MIX2 S_MIX3 S_VCO0 S_VCO1 S_VCO2 S_VCO3 S_BB0
-+ S_BB1 S_BB2 S_BB3 REP_EN I_LNA I_MIX I_VCO I_BB IREP
+.subckt pharb_outputs VDD VSS VBP VBPO DM DLNA0 DLNA1 DLNA2 DLNA3 DMIX0 DMIX1
++ DMIX2 DMIX3 DVCO0 DVCO1 DVCO2 DVCO3 DBB0 DBB1 DBB2 DBB3 DREP DC OUT S_LNA0
++ S_LNA1 S_LNA2 S_LNA3 S_MIX0 S_MIX1 S_MIX2 S_MIX3 S_VCO0 S_VCO1 S_VCO2 S_VCO3
++ S_BB0 S_BB1 S_BB2 S_BB3 REP_EN HOLD I_LNA I_MIX I_VCO I_BB IREP
 
 * ----------------------------------------------------------------------------
 * Master diode
@@ -37,9 +37,24 @@ XGP1   VCP  VCP  G1   VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.
 XGP2   G1   VCP  G2   VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XGP3   G2   VCP  G3   VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XGP4   G3   VCP  VDD  VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* About 2 pF of MIM to VDD holds VCP against the charge that a sub-group's
-* cascode gives up when its switch closes. The top plate is on VCP.
-XDEC   VCP  VDD  sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
+* About 2 pF of MIM to VDD holds the outputs' cascode bias against the
+* charge that a sub-group's cascode gives up when its switch closes. The top
+* plate is on VCPO.
+XDEC   VCPO VDD  sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
+
+* ----------------------------------------------------------------------------
+* Hold switches
+* ----------------------------------------------------------------------------
+* HOLD opens both while the search runs, so the outputs keep their mirror
+* gates (VBPO) and cascode gates (VCPO) as the trial codes move VBP and VCP.
+* No current flows through them, and the charge that a switch gives up as it
+* opens moves an output by well under 0.1%.
+XIHP   HOLDB HOLD  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIHN   HOLDB HOLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHBN   VBP   HOLDB VBPO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHBP   VBP   HOLD  VBPO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHCN   VCP   HOLDB VCPO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHCP   VCP   HOLD  VCPO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Output sub-groups
@@ -48,22 +63,22 @@ XDEC   VCP  VDD  sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
 * k of an output conducts while S_<output>k is high, and a disabled output
 * conducts nothing. A 10/0.15 switch drops about 10 mV at 10 uA.
 * When a switch closes, its drain falls about 0.23 V and its cascode's source
-* rises, so the sub-group's 24 mirror gates give up channel charge to VBP and
+* rises, so the sub-group's 24 mirror gates give up channel charge to VBPO and
 * the cascode's gate charge lands on its cascode bias. Three measures keep
 * that from the other outputs:
 * - The switch gate SN is driven by a weak inverter and holds a 50 fF MIM, so
 *   it ramps in about 20 ns at tt, and the kick spreads over the ramp.
-* - The 4 by 4 um MIM (about 35 fF) from VBP to SP puts back the mirror's
+* - The 4 by 4 um MIM (about 35 fF) from VBPO to SP puts back the mirror's
 *   charge. SP is driven by a matched weak inverter from the complement of S,
 *   so it ramps with SN and its charge arrives with the kick. It is sized on
 *   the extracted array at the three corners, with every output stepped and
 *   all 16 sub-groups enabled at once.
 * - Each output's cascode gates sit on their own node, VCP_<output>, fed from
-*   VCP through 30 kOhm with 1 pF to VDD, so one output's cascode charge
+*   VCPO through 30 kOhm with 1 pF to VDD, so one output's cascode charge
 *   stays off the others' cascodes.
 
 * lna
-XFLNA   VCP   VCP_LNA VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFLNA   VCPO  VCP_LNA VSS sky130_fd_pr__res_high_po w=0.35 l=33
 XFCLNA  VCP_LNA VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 XILNA0P SNLNA0 S_LNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XILNA0N SNLNA0 S_LNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,7 +87,7 @@ XJLNA0P SBLNA0 S_LNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJLNA0N SBLNA0 S_LNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA0P SPLNA0 SBLNA0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA0N SPLNA0 SBLNA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKLNA0  VBP   SPLNA0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKLNA0  VBPO  SPLNA0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSLNA0  DLNA0  SNLNA0 NLNA0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLNA0  I_LNA  VCP_LNA NLNA0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XILNA1P SNLNA1 S_LNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -82,7 +97,7 @@ XJLNA1P SBLNA1 S_LNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJLNA1N SBLNA1 S_LNA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA1P SPLNA1 SBLNA1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA1N SPLNA1 SBLNA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKLNA1  VBP   SPLNA1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKLNA1  VBPO  SPLNA1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSLNA1  DLNA1  SNLNA1 NLNA1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLNA1  I_LNA  VCP_LNA NLNA1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XILNA2P SNLNA2 S_LNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -92,7 +107,7 @@ XJLNA2P SBLNA2 S_LNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJLNA2N SBLNA2 S_LNA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA2P SPLNA2 SBLNA2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA2N SPLNA2 SBLNA2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKLNA2  VBP   SPLNA2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKLNA2  VBPO  SPLNA2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSLNA2  DLNA2  SNLNA2 NLNA2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLNA2  I_LNA  VCP_LNA NLNA2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XILNA3P SNLNA3 S_LNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -102,12 +117,12 @@ XJLNA3P SBLNA3 S_LNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJLNA3N SBLNA3 S_LNA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA3P SPLNA3 SBLNA3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRLNA3N SPLNA3 SBLNA3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKLNA3  VBP   SPLNA3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKLNA3  VBPO  SPLNA3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSLNA3  DLNA3  SNLNA3 NLNA3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLNA3  I_LNA  VCP_LNA NLNA3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * mix
-XFMIX   VCP   VCP_MIX VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFMIX   VCPO  VCP_MIX VSS sky130_fd_pr__res_high_po w=0.35 l=33
 XFCMIX  VCP_MIX VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 XIMIX0P SNMIX0 S_MIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIMIX0N SNMIX0 S_MIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -116,7 +131,7 @@ XJMIX0P SBMIX0 S_MIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJMIX0N SBMIX0 S_MIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX0P SPMIX0 SBMIX0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX0N SPMIX0 SBMIX0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKMIX0  VBP   SPMIX0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKMIX0  VBPO  SPMIX0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSMIX0  DMIX0  SNMIX0 NMIX0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCMIX0  I_MIX  VCP_MIX NMIX0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIMIX1P SNMIX1 S_MIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -126,7 +141,7 @@ XJMIX1P SBMIX1 S_MIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJMIX1N SBMIX1 S_MIX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX1P SPMIX1 SBMIX1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX1N SPMIX1 SBMIX1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKMIX1  VBP   SPMIX1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKMIX1  VBPO  SPMIX1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSMIX1  DMIX1  SNMIX1 NMIX1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCMIX1  I_MIX  VCP_MIX NMIX1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIMIX2P SNMIX2 S_MIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -136,7 +151,7 @@ XJMIX2P SBMIX2 S_MIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJMIX2N SBMIX2 S_MIX2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX2P SPMIX2 SBMIX2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX2N SPMIX2 SBMIX2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKMIX2  VBP   SPMIX2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKMIX2  VBPO  SPMIX2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSMIX2  DMIX2  SNMIX2 NMIX2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCMIX2  I_MIX  VCP_MIX NMIX2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIMIX3P SNMIX3 S_MIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -146,12 +161,12 @@ XJMIX3P SBMIX3 S_MIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJMIX3N SBMIX3 S_MIX3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX3P SPMIX3 SBMIX3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRMIX3N SPMIX3 SBMIX3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKMIX3  VBP   SPMIX3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKMIX3  VBPO  SPMIX3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSMIX3  DMIX3  SNMIX3 NMIX3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCMIX3  I_MIX  VCP_MIX NMIX3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * vco
-XFVCO   VCP   VCP_VCO VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFVCO   VCPO  VCP_VCO VSS sky130_fd_pr__res_high_po w=0.35 l=33
 XFCVCO  VCP_VCO VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 XIVCO0P SNVCO0 S_VCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIVCO0N SNVCO0 S_VCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -160,7 +175,7 @@ XJVCO0P SBVCO0 S_VCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJVCO0N SBVCO0 S_VCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO0P SPVCO0 SBVCO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO0N SPVCO0 SBVCO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKVCO0  VBP   SPVCO0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKVCO0  VBPO  SPVCO0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSVCO0  DVCO0  SNVCO0 NVCO0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCVCO0  I_VCO  VCP_VCO NVCO0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIVCO1P SNVCO1 S_VCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -170,7 +185,7 @@ XJVCO1P SBVCO1 S_VCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJVCO1N SBVCO1 S_VCO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO1P SPVCO1 SBVCO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO1N SPVCO1 SBVCO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKVCO1  VBP   SPVCO1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKVCO1  VBPO  SPVCO1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSVCO1  DVCO1  SNVCO1 NVCO1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCVCO1  I_VCO  VCP_VCO NVCO1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIVCO2P SNVCO2 S_VCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -180,7 +195,7 @@ XJVCO2P SBVCO2 S_VCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJVCO2N SBVCO2 S_VCO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO2P SPVCO2 SBVCO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO2N SPVCO2 SBVCO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKVCO2  VBP   SPVCO2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKVCO2  VBPO  SPVCO2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSVCO2  DVCO2  SNVCO2 NVCO2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCVCO2  I_VCO  VCP_VCO NVCO2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIVCO3P SNVCO3 S_VCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -190,12 +205,12 @@ XJVCO3P SBVCO3 S_VCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 XJVCO3N SBVCO3 S_VCO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO3P SPVCO3 SBVCO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRVCO3N SPVCO3 SBVCO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKVCO3  VBP   SPVCO3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKVCO3  VBPO  SPVCO3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSVCO3  DVCO3  SNVCO3 NVCO3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCVCO3  I_VCO  VCP_VCO NVCO3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
 * bb
-XFBB    VCP   VCP_BB VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XFBB    VCPO  VCP_BB VSS sky130_fd_pr__res_high_po w=0.35 l=33
 XFCBB   VCP_BB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 XIBB0P  SNBB0 S_BB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIBB0N  SNBB0 S_BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -204,7 +219,7 @@ XJBB0P  SBBB0 S_BB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XJBB0N  SBBB0 S_BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB0P  SPBB0 SBBB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB0N  SPBB0 SBBB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKBB0   VBP   SPBB0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKBB0   VBPO  SPBB0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSBB0   DBB0  SNBB0 NBB0 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCBB0   I_BB  VCP_BB NBB0 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIBB1P  SNBB1 S_BB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -214,7 +229,7 @@ XJBB1P  SBBB1 S_BB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XJBB1N  SBBB1 S_BB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB1P  SPBB1 SBBB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB1N  SPBB1 SBBB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKBB1   VBP   SPBB1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKBB1   VBPO  SPBB1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSBB1   DBB1  SNBB1 NBB1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCBB1   I_BB  VCP_BB NBB1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIBB2P  SNBB2 S_BB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -224,7 +239,7 @@ XJBB2P  SBBB2 S_BB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XJBB2N  SBBB2 S_BB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB2P  SPBB2 SBBB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB2N  SPBB2 SBBB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKBB2   VBP   SPBB2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKBB2   VBPO  SPBB2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSBB2   DBB2  SNBB2 NBB2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCBB2   I_BB  VCP_BB NBB2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 XIBB3P  SNBB3 S_BB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -234,7 +249,7 @@ XJBB3P  SBBB3 S_BB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 XJBB3N  SBBB3 S_BB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB3P  SPBB3 SBBB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRBB3N  SPBB3 SBBB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKBB3   VBP   SPBB3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
+XKBB3   VBPO  SPBB3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XSBB3   DBB3  SNBB3 NBB3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCBB3   I_BB  VCP_BB NBB3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 
@@ -259,6 +274,7 @@ XOD    ODUMP ODUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 p
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 CW1  VCP   VSS 120f
+CW9  VCPO  VSS 60f
 CW2  OUT   VSS 40f
 CW3  I_LNA VSS 20f
 CW4  I_MIX VSS 20f
