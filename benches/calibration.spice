@@ -27,7 +27,15 @@ VCLKC  clkctl 0      0
 
 VRSTN  rstns  0 PULSE(0 {vdd} {tsupply + 100n} 1n 1n 1 2)
 RRSTN  rstns  rstn 1k
-VCAL   cals   0 PULSE(0 {vdd} {tcal} 1n 1n 1 2)
+
+* With recal set, CAL_EN falls 3 us after the longest search and rises again
+* 0.5 us later, so the part calibrates a second time with the same VREF.
+.param recal   = 0
+.param tfall   = {tcal + 100/fclk + 3u}
+.param trecal  = {tfall + 0.5u}
+.param calrest = {recal > 0 ? 0 : vdd}
+VCAL   cals   0 PWL(0 0 {tcal} 0 {tcal + 1n} {vdd} {tfall} {vdd} {tfall + 1n} {calrest}
++                   {trecal} {calrest} {trecal + 1n} {vdd})
 RCAL   cals   calen 1k
 VREFS  vrefs  0 {vref}
 RREF   vrefs  vref 1k
@@ -38,8 +46,9 @@ RREF   vrefs  vref 1k
 VTW    tw     0 {8/fclk}
 VTC    tclk   0 {1/fclk}
 VTE    tcal   0 {tcal}
-VTS    tstop  0 {ratio_steps > 0 ? tstep + 7.5u : tstep}
+VTS    tstop  0 {ratio_steps > 0 ? tstep + 7.5u : (recal > 0 ? trecal + 100/fclk + 2.5u : tstep)}
 VRS    rsteps 0 {ratio_steps}
+VRC    rrecal 0 {recal}
 VTR    tstep  0 {tstep}
 
 * Largest timestep, reached only while the circuit settles between clock
@@ -81,7 +90,7 @@ XLBB  nbb  0 bench_load
 .save v(vdd) v(clk) v(calen) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 +     i(vdd) i(vlna) i(vmix) i(vvco) i(vbb) v(tw) v(tclk) v(vrefs) v(tcal) v(tstop)
 +     v(xtop.xa.vcap) v(vref) v(xtop.strobe) v(xtop.cap_rst) v(xtop.rep_en)
-+     v(rsteps) v(tstep) v(en) v(r0) v(r1) v(tmax)
++     v(rsteps) v(tstep) v(en) v(r0) v(r1) v(tmax) v(rrecal) v(xtop.hold)
 
 .control
 * ngspice cuts trtol to 1 in any deck that holds XSPICE devices. Here those
@@ -220,5 +229,61 @@ if v(rsteps)[0] > 0.5
   let off_ua = abs(off_signed_ua)
   let iout_off_na = iout_off * 1e9
   print idd_ratio_ua off_ua off_signed_ua iout_off_na
+end
+
+* Recalibration
+* The value before the second CAL_EN, 3.7 us after the first DONE, is each
+* output's final value. done_settling compares each output 1 us after the
+* first DONE with it, and cal_hold every point from the second CAL_EN to
+* its DONE.
+if v(rrecal)[0] > 0.5
+  meas tran t_enable2 when v(calen)=$&half_vdd rise=2
+  meas tran t_done2   when v(done)=$&half_vdd rise=2
+  let t_from = t_enable2 - 0.4u
+  let t_to = t_enable2 - 0.05u
+  let t_settled = t_done + 1u
+  let done_settling_pct = 0
+  let cal_hold_pct = 0
+  foreach out lna mix vco bb
+    meas tran before_$out avg i(v$out) from=$&t_from to=$&t_to
+    meas tran settled_$out find i(v$out) at=$&t_settled
+    meas tran high_$out max i(v$out) from=$&t_enable2 to=$&t_done2
+    meas tran low_$out  min i(v$out) from=$&t_enable2 to=$&t_done2
+    let settling = 100 * abs(settled_$out - before_$out) / before_$out
+    let hold_high = 100 * abs(high_$out - before_$out) / before_$out
+    let hold_low = 100 * abs(low_$out - before_$out) / before_$out
+    print settling hold_high hold_low
+    if settling > done_settling_pct
+      let done_settling_pct = settling
+    end
+    if hold_high > cal_hold_pct
+      let cal_hold_pct = hold_high
+    end
+    if hold_low > cal_hold_pct
+      let cal_hold_pct = hold_low
+    end
+  end
+
+  let recal_cycles = (t_done2 - t_enable2) / t_clock
+  let t_from = t_done2 + 1u
+  let t_to = t_done2 + 1.5u
+  let recal_code = 0
+  let weight = 1
+  foreach bit t0 t1 t2 t3 t4 t5 t6 t7
+    meas tran level2_$bit find v($bit) at=$&t_to
+    if level2_$bit > half_vdd
+      let recal_code = recal_code + weight
+    end
+    let weight = 2 * weight
+  end
+  let recal_error_pct = 0
+  foreach out lna mix vco bb
+    meas tran after_$out avg i(v$out) from=$&t_from to=$&t_to
+    let error = 100 * abs(after_$out - i_target) / i_target
+    if error > recal_error_pct
+      let recal_error_pct = error
+    end
+  end
+  print done_settling_pct cal_hold_pct recal_cycles recal_code recal_error_pct
 end
 .endc

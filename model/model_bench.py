@@ -39,11 +39,13 @@ NOISE_FREQUENCY = 1e8
 # Every trial of the search follows one of two steps: after a bit judged too
 # high the code steps down (bit k+1 off, bit k on), after a bit kept it steps
 # up (bit k on). The master's settling is read from the bit-4 trial after
-# each, with that trial's reset, as the two trials that the steered element's
-# drain charge and the master's time constant move most near the codes that
-# the corners select.
+# each, as the two trials that the steered element's drain charge and the
+# master's time constant move most near the codes that the corners select.
+# With the outputs held, the master settles within the trial's own reset, so
+# the trial is read with a one-cycle reset to leave a share that can be
+# measured, and the model applies each trial's own reset to it.
 SETTLE_BIT = 4
-SETTLE_RESET_CYCLES = model.reset_cycles(SETTLE_BIT)
+SETTLE_RESET_CYCLES = 1
 BIT7_RESET_CYCLES = model.reset_cycles(7)
 
 # The bias reference's error scales every DAC current alike. Its sigma is

@@ -334,10 +334,49 @@ def collect_trim(runs, reuse):
 
 
 # ============================================================================
+# Outputs through a recalibration
+# ============================================================================
+
+HOLD_ROWS    = 600
+HOLD_OUTPUTS = ["lna", "mix", "vco", "bb"]
+HOLD_VECTORS = ["v(calen)", "v(done)", "v(xtop.hold)"] + [f"i(v{out})" for out in HOLD_OUTPUTS] \
+               + [f"v(t{bit})" for bit in range(8)]
+
+
+def collect_hold(runs, reuse):
+    out = runs / "hold_tt"
+    stamp = signoff_sim("hold", ["tt"], 0, out, reuse)
+    folder = run_folder(out, "hold", "tt")
+    scratch = runs / "wave" / "hold_tt"
+    log, wave = waveform(folder, scratch, r"tran\s", [f"wrdata hold.txt {' '.join(HOLD_VECTORS)}"],
+                         "cal_hold_pct", 1e-4, "hold.txt")
+    time = wave["time"]
+    vdd = deck_vdd(folder)
+    grid = np.linspace(time[0], time[-1], HOLD_ROWS)
+
+    def level(name):
+        return (np.interp(grid, time, wave[name]) > vdd / 2).astype(int)
+
+    trial = sum(level(f"v(t{bit})") << bit for bit in range(8))
+    currents = [np.interp(grid, time, wave[f"i(v{out})"]) * 1e6 for out in HOLD_OUTPUTS]
+    rows = zip(grid * 1e6, *currents, trial, level("v(xtop.hold)"), level("v(done)"), level("v(calen)"))
+    comments = ["calibration after reset, then a recalibration with the same VREF, at tt (1.8 V, 27 C, "
+                "VREF = 0.8 V), benches/hold.sp", *stamp, netlist_note(folder), rerun_comment(scratch),
+                f"printed by the run: cal_hold_pct = {printed(log, 'cal_hold_pct')[0]:.5f}, "
+                f"done_settling_pct = {printed(log, 'done_settling_pct')[0]:.5f}, "
+                f"code = {printed(log, 'code')[0]:.0f}, recal_code = {printed(log, 'recal_code')[0]:.0f}",
+                "sampled on a uniform grid, levels thresholded at VDD/2"]
+    write_csv("hold_transient.csv", comments,
+              ["time_us"] + [f"i_{out}_ua" for out in HOLD_OUTPUTS] + ["code", "hold", "done", "cal_en"],
+              list(rows), ["{:.4f}"] + ["{:.5f}"] * 4 + ["{:d}"] * 4)
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
-STAGES = {"cal": collect_cal, "dac": collect_dac, "comply": collect_comply, "trim": collect_trim}
+STAGES = {"cal": collect_cal, "dac": collect_dac, "comply": collect_comply, "trim": collect_trim,
+          "hold": collect_hold}
 
 
 def main():

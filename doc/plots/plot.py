@@ -195,6 +195,43 @@ def plot_trim(data, out):
 
 
 # ============================================================================
+# Outputs through a recalibration
+# ============================================================================
+
+def plot_hold(data, out):
+    comments, rows = read_csv(data / "hold_transient.csv")
+    time = column(rows, "time_us")
+    hold = column(rows, "hold")
+    edges = [t for t, before, after in zip(time[1:], hold, hold[1:]) if before != after]
+    if len(edges) != 4:
+        raise ValueError(f"expected two hold intervals in hold_transient.csv, found {len(edges) / 2}")
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(WIDTH, 4.2), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    for name, label in (("lna", "I_LNA"), ("mix", "I_MIX"), ("vco", "I_VCO"), ("bb", "I_BB")):
+        upper.plot(time, column(rows, f"i_{name}_ua"), label=label, linewidth=1)
+    upper.set_ylabel("Output current (uA)")
+    upper.legend(loc="lower right", ncol=4)
+
+    lower.step(time, column(rows, "code"), where="post", color="tab:purple")
+    lower.set_ylabel("Trim code")
+    lower.set_xlabel("Time (us)")
+    lower.set_ylim(0, 255)
+    lower.set_yticks([0, 64, 128, 192, 255])
+
+    for axis in (upper, lower):
+        for start, end in zip(edges[::2], edges[1::2]):
+            axis.axvspan(start, end, color="grey", alpha=0.15, linewidth=0)
+    upper.text(edges[0], 1.02, " held, first calibration", transform=upper.get_xaxis_transform(), fontsize=8)
+    upper.text(edges[2], 1.02, " held, recalibration", transform=upper.get_xaxis_transform(), fontsize=8)
+    hold_pct = printed(comments, "printed by the run", "cal_hold_pct")
+    upper.set_title(f"Recalibration at tt, 1.8 V, 27 C, VREF = 0.8 V (largest output change {hold_pct:.2f}%)",
+                    fontsize=9, pad=14)
+    figure.tight_layout()
+    save(figure, out / "pharb_hold_transient.png")
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -203,7 +240,7 @@ def main():
     parser.add_argument("--data", type=Path, default=ROOT / "doc/data")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
-    for plot in (plot_cal, plot_dac, plot_comply, plot_trim):
+    for plot in (plot_cal, plot_dac, plot_comply, plot_trim, plot_hold):
         plot(args.data.resolve(), args.out.resolve())
 
 

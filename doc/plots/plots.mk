@@ -3,7 +3,8 @@
 # ============================================================================
 
 PLOT_RUNS ?= build/plots
-PLOT_DATA := doc/data/cal_transient.csv doc/data/dac.csv doc/data/comply.csv doc/data/trim_error.csv
+PLOT_DATA := doc/data/cal_transient.csv doc/data/dac.csv doc/data/comply.csv doc/data/trim_error.csv \
+             doc/data/hold_transient.csv
 
 .PHONY: plot-data plots
 

@@ -26,14 +26,14 @@ VRST   rst    0 0
 * Blocks, with probes on the DAC node and the replica
 * ----------------------------------------------------------------------------
 XBIAS  vdd 0 vbn pharb_bias
-XCORE  vdd 0 vbn vbp out d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2 dlna3
-+      dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc
-+      pharb_core
+XCORE  vdd 0 vbn vbp vbpo out d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2
++      dlna3 dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3
++      drep dc pharb_core
 XSW    vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 dh b0 b1 b2 b3 b4 b5 b6 b7 half out dump
 +      pharb_dac_switch
-XOUT   vdd 0 vbp dm dlna0 dlna1 dlna2 dlna3 dmix0 dmix1 dmix2 dmix3 dvco0 dvco1
-+      dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc master en en 0 0 en en 0 0 en en 0 0
-+      en en 0 0 repen ilna imix ivco ibb irep pharb_outputs
+XOUT   vdd 0 vbp vbpo dm dlna0 dlna1 dlna2 dlna3 dmix0 dmix1 dmix2 dmix3 dvco0
++      dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc master en en 0 0 en en 0 0 en
++      en 0 0 en en 0 0 repen 0 ilna imix ivco ibb irep pharb_outputs
 VDAC   master out 0
 VREP   irep   repin 0
 XREP   0 repin vcap vref rst pharb_replica

@@ -21,6 +21,8 @@ VCODE  code   0 PWL(0 ${code_prev} 0.1n ${code_prev} 0.2n ${code})
 VHALF  halfin 0 0
 XCODE  vdd 0 code halfin b0 b1 b2 b3 b4 b5 b6 b7 half bench_code
 VEN    en     0 {vdd}
+* The outputs are held from just before the code step, as in the search
+VHOLD  hold   0 PWL(0 0 0.02n 0 0.05n {vdd})
 
 * ----------------------------------------------------------------------------
 * Trial sequence
@@ -45,14 +47,14 @@ VTC    tc     0 {tclk}
 * Blocks, with a probe on the replica
 * ----------------------------------------------------------------------------
 XBIAS  vdd 0 vbn pharb_bias
-XCORE  vdd 0 vbn vbp out d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2 dlna3
-+      dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc
-+      pharb_core
+XCORE  vdd 0 vbn vbp vbpo out d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2
++      dlna3 dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3
++      drep dc pharb_core
 XSW    vdd 0 d0 d1 d2 d3 d4 d5 d6 d7 dh b0 b1 b2 b3 b4 b5 b6 b7 half out dump
 +      pharb_dac_switch
-XOUT   vdd 0 vbp dm dlna0 dlna1 dlna2 dlna3 dmix0 dmix1 dmix2 dmix3 dvco0 dvco1
-+      dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc out en en 0 0 en en 0 0 en en 0 0
-+      en en 0 0 repen ilna imix ivco ibb irep pharb_outputs
+XOUT   vdd 0 vbp vbpo dm dlna0 dlna1 dlna2 dlna3 dmix0 dmix1 dmix2 dmix3 dvco0
++      dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc out en en 0 0 en en 0 0 en
++      en 0 0 en en 0 0 repen hold ilna imix ivco ibb irep pharb_outputs
 VREP   irep   repin 0
 XREP   0 repin vcap vref rst pharb_replica
 XCMP   vdd 0 vcap vref strobe cmp pharb_comparator
@@ -67,6 +69,7 @@ XLBB   ibb  0 bench_load
 * ----------------------------------------------------------------------------
 CW1  vbn  0 100f
 CW2  vbp  0 150f
+CW6  vbpo 0 150f
 CW3  out  0 100f
 CW4  vcap 0 20f
 CW5  vref 0 20f
