@@ -52,16 +52,18 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         analog = values(run(folder, "cal", adapted("cal.sp")), ["idd_ua", "code"])
-        names = ["gated_ua", "search_ua", "gated_b7", "gated_b6", "search_b7", "search_b6"]
+        names = ["gated_ua", "search_ua", "gated_b7", "gated_b6", "gated_hold", "search_b7", "search_b6",
+                 "search_hold"]
         logic = values(run(folder, "logic", logic_deck()), names)
     except BenchError as error:
         sys.exit(f"logic_supply: {error}")
 
     # The logic must hold the reset code while gated and start the search
-    levels = [logic[name] > vdd / 2 for name in ("gated_b7", "gated_b6", "search_b7", "search_b6")]
-    if levels != [False, True, True, False]:
+    levels = [logic[name] > vdd / 2 for name in names[2:]]
+    if levels != [False, True, False, True, False, True]:
         sys.exit(f"logic_supply: the logic did not hold code 67 and then start the search "
-                 f"(bits 7 and 6: {levels[:2]} gated, {levels[2:]} searching); see {folder / 'logic.log'}")
+                 f"(bits 7 and 6 and HOLD: {levels[:3]} gated, {levels[3:]} searching); "
+                 f"see {folder / 'logic.log'}")
 
     print(f"code = {analog['code']:.0f}")
     print(f"analog_ua = {analog['idd_ua']:.4f}")

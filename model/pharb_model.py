@@ -16,10 +16,13 @@ The search keeps the largest code whose trial is not too high and then adds
 the half element, so output i delivers r_i * (I_dac(k) + I_h). The design
 values are I_0 = 68 I_u, a weight of 2^b I_u for bit b and I_h = I_u / 2.
 
-The master does not settle at once. The code steps as a trial's reset
-begins, and the master's current I_m relaxes towards I_dac(k) with time
-constant tau (tau_down towards a lower current, tau_up towards a higher), so
-a trial reset for t_r and charged for t_c carries on average
+A search starts with one cycle in which the outputs' hold switches open and
+the code stays as it was, so the master enters the first trial from the
+reset code with the half element on. The master does not settle at once.
+The code steps as a trial's reset begins, and the master's current I_m
+relaxes towards I_dac(k) with time constant tau (tau_down towards a lower
+current, tau_up towards a higher), so a trial reset for t_r and charged for
+t_c carries on average
 
     I_dac(k) + (I_m - I_dac(k)) * (tau / t_c) * exp(-t_r / tau) * (1 - exp(-t_c / tau))
 
@@ -54,7 +57,9 @@ HALF_UNITS = 4
 # Comparator pair (spice/pharb_comparator.spice)
 PAIR_AREA = 32e-6 * 1e-6
 
-# Charge and compare cycles of every trial
+# Cycles of the search
+SYNC_EDGES = 2       # CAL_EN's first sampling edge to the start edge
+PRE_CYCLES = 1       # code held while the hold switches open
 CHARGE_CYCLES = 8
 COMPARE_CYCLES = 1
 
@@ -149,6 +154,16 @@ RESET_CODE, RESET_CYCLES = read_schedule()
 def reset_cycles(bit):
     """Reset cycles of the trial of bit."""
     return RESET_CYCLES[BITS - 1 - bit]
+
+
+def trial_cycles(bit):
+    return reset_cycles(bit) + CHARGE_CYCLES + COMPARE_CYCLES
+
+
+def done_edge():
+    """Clock edge that raises DONE, counted from CAL_EN's first sampling
+    edge as edge 0."""
+    return SYNC_EDGES + PRE_CYCLES + sum(trial_cycles(bit) for bit in range(BITS))
 
 
 # ----------------------------------------------------------------------------
@@ -344,6 +359,14 @@ def ideal_code(target_units):
     return int(np.clip(np.floor(target_units) - BASE, 0, TOP))
 
 
+def schedule_line():
+    """The schedule that the logic testbench must hold, as the first line
+    of the vector file."""
+    cycles = " ".join(str(count) for count in RESET_CYCLES)
+    return (f"# reset_code {RESET_CODE} pre_cycles {PRE_CYCLES} reset_cycles {cycles} "
+            f"done_edge {done_edge()}")
+
+
 def logic_vectors():
     """Targets either side of every trial current, and beyond both ends,
     with the code that the search must end on."""
@@ -378,8 +401,8 @@ def main():
 
     if args.command == "vectors":
         lines = [f"{target:.3f} {code}" for target, code in logic_vectors()]
-        Path(args.out).write_text("\n".join(lines) + "\n")
-        print(f"{len(lines)} vectors written to {args.out}")
+        Path(args.out).write_text("\n".join([schedule_line(), *lines]) + "\n")
+        print(f"{len(lines)} vectors written to {args.out}, DONE at edge {done_edge()}")
 
 
 if __name__ == "__main__":

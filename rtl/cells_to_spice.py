@@ -25,13 +25,13 @@ INPUTS = {"clk": "CLK", "rst_n": "RST_N", "cal_en": "CAL_EN", "cmp": "CMP",
           **{f"ratio[{2 * index + bit}]": f"RATIO_{name}{bit}"
              for index, name in enumerate(OUTPUTS) for bit in range(2)}}
 BUFFERED = {**{f"code[{bit}]": f"B{bit}" for bit in range(8)},
-            **{name: name.upper() for name in ("half", "cap_rst", "rep_en", "strobe", "done")},
+            **{name: name.upper() for name in ("half", "cap_rst", "rep_en", "strobe", "done", "hold")},
             **{f"sub[{4 * index + group}]": f"S_{name}{group}"
                for index, name in enumerate(OUTPUTS) for group in range(4)}}
 
 PORTS = (["VDD", "VSS", "CLK", "RST_N", "CAL_EN", "CMP"] + [f"EN_{name}" for name in OUTPUTS]
          + [f"RATIO_{name}{bit}" for name in OUTPUTS for bit in range(2)]
-         + [f"B{bit}" for bit in range(8)] + ["HALF", "CAP_RST", "REP_EN", "STROBE", "DONE"]
+         + [f"B{bit}" for bit in range(8)] + ["HALF", "CAP_RST", "REP_EN", "STROBE", "DONE", "HOLD"]
          + [f"S_{name}{group}" for name in OUTPUTS for group in range(4)])
 
 BUFFER = "sky130_fd_sc_hd__buf_2"

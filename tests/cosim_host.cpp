@@ -32,6 +32,7 @@ constexpr unsigned cap_rst = 9;
 constexpr unsigned rep_en  = 10;
 constexpr unsigned sub_lna = 13;
 constexpr unsigned sub_mix = 17;
+constexpr unsigned hold    = 29;
 
 constexpr double step_time = 0.5e-9;
 
@@ -260,6 +261,32 @@ void print_case(const char *name, bool pass, const Host &host) {
   std::printf("%s = %s (%s)\n", name, pass ? "pass" : "fail", host.outputs().c_str());
 }
 
+void rejected_rise(void (*setup)(co_info *), const char *name, unsigned bit, int rise) {
+  Host host(setup);
+  const double edge = run_edges(host, rise);
+  host.timestep(edge, edge_inputs(rise, edge));
+  const bool sent = host.posted(bit) == 1;
+  host.reject();
+  const double retry = host.last_time() + 0.5 * (edge - host.last_time());
+  host.timestep(retry, edge_inputs(rise, retry));
+  host.accept();
+  host.quiet(retry + step_time);
+  print_case(name, rise >= 0 && sent && host.agrees() && host.analog(bit) == 1, host);
+}
+
+void withdrawn_rise(void (*setup)(co_info *), const char *name, unsigned bit, int rise) {
+  Host host(setup);
+  const double edge = run_edges(host, rise);
+  host.timestep(edge, edge_inputs(rise, edge));
+  host.reject();
+  const double retry = host.last_time() + 0.5 * (edge - host.last_time());
+  host.timestep(retry, {{retry, rst_n, 0}});
+  const bool never_posted = host.posted(bit) != 1;
+  host.accept();
+  host.quiet(retry + step_time);
+  print_case(name, rise >= 0 && never_posted && host.agrees() && host.analog(bit) == 0, host);
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -288,21 +315,12 @@ int main(int argc, char **argv) {
 
   const int rise = find_edge(setup, rep_en, 1);
   const int fall = find_edge(setup, cap_rst, 0);
+  const int hold_rise = find_edge(setup, hold, 1);
 
   // A rise sent from a rejected timestep: the retry passes the clock edge
-  // again, and the change is sent once more
-  {
-    Host host(setup);
-    const double edge = run_edges(host, rise);
-    host.timestep(edge, edge_inputs(rise, edge));
-    const bool sent = host.posted(rep_en) == 1;
-    host.reject();
-    const double retry = host.last_time() + 0.5 * (edge - host.last_time());
-    host.timestep(retry, edge_inputs(rise, retry));
-    host.accept();
-    host.quiet(retry + step_time);
-    print_case("rejected_rise", rise >= 0 && sent && host.agrees() && host.analog(rep_en) == 1, host);
-  }
+  // again, and the change is sent once more. HOLD is the top bit.
+  rejected_rise(setup, "rejected_rise", rep_en, rise);
+  rejected_rise(setup, "rejected_hold_rise", hold, hold_rise);
 
   // The same for a fall, with no input in the retried timestep
   {
@@ -317,19 +335,8 @@ int main(int argc, char **argv) {
 
   // A rise sent from a rejected timestep and withdrawn by a reset before
   // the retry: the analog side never holds it
-  {
-    Host host(setup);
-    const double edge = run_edges(host, rise);
-    host.timestep(edge, edge_inputs(rise, edge));
-    host.reject();
-    const double retry = host.last_time() + 0.5 * (edge - host.last_time());
-    host.timestep(retry, {{retry, rst_n, 0}});
-    const bool never_posted = host.posted(rep_en) != 1;
-    host.accept();
-    host.quiet(retry + step_time);
-    print_case("withdrawn_rise", rise >= 0 && never_posted && host.agrees() && host.analog(rep_en) == 0,
-               host);
-  }
+  withdrawn_rise(setup, "withdrawn_rise", rep_en, rise);
+  withdrawn_rise(setup, "withdrawn_hold_rise", hold, hold_rise);
 
   // Two input changes in one timestep that both move outputs: the LNA's
   // and then the mixer's enable, while the search is idle

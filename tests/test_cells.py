@@ -35,8 +35,9 @@ def test_a_cell_without_a_transistor_is_left_out_and_counted():
 def test_every_output_is_driven_through_a_kit_buffer():
     lines = [line.split() for line in cells.buffers()]
     assert ["xb7", "b7_a", "VSS", "VSS", "VDD", "VDD", "B7", cells.BUFFER] in lines
+    assert ["xhold", "hold_a", "VSS", "VSS", "VDD", "VDD", "HOLD", cells.BUFFER] in lines
     assert ["xs_bb3", "s_bb3_a", "VSS", "VSS", "VDD", "VDD", "S_BB3", cells.BUFFER] in lines
-    assert len(lines) == 29
+    assert len(lines) == 30
 
 
 def test_a_cell_missing_from_the_library_is_an_error():

@@ -13,7 +13,8 @@ from conftest import ROOT
 
 LIBRARY = ROOT / "build" / "rtl" / "pharb_trim_cosim.so"
 HOST = ROOT / "tests" / "cosim_host.cpp"
-CASES = ["first_timestep", "rejected_rise", "rejected_fall", "withdrawn_rise", "two_inputs_one_timestep"]
+CASES = ["first_timestep", "rejected_rise", "rejected_hold_rise", "rejected_fall", "withdrawn_rise",
+         "withdrawn_hold_rise", "two_inputs_one_timestep"]
 
 
 def ngspice_headers():

@@ -39,7 +39,7 @@ def test_the_clock_gate_shares_the_inverted_clock():
 
 def test_port_order_of_the_logic_subcircuit():
     inputs = ["clk", "rst_n", "cal_en", "cmp", "en0", "en1", "en2", "en3"] + [f"ratio{bit}" for bit in range(8)]
-    outputs = [f"code{bit}" for bit in range(7, -1, -1)] + ["half", "cap_rst", "rep_en", "strobe", "done"]
+    outputs = [f"code{bit}" for bit in range(7, -1, -1)] + ["half", "cap_rst", "rep_en", "strobe", "done", "hold"]
     assert gates.PORTS == inputs + outputs + [f"sub{bit}" for bit in range(16)]
 
 

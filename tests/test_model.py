@@ -105,6 +105,23 @@ def test_a_slow_master_reads_high_after_a_step_down():
     assert int(model.calibrate(near_code_16(tau_up=100e-9))[0]) == 16
 
 
+def test_the_first_trial_steps_from_the_reset_code(monkeypatch):
+    # The pre-cycle keeps the reset code and the half element, so the bit-7
+    # trial's step starts from there after the trial's own reset cycles
+    currents = []
+    voltage = model.trial_voltage
+    monkeypatch.setattr(model, "trial_voltage",
+                        lambda corner, current: currents.append(float(current)) or voltage(corner, current))
+    corner = ideal(tau_up=100e-9)
+    model.calibrate(corner)
+    t_clock = corner.t_nominal / model.CHARGE_CYCLES
+    start = model.dac_current(corner, model.RESET_CODE, half=True)
+    trial = model.dac_current(corner, 128)
+    share = model.unsettled_share(100e-9, model.reset_cycles(7) * t_clock, corner.t_nominal)
+    assert len(currents) == model.BITS
+    assert currents[0] == pytest.approx(trial + (start - trial) * share, rel=1e-12)
+
+
 def test_the_fit_recovers_the_time_constant():
     share = float(model.unsettled_share(120e-9, 50e-9, 400e-9))
     assert bench.fit_tau(share, 50e-9, 400e-9) == pytest.approx(120e-9, rel=1e-6)

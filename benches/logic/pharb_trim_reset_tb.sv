@@ -8,7 +8,7 @@ module pharb_trim_reset_tb;
 
   localparam real HALF_PERIOD = 25.0;
 
-  localparam int  OUTPUT_BITS = 29;
+  localparam int  OUTPUT_BITS = 30;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -22,6 +22,7 @@ module pharb_trim_reset_tb;
   wire         rep_en;
   wire         strobe;
   wire         done;
+  wire         hold;
   wire  [15:0] sub;
 
   logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -41,6 +42,7 @@ module pharb_trim_reset_tb;
     .rep_en  (rep_en),
     .strobe  (strobe),
     .done    (done),
+    .hold    (hold),
     .sub     (sub)
   );
 
@@ -50,7 +52,7 @@ module pharb_trim_reset_tb;
   task automatic sample;
     logic [OUTPUT_BITS-1:0] outputs;
     begin
-      outputs = {code, half, cap_rst, rep_en, strobe, done, sub};
+      outputs = {code, half, cap_rst, rep_en, strobe, done, hold, sub};
       for (bit_index = 0; bit_index < OUTPUT_BITS; bit_index = bit_index + 1)
         if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
           unknown[bit_index] = 1'b1;
@@ -93,7 +95,7 @@ module pharb_trim_reset_tb;
     for (bit_index = 0; bit_index < OUTPUT_BITS; bit_index = bit_index + 1)
       count = count + unknown[bit_index];
     if (count != 0)
-      $display("unknown bits (code[7:0], half, cap_rst, rep_en, strobe, done, sub[15:0]): %b",
+      $display("unknown bits (code[7:0], half, cap_rst, rep_en, strobe, done, hold, sub[15:0]): %b",
                unknown);
     $display("unknown_outputs = %0d", count);
     $finish(0);

@@ -23,43 +23,53 @@ namespace {
 constexpr int BASE          = 68;
 constexpr int BITS          = 8;
 constexpr int RESET_CODE    = 67;
+constexpr int FIRST_TRIAL   = 128;
 constexpr int SYNC_EDGES    = 2;
+constexpr int PRE_CYCLES    = 1;
 constexpr int CHARGE_CYCLES = 8;
 constexpr int TAIL_CYCLES   = 4;
 
 // Reset cycles of each trial, bit 0 first
-constexpr int RESET_CYCLES[BITS] = {1, 1, 1, 1, 2, 3, 4, 4};
+constexpr int RESET_CYCLES[BITS] = {2, 2, 2, 2, 2, 3, 4, 4};
 
 // Edge 0 is the first rising edge that samples CAL_EN high. The synchroniser
-// raises start after edge 1 and the sequencer takes it at edge 2, and each
-// trial then lasts its reset cycles, eight charge cycles and one compare
-// cycle: 2 + (4 + 4 + 3 + 2 + 1 + 1 + 1 + 1) + 8 * (8 + 1) = 91.
-constexpr int DONE_EDGE = 91;
+// raises start after edge 1 and the sequencer takes it at edge 2, which
+// raises HOLD and keeps the code for one cycle. Each trial then lasts its
+// reset cycles, eight charge cycles and one compare cycle:
+// 2 + 1 + (4 + 4 + 3 + 2 + 2 + 2 + 2 + 2) + 8 * (8 + 1) = 96.
+constexpr int DONE_EDGE = 96;
 
 constexpr int trial_cycles(int bit) { return RESET_CYCLES[bit] + CHARGE_CYCLES + 1; }
 
 constexpr int search_cycles() {
-    int total = 0;
+    int total = PRE_CYCLES;
     for (int bit = 0; bit < BITS; ++bit) total += trial_cycles(bit);
     return total;
 }
 
 static_assert(SYNC_EDGES + search_cycles() == DONE_EDGE, "done edge does not follow the schedule");
 
+// Slots that are not trials
+constexpr int BEFORE = -1;
+constexpr int AFTER  = -2;
+constexpr int PRE    = -3;
+
 struct Slot {
-    int bit;     // -1 before the search, -2 after it
+    int bit;
     int phase;
 };
 
 // Trial and phase in the cycle after a given edge
 Slot slot_after(int edge) {
-    if (edge < SYNC_EDGES) return {-1, 0};
+    if (edge < SYNC_EDGES) return {BEFORE, 0};
     int cycle = edge - SYNC_EDGES;
+    if (cycle < PRE_CYCLES) return {PRE, cycle};
+    cycle -= PRE_CYCLES;
     for (int bit = BITS - 1; bit >= 0; --bit) {
         if (cycle < trial_cycles(bit)) return {bit, cycle};
         cycle -= trial_cycles(bit);
     }
-    return {-2, 0};
+    return {AFTER, 0};
 }
 
 bool is_compare(const Slot& slot) {
@@ -149,6 +159,8 @@ struct Calibration {
     int edge = -1;
     int done_rises = 0;
     int done_edge = -1;
+    int hold_falls = 0;
+    int hold_edge = -1;
     bool last_done = false;
     std::vector<int> trial_codes;
 
@@ -179,6 +191,7 @@ class Bench {
 
     // Clock, with inputs changed after the falling edge
     void cycle() {
+        before_ = {dut_->code, dut_->half, dut_->hold};
         dut_->clk = 1;
         dut_->eval();
         after_rise();
@@ -203,6 +216,7 @@ class Bench {
         dut_->eval();
         if (!level) searching_ = false;
         quiet_edges_ = 0;
+        check_hold("at a reset edge");
         check_sub("at a reset edge");
     }
 
@@ -233,6 +247,9 @@ class Bench {
                      format("done rose at edge %ld, expected %ld", active_->done_edge, DONE_EDGE));
         check.expect("final code", dut_->code == active_->expected,
                      format("code %ld, expected %ld", dut_->code, active_->expected));
+        check.expect("hold falls with done", active_->hold_falls == 1 && active_->hold_edge == active_->done_edge,
+                     format("hold fell %ld times, last at edge %ld, done at edge %ld", active_->hold_falls,
+                            active_->hold_edge, active_->done_edge));
         abandon();
         set_cal_en(false);
         cycles(SYNC_EDGES + 1);
@@ -255,9 +272,10 @@ class Bench {
     void expect_reset_values(Checker& checker, const char* when) {
         std::string detail = std::string(when) +
             format(": code %ld half %ld cap_rst %ld", dut_->code, dut_->half, dut_->cap_rst) +
-            format(" rep_en %ld strobe %ld done %ld", dut_->rep_en, dut_->strobe, dut_->done);
+            format(" rep_en %ld strobe %ld done %ld", dut_->rep_en, dut_->strobe, dut_->done) +
+            format(" hold %ld", dut_->hold);
         bool reset = dut_->code == RESET_CODE && dut_->half && dut_->cap_rst && !dut_->rep_en &&
-                     !dut_->strobe && !dut_->done;
+                     !dut_->strobe && !dut_->done && !dut_->hold;
         checker.expect("reset values", reset, detail);
     }
 
@@ -279,6 +297,7 @@ class Bench {
             }
         }
         check_switches();
+        check_hold("after a rising edge");
         check_sub("after a rising edge");
 
         bool gclk = dut_->rootp->pharb_trim__DOT__gclk;
@@ -304,12 +323,33 @@ class Bench {
         }
         cal.last_done = dut_->done;
 
+        if (before_.hold && !dut_->hold) {
+            ++cal.hold_falls;
+            cal.hold_edge = edge;
+        }
+
+        // The start edge raises HOLD and keeps the code, and the first
+        // trial's code follows one edge later
+        if (edge == SYNC_EDGES) {
+            check.expect("hold at the start", dut_->hold && dut_->code == before_.code && dut_->half == before_.half,
+                         format("hold %ld code %ld -> %ld", dut_->hold, before_.code, dut_->code) +
+                         format(" half %ld -> %ld", before_.half, dut_->half));
+        } else if (edge == SYNC_EDGES + PRE_CYCLES) {
+            check.expect("first trial under hold", before_.hold && dut_->hold && dut_->code == FIRST_TRIAL && !dut_->half,
+                         format("hold %ld -> %ld code %ld", before_.hold, dut_->hold, dut_->code) +
+                         format(" half %ld", dut_->half));
+        }
+
         if (edge - 1 >= SYNC_EDGES) {
             check.expect("strobe window", dut_->strobe == is_compare(before),
                          format("strobe %ld in the first half after edge %ld", dut_->strobe, edge));
         }
 
-        if (slot.bit >= 0) {
+        if (slot.bit == PRE) {
+            check.expect("done in trials", !dut_->done, format("done high after edge %ld", edge));
+            check.expect("switch schedule", dut_->cap_rst && !dut_->rep_en,
+                         format("pre-cycle: cap_rst %ld rep_en %ld, edge %ld", dut_->cap_rst, dut_->rep_en, edge));
+        } else if (slot.bit >= 0) {
             int reset_cycles = RESET_CYCLES[slot.bit];
             bool cap_rst     = slot.phase < reset_cycles;
             bool rep_en      = slot.phase >= reset_cycles && slot.phase < reset_cycles + CHARGE_CYCLES;
@@ -318,7 +358,7 @@ class Bench {
             check.expect("switch schedule", dut_->cap_rst == cap_rst && dut_->rep_en == rep_en,
                          format("bit %ld phase %ld: cap_rst %ld", slot.bit, slot.phase, dut_->cap_rst) +
                          format(" rep_en %ld, edge %ld", dut_->rep_en, edge));
-        } else if (slot.bit == -2) {
+        } else if (slot.bit == AFTER) {
             check.expect("half after done", dut_->half, format("half low after edge %ld", edge));
             check.expect("switch schedule", !dut_->cap_rst && dut_->rep_en,
                          format("after done: cap_rst %ld rep_en %ld, edge %ld", dut_->cap_rst, dut_->rep_en, edge));
@@ -327,6 +367,7 @@ class Bench {
 
     void after_fall() {
         check_switches();
+        check_hold("after a falling edge");
         check_sub("after a falling edge");
 
         // Comparator decides on the rising strobe and holds its answer
@@ -362,6 +403,16 @@ class Bench {
         if (!active_) idle_.report();
     }
 
+    // HOLD is high from the start edge to the DONE edge, across a restart
+    // too, and low from a reset on
+    void check_hold(const char* when) {
+        Checker& checker = active_ ? active_->checker : idle_;
+        checker.expect("hold level", dut_->hold == searching_,
+                       std::string(when) + format(", edge %ld: hold %ld, expected %ld", edge(), dut_->hold,
+                                                  searching_));
+        if (!active_) idle_.report();
+    }
+
     void check_switches() {
         bool both = dut_->cap_rst && dut_->rep_en;
         Checker& checker = active_ ? active_->checker : idle_;
@@ -369,6 +420,12 @@ class Bench {
                        format("cap_rst and rep_en both high, edge %ld", edge()));
         if (!active_) idle_.report();
     }
+
+    struct Outputs {
+        int code;
+        int half;
+        int hold;
+    };
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpharb_trim> dut_;
@@ -378,6 +435,7 @@ class Bench {
     bool last_strobe_ = false;
     bool searching_   = false;
     Setting held_{0, 0};
+    Outputs before_{0, 0, 0};
     long quiet_edges_ = 0;
 };
 
@@ -390,7 +448,37 @@ struct Vector {
     int code;
 };
 
-std::vector<Vector> read_vectors(const char* path) {
+// The model writes the schedule that it reads from the RTL as the file's
+// first line, which must match the schedule compiled in here
+void check_schedule(const std::string& line, Checker& checker) {
+    std::istringstream fields(line);
+    std::string word;
+    std::string key;
+    int reset_code = -1;
+    int pre_cycles = -1;
+    int done_edge  = -1;
+    std::vector<int> cycles;
+    fields >> word;
+    while (fields >> key) {
+        if (key == "reset_code") {
+            fields >> reset_code;
+        } else if (key == "pre_cycles") {
+            fields >> pre_cycles;
+        } else if (key == "done_edge") {
+            fields >> done_edge;
+        } else if (key == "reset_cycles") {
+            int count;
+            for (int bit = 0; bit < BITS && fields >> count; ++bit) cycles.insert(cycles.begin(), count);
+        } else {
+            break;
+        }
+    }
+    bool same = fields.eof() && reset_code == RESET_CODE && pre_cycles == PRE_CYCLES && done_edge == DONE_EDGE &&
+                cycles == std::vector<int>(RESET_CYCLES, RESET_CYCLES + BITS);
+    checker.expect("schedule", same, "the model's '" + line + "' differs from the testbench's");
+}
+
+std::vector<Vector> read_vectors(const char* path, std::string& schedule) {
     std::ifstream file(path);
     if (!file) {
         std::fprintf(stderr, "pharb_trim_tb: cannot open vector file %s\n", path);
@@ -402,6 +490,10 @@ std::vector<Vector> read_vectors(const char* path) {
     while (std::getline(file, line)) {
         ++number;
         if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        if (line[0] == '#') {
+            if (line.find("reset_code") != std::string::npos) schedule = line;
+            continue;
+        }
         std::istringstream fields(line);
         Vector vector;
         std::string rest;
@@ -438,7 +530,12 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "usage: pharb_trim_tb VECTORS\n");
         return 2;
     }
-    std::vector<Vector> vectors = read_vectors(argv[1]);
+    std::string schedule;
+    std::vector<Vector> vectors = read_vectors(argv[1], schedule);
+    Checker file("vector file");
+    file.expect("schedule line", !schedule.empty(), "no line gives the model's schedule");
+    if (!schedule.empty()) check_schedule(schedule, file);
+    file.report();
     Bench bench;
 
     // Power-up reset
@@ -516,10 +613,25 @@ int main(int argc, char** argv) {
         bench.cycles(GATE_QUIET_EDGES + 2);
     }
 
+    // CAL_EN dropped mid-search and left low, from the pre-cycle to the last
+    // drop that reaches the edge flop before DONE
+    const int drop_edges[] = {SYNC_EDGES, 40, DONE_EDGE - 3};
+    for (size_t n = 0; n < sizeof drop_edges / sizeof drop_edges[0]; ++n) {
+        size_t index = (n * 67 + 5) % vectors.size();
+        Calibration calibration(label("CAL_EN dropped mid-search, vector", index, vectors[index]),
+                                vectors[index].target, vectors[index].code);
+        bench.set_setting(setting_from(n + 5500));
+        bench.begin(&calibration);
+        while (bench.edge() < drop_edges[n]) bench.cycle();
+        bench.set_cal_en(false);
+        bench.finish();
+    }
+
     // CAL_EN dropped and raised again mid-search, counted from the second edge.
     // The old search must still be running when the new one starts, so the
-    // drop comes well before the done edge.
-    const int restart_edges[] = {5, 17, 33, 50, 64, 80};
+    // drop comes well before the done edge. The first drop comes in the
+    // pre-cycle.
+    const int restart_edges[] = {SYNC_EDGES, 5, 17, 33, 50, 64, 80};
     for (size_t n = 0; n < sizeof restart_edges / sizeof restart_edges[0]; ++n) {
         size_t first  = (n * 97 + 11) % vectors.size();
         size_t second = (n * 61 + 300) % vectors.size();
@@ -540,8 +652,9 @@ int main(int argc, char** argv) {
         bench.finish();
     }
 
-    // Asynchronous reset mid-search, then a new calibration
-    const int reset_edges[] = {3, 14, 47, 89};
+    // Asynchronous reset mid-search, then a new calibration, from the
+    // pre-cycle to the last cycle before DONE
+    const int reset_edges[] = {SYNC_EDGES, 3, 14, 47, 89, DONE_EDGE - 1};
     for (size_t n = 0; n < sizeof reset_edges / sizeof reset_edges[0]; ++n) {
         size_t first  = (n * 131 + 7) % vectors.size();
         size_t second = (n * 53 + 200) % vectors.size();

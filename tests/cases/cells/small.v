@@ -6,6 +6,7 @@ module pharb_trim (cal_en,
     cmp,
     done,
     half,
+    hold,
     rep_en,
     rst_n,
     strobe,
@@ -19,6 +20,7 @@ module pharb_trim (cal_en,
  input cmp;
  output done;
  output half;
+ output hold;
  output rep_en;
  input rst_n;
  output strobe;
