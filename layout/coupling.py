@@ -1,5 +1,5 @@
 # ============================================================================
-# coupling.py    Coupling between the mirror outputs' drain nets
+# coupling.py    Coupling between the mirror outputs' nets
 # ============================================================================
 
 import argparse
@@ -13,6 +13,11 @@ from merge_extracted import MergeError, joined_lines, number
 OUTPUTS = ("LNA", "MIX", "VCO", "BB")
 PARTS   = 4
 OTHERS  = ("VBP", "DM", "DREP", "DC")
+MIRRORS = ("DM", "DREP", "DC")
+
+# VBPO holds about 20 pF of gate, so 200 fF from VBP passes 1% of a 60 mV
+# step while the outputs are held.
+GATES_LIMIT = 200.0
 
 
 def drains(output):
@@ -37,7 +42,7 @@ def total(between, first, second):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the coupling between the outputs' drain nets of an extraction.")
+    parser = argparse.ArgumentParser(description="Print the coupling between the outputs' nets of an extraction.")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted/pharb_core.spice"))
     arguments = parser.parse_args(argv)
 
@@ -59,6 +64,20 @@ def main(argv=None):
     for output in OUTPUTS:
         values = [total(between, drains(output), [net])[0] for net in OTHERS]
         print(f"{output:<10}" + "".join(f" {value:9.2f}" for value in values))
+
+    # The outputs' gate against the master's gate and the mirror drains
+    gates = between.get(frozenset(("VBP", "VBPO")), 0.0)
+    print()
+    print(f"{'gates':<10} {'total fF':>9}   {'limit fF':>9}")
+    print(f"{'VBP-VBPO':<10} {gates:9.2f}   {GATES_LIMIT:9.2f}")
+    print()
+    print(f"{'VBPO':<10}" + "".join(f" {name + ' fF':>9}" for name in (*OUTPUTS, *MIRRORS)))
+    values = [total(between, drains(output), ["VBPO"])[0] for output in OUTPUTS]
+    values += [between.get(frozenset((net, "VBPO")), 0.0) for net in MIRRORS]
+    print(f"{'':<10}" + "".join(f" {value:9.2f}" for value in values))
+    if gates >= GATES_LIMIT:
+        print(f"coupling: VBP-VBPO is {gates:.2f} fF, at or above {GATES_LIMIT:.0f} fF", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -60,6 +60,7 @@ TRACK_PITCH   = 440    # m2.2 spacing of 140
 DRAIN_PITCH   = 600    # nfet drain tracks, 300 apart to halve their coupling
 FIRST_TRACK   = 580    # lowest track centre, so a drain stub clears the source pad by m1.2
 SHIELDED_DRAIN = 2480  # first drain track of a shielded array, 40 past the gate poly
+SECOND_GATE   = 1640   # second gate track of a row, clear above the gate pads
 COVERED_DRAIN = 2980   # first drain track of a separated array, its plate 145 past the drain pads
 TAP_HEIGHT    = 340
 TAP_GAP       = 300    # difftap.3 asks 270 from the unit's diffusion
@@ -177,6 +178,7 @@ class Group:
     units: int
     drain: str
     near_centre: bool = False
+    gate: str = ""         # the array's gate unless given
 
 
 @dataclass
@@ -203,14 +205,14 @@ NFET_FULL = [Group("diode", 592, "VBN"), Group("base", 544, "DB"),
              Group("bit6", 512, "D6"), Group("bit7", 1024, "D7"), Group("half", 4, "DH", near_centre=True)]
 OUTPUTS   = ("lna", "mix", "vco", "bb")
 PFET_FULL = ([Group("master", 48, "DM")]
-             + [Group(f"{output}{part}", 24, f"D{output.upper()}{part}") for output in OUTPUTS for part in range(4)]
+             + [Group(f"{output}{part}", 24, f"D{output.upper()}{part}", gate="VBPO") for output in OUTPUTS for part in range(4)]
              + [Group("replica", 48, "DREP"), Group("copy", 4, "DC", near_centre=True)])
 
 
 def arrays(small):
     if small:
         nfet = [Group(one.name, 4, one.drain, near_centre=one.near_centre) for one in NFET_FULL]
-        pfet = [Group(one.name, 4, one.drain, one.near_centre) for one in PFET_FULL]
+        pfet = [Group(one.name, 4, one.drain, one.near_centre, one.gate) for one in PFET_FULL]
         return (Array("nfet", False, 8, 6, nfet, "VSS", "VBN", shield=True),
                 Array("pfet", True, 10, 8, pfet, "VDD", "VBP", shield=True, packed=True, separate=True))
     return (Array("nfet", False, 64, 50, NFET_FULL, "VSS", "VBN", shield=True),
@@ -269,14 +271,23 @@ def centroids(array):
 # Rows are the inner rows with one dummy row below and above, and every row
 # carries one dummy unit at each end. Below each row runs a tap strip under
 # the supply rail in met1; one more strip closes the top. Each inner row has
-# one met2 track a net: the gate, then each group's drain. A unit reaches its tracks through met1 stubs over its own area.
+# one met2 track a net: the gates, then each group's drain. A unit reaches its tracks through met1 stubs over its own area.
 # Rails and tracks run on past the array to the met3 straps at both edges.
 #
 # The pfet array has 19 drains, and a track for each over every row would
 # set a row pitch near 10 um. Its tracks are packed instead:
-# a row stacks the gate and then the drains of the groups it holds, at most
+# a row stacks the gates and then the drains of the groups it holds, at most
 # one for each column of its half, so a net's track moves from row to row
 # and each strap takes it where it lies.
+#
+# The outputs' gates are on VBPO and the master's, the replica's and the
+# copy's on VBP. While the search runs VBPO is held apart and VBP steps by up
+# to 60 mV a trial, and 0.8 mV on VBPO already moves the outputs by 1%, so
+# the two gate nets never run side by side. A row that holds both carries
+# VBP on the lowest track and VBPO above the gate pads, with a met2 strip on
+# the rail between them and doubled in met1 beside the array, and each gate
+# net has its own strap between two rail straps. A row carries only the gate
+# tracks of the groups it holds.
 #
 # A drain track is drawn only in the rows that hold its group. Every step of
 # the search moves the switched drain tracks between OUT and DUMP, about
@@ -305,10 +316,22 @@ def centroids(array):
 # outputs. There the rail tracks and the plate are doubled in met1, to keep
 # the met1 runs of two families apart.
 
+def gate_of(array, group):
+    return group.gate or array.gate
+
+
+def gate_nets(array):
+    return list(dict.fromkeys([array.gate] + [gate_of(array, group) for group in array.groups]))
+
+
 def track_nets(array):
     # The diode's drain is the gate net, so it shares the gate track
-    nets = [array.gate] + [group.drain for group in array.groups]
+    nets = gate_nets(array) + [group.drain for group in array.groups]
     return list(dict.fromkeys(nets))
+
+
+def drain_nets(array):
+    return [net for net in track_nets(array) if net not in gate_nets(array)]
 
 
 def drain_tracks(array):
@@ -332,9 +355,11 @@ def parted(array, nets):
 def track_stack(array, row):
     """Nets and centres of an inner row's tracks, above the row's base."""
     held = row_nets(array, row)
-    gate, *others = held if array.packed else track_nets(array)
+    gates = [net for net in gate_nets(array) if net in held]
+    others = [net for net in (held if array.packed else track_nets(array)) if net not in gates]
     first, pitch = drain_tracks(array)
-    stack = [(gate, FIRST_TRACK)] + [(net, first + index * pitch) for index, net in enumerate(parted(array, others))]
+    stack = list(zip(gates, (FIRST_TRACK, SECOND_GATE)))
+    stack += [(net, first + index * pitch) for index, net in enumerate(parted(array, others))]
     return [(net, centre) for net, centre in stack if net in held or net == array.rail]
 
 
@@ -345,29 +370,34 @@ def track_places(array, row):
 
 def strap_nets(array):
     """Straps from the outside in on the left, and from the inside out on the right."""
-    gate, *others = track_nets(array)
-    straps = [array.rail, gate] + parted(array, others)
-    if array.separate:
-        straps.insert(2, array.rail)
-    return straps
+    straps = [array.rail]
+    for gate in gate_nets(array):
+        straps += [gate, array.rail] if array.separate else [gate]
+    return straps + parted(array, drain_nets(array))
 
 
 def row_nets(array, row):
-    """The tracks of an inner row: the gate, and the drain of each group in it."""
-    drains = {group.name: group.drain for group in array.groups}
-    held = {drains[name] for (slot_row, _), (name, _) in array.slots.items() if slot_row == row - 1}
-    return [net for net in track_nets(array) if net == array.gate or net in held]
+    """The tracks of an inner row: the gate and the drain of each group in it."""
+    groups = {group.name: group for group in array.groups}
+    names = {name for (slot_row, _), (name, _) in array.slots.items() if slot_row == row - 1}
+    held = {net for name in names for net in (gate_of(array, groups[name]), groups[name].drain)}
+    return [net for net in track_nets(array) if net in held]
 
 
-def shield_span(array):
-    """The met2 plate between the gate track and the first drain track."""
-    return (FIRST_TRACK + TRACK // 2 + M1_SPACE, drain_tracks(array)[0] - TRACK // 2 - M1_SPACE)
+def shield_spans(array, row):
+    """The met2 plates on the rail between two gate tracks and above the last one."""
+    gates = [place for net, place in track_stack(array, row) if net in gate_nets(array)]
+    spans, bottom = [], FIRST_TRACK + TRACK // 2 + M1_SPACE
+    for place in gates[1:]:
+        spans.append((bottom, place - TRACK // 2 - M1_SPACE))
+        bottom = place + TRACK // 2 + M1_SPACE
+    return spans + [(bottom, drain_tracks(array)[0] - TRACK // 2 - M1_SPACE)]
 
 
 def row_pitch(array):
     # Mirror images share a row, so a packed row holds the groups of at
     # most half its columns, and in the worst case each of another family.
-    drains = len(track_nets(array)) - 1
+    drains = len(drain_nets(array))
     if array.packed:
         drains = min(drains, array.columns // 2)
     if array.separate:
@@ -449,7 +479,7 @@ def draw_array(layout, top, array, origin_x, origin_y):
         # Rail tracks and plate doubled in met1 beside the array
         if array.separate:
             spans = [(place - TRACK // 2, place + TRACK // 2) for net, place in track_stack(array, row) if net == array.rail]
-            for bottom, top in spans + [shield_span(array)]:
+            for bottom, top in spans + shield_spans(array, row):
                 box(shapes[MET1], wire_left, base + bottom, hops[left_straps] + HOP, base + top)
                 box(shapes[MET1], hops[right_straps] - HOP, base + bottom, wire_right, base + top)
                 for x in [*hops.values(), *rail_straps]:
@@ -462,7 +492,8 @@ def draw_array(layout, top, array, origin_x, origin_y):
             for start, hop in hops.items():
                 lead(shapes, straps, edges[start], net, array.rail, hop, base + place)
         if array.shield:
-            box(shapes[MET2], wire_left, base + shield_span(array)[0], wire_right, base + shield_span(array)[1])
+            for bottom, top in shield_spans(array, row):
+                box(shapes[MET2], wire_left, base + bottom, wire_right, base + top)
 
     # Straps at both edges
     strap_bottom = origin_y + RAIL_BOTTOM
@@ -480,7 +511,8 @@ def draw_array(layout, top, array, origin_x, origin_y):
                     box(shapes[MET2], left, middle - TRACK // 2, left + STRAP, middle + TRACK // 2)
                     via2(shapes, centre, middle)
                     if array.shield and 0 < row <= array.rows:
-                        via2(shapes, centre, origin_y + row * pitch_y + sum(shield_span(array)) // 2)
+                        for span in shield_spans(array, row):
+                            via2(shapes, centre, origin_y + row * pitch_y + sum(span) // 2)
             for row in range(1, array.rows + 1):
                 for other, place in track_stack(array, row):
                     if other == net:
@@ -539,7 +571,7 @@ def wire_unit(shapes, unit, x, y, position, group, array, track_y):
         box(shapes[MET1], x + unit.drain_stub[0], y + source[1], x + unit.drain_stub[1], y + unit.drain_pad[3])
         box(shapes[MET1], x + unit.gate_stub[0], y + RAIL_BOTTOM, x + unit.gate_stub[1], y + unit.gate_pad[3])
         return
-    stub(unit.gate_stub, unit.gate_pad, array.gate)
+    stub(unit.gate_stub, unit.gate_pad, gate_of(array, group))
     stub(unit.drain_stub, unit.drain_pad, group.drain)
 
 
@@ -587,6 +619,9 @@ def main():
             origin_x = right + ARRAY_GAP + BODY_LEFT + STRAP_GAP + len(strap_nets(pfet)) * STRAP_PITCH
             spare = (nfet.rows + 2) * nfet.pitch_y - (pfet.rows + 2) * pfet.pitch_y
             origin_y = spare // 200 * 100
+
+    size = top.dbbox()
+    print(f"pharb_core: {size.width():.2f} x {size.height():.2f} um")
 
     if wrong := sorted(set(f"{info.layer}/{info.datatype}" for info in off_grid(layout, top))):
         print(f"off the {GRID} nm grid: {' '.join(wrong)}")
