@@ -49,9 +49,9 @@ VBB3   dbb3  0 {vdd/2}
 VREP   drep  0 {vdd/2}
 VDC    dc    0 {vdd/2}
 
-XCORE vdd 0 vbn vdd db d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2 dlna3
-+     dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3 drep dc
-+     pharb_core
+XCORE vdd 0 vbn vdd vdd db d0 d1 d2 d3 d4 d5 d6 d7 dh dm dlna0 dlna1 dlna2
++     dlna3 dmix0 dmix1 dmix2 dmix3 dvco0 dvco1 dvco2 dvco3 dbb0 dbb1 dbb2 dbb3
++     drep dc pharb_core
 
 .control
 op

@@ -74,9 +74,10 @@ module pharb_trim #(
   );
 
   // Trial sequencer
-  // A start opens the outputs' hold switches and keeps the code for one
-  // cycle, so the first code step lands on the master alone. Trial 0 marks
-  // that cycle. Each trial's first phases then reset the capacitor, the next
+  // A start opens the outputs' hold switches and keeps the code, the
+  // capacitor reset and the replica's steering for one cycle, so the first
+  // code step and the replica's first swing land on the master alone.
+  // Trial 0 marks that cycle. Each trial's first phases then reset the capacitor, the next
   // eight charge it and the last compares. The switch controls are
   // registered so they cannot glitch. A restart keeps the switches open, and
   // a reset closes them with the reset code applied.
@@ -96,13 +97,13 @@ module pharb_trim #(
       hold    <= 1'b1;
       phase   <= '0;
       trial   <= '0;
-      cap_rst <= 1'b1;
-      rep_en  <= 1'b0;
       done    <= 1'b0;
     end else if (busy && trial == '0) begin
       trial   <= 8'h80;
       code    <= 8'h80;
       half    <= 1'b0;
+      cap_rst <= 1'b1;
+      rep_en  <= 1'b0;
     end else if (busy) begin
       if (phase != compare) begin
         phase   <= phase + 4'd1;
