@@ -191,7 +191,7 @@ class Bench {
 
     // Clock, with inputs changed after the falling edge
     void cycle() {
-        before_ = {dut_->code, dut_->half, dut_->hold};
+        before_ = {dut_->code, dut_->half, dut_->hold, dut_->cap_rst, dut_->rep_en};
         dut_->clk = 1;
         dut_->eval();
         after_rise();
@@ -347,8 +347,11 @@ class Bench {
 
         if (slot.bit == PRE) {
             check.expect("done in trials", !dut_->done, format("done high after edge %ld", edge));
-            check.expect("switch schedule", dut_->cap_rst && !dut_->rep_en,
-                         format("pre-cycle: cap_rst %ld rep_en %ld, edge %ld", dut_->cap_rst, dut_->rep_en, edge));
+            // The capacitor reset and the replica keep their levels from
+            // before the start edge, so only HOLD moves on it
+            check.expect("switch schedule", dut_->cap_rst == before_.cap_rst && dut_->rep_en == before_.rep_en,
+                         format("pre-cycle: cap_rst %ld -> %ld", before_.cap_rst, dut_->cap_rst) +
+                         format(" rep_en %ld -> %ld, edge %ld", before_.rep_en, dut_->rep_en, edge));
         } else if (slot.bit >= 0) {
             int reset_cycles = RESET_CYCLES[slot.bit];
             bool cap_rst     = slot.phase < reset_cycles;
@@ -425,6 +428,8 @@ class Bench {
         int code;
         int half;
         int hold;
+        int cap_rst;
+        int rep_en;
     };
 
     std::unique_ptr<VerilatedContext> context_;
@@ -435,7 +440,7 @@ class Bench {
     bool last_strobe_ = false;
     bool searching_   = false;
     Setting held_{0, 0};
-    Outputs before_{0, 0, 0};
+    Outputs before_{0, 0, 0, 0, 0};
     long quiet_edges_ = 0;
 };
 
