@@ -47,12 +47,21 @@ XDEC   VCPO VDD  sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1
 * ----------------------------------------------------------------------------
 * HOLD opens both while the search runs, so the outputs keep their mirror
 * gates (VBPO) and cascode gates (VCPO) as the trial codes move VBP and VCP.
-* No current flows through them, and the charge that a switch gives up as it
-* opens moves an output by well under 0.1%.
+* No current flows through them. The logic opens them a cycle before it
+* moves anything else, and the gates switch fast, so no kick reaches a held
+* net through a half-open switch or a slowly driven gate.
 XIHP   HOLDB HOLD  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIHN   HOLDB HOLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XHBN   VBP   HOLDB VBPO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHBP   VBP   HOLD  VBPO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBPO carries the outputs' share of every sub-group switch's kick, so its
+* switch is wide (about 100 Ohm) to keep the master's low impedance on it
+* between searches, and 5 pF of MIM spreads the kick. Together they hold the
+* crosstalk as low as a single VBP, and the switch's charge moves a held
+* output by about 0.3%.
+XHBN   VBP   HOLDB VBPO VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHBP   VBP   HOLD  VBPO VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMBO   VBPO  VDD  sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1
+* VCP's own source is weak and XDEC holds VCPO, so a small switch serves. A
+* 20 um nfet here moved VCPO 1.8 mV as it opened at ss_cold.
 XHCN   VCP   HOLDB VCPO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHCP   VCP   HOLD  VCPO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
