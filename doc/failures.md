@@ -170,3 +170,36 @@ signoff starts ngspice with `ngbehavior=hsa`, and in that mode a DC sweep solves
 ### 9.2 Vectors that a later analysis hides
 
 The first version of the code search in benches/trimmed_code.spice, a coarse and a fine DC sweep, failed in every run with "first + k invalid": the vectors made after the coarse sweep belong to its plot, and the fine sweep starts a plot of its own where they are not seen. The comply bench then read its saturation margins as op1.lna_mirror_margin_mv, a plot name that the extra sweeps had moved, and took v(vdd)[0] of an operating point's plot, which holds a scalar. The bisection now keeps its vectors in the const plot, made before any analysis, which every plot sees, comply prints its margins right after their operating point, and the deck reads v(vdd) without an index.
+
+## 10 Outputs held while the search runs
+
+### 10.1 The model bench could not read the master's settling
+
+With the outputs on their own gate net during the search, the master settles the gates of the master, the replica and the copy alone, and the model bench's bit-4 trial, read with its own two-cycle reset, came out settled. Its first run at tt (`signoff sim` of the model bench on the schematic of pharb_core) stopped with "settle_up: an unsettled share of -0.002 lies outside that of a time constant of 1 ns to 10 us". The bench now reads the two trials with a one-cycle reset, which leaves a share that can be measured, and the model applies each trial's own reset to the time constants. The same run then gave 19.4 and 15.0 ns against 107 and 104 ns before (schematic of pharb_core) and model_agreement of 0.03%.
+
+### 10.2 The hold switches raised the crosstalk
+
+The first hold switches, 2 um pfets and 1 um nfets of 0.15 um, put about 1 kOhm between VBP and VBPO, and ratio_crosstalk at tt rose from 8.32% to 12.88% with 39.8 fC (ratio_settle bench, extracted array). A sub-group's kick lands on VBPO, whose own 20 pF takes the outputs' share of it until the switch lets the master's low impedance reach it. In copies of the project, run with `signoff sim signoff/pharb.toml ratio_settle --corner tt`, a 1 Ohm resistor in place of both switches gave 8.09%, and switches of 10 and 5 um, 20 and 10 um and 40 and 20 um gave 9.71%, 8.79% and 8.37%. Wide switches on both nets then held the outputs worse (Section 10.5). The VBPO switch is now 20 and 10 um with 5 pF of MIM on VBPO, and VCP's switch stays small.
+
+### 10.3 The replica's first swing reached the held outputs through the drawn array
+
+The hold bench on the extracted array first read cal_hold at 1.07% to 1.70% (LNA output, ff_hot worst), where the schematic of pharb_core gave 0.06% to 0.14%. Run again with the nodes saved, the LNA output dipped 1.7% for about 10 ns right after the start edge, while VBPO and VCPO moved by less than 0.1 mV. On that edge the logic closed the capacitor's reset switch and steered the replica, starved on the capacitor since the last DONE, to its dump, so DREP swung by about 1 V and VCP by 100 mV. Magic's extraction gave 6.7 fF from DREP and 6.2 fF from DM to the LNA's drain tracks and 10.5 fF from DM to the baseband's. With those capacitors deleted from the merged netlist, the same runs gave at most 0.17%. The logic now keeps the capacitor reset and the replica's steering through the cycle in which the switches open, and the drawn array keeps the drain tracks of DM, DREP and DC away from the outputs' drains.
+
+### 10.4 Slowly driven switch gates
+
+Weak inverters that ramp the switch gates over 20 to 40 ns, as the sub-group switches are driven, gave cal_hold of 5.1% to 6.0%, because the replica's swing of Section 10.3 arrived while the switches were half open. With the logic's fix of that section they still gave 1.23% at ss_cold with switches of 40 and 20 um, against 0.95% with fast gates. A weakly driven gate passes VBP's trial steps to VBPO through the switch's overlap capacitance. The switch gates are driven fast (the logic's kit buffer and one inverter).
+
+### 10.5 The charge of wide switches
+
+With switches of 40 and 20 um on both nets and fast gates, cal_hold read 0.95% at ss_cold. At the opening edge VCPO fell 1.8 mV and VBPO 0.3 mV, and the held output stayed 0.72% high for the whole search. At ss_cold VCP sits at 0.22 V, so the nfet carries nearly all of the channel charge. The variants below were each run with `signoff sim signoff/pharb.toml hold ratio_settle --corner tt,ss_cold,ff_hot` on a copy of the project with the coupling of Section 10.3 deleted from the merged netlist (extracted array, worst corner of each row).
+
+| VBPO switch (pfet, nfet) | VCP switch | MIM on VBPO | cal_hold | ratio_crosstalk | ratio_enable_settling |
+|---|---|---|---|---|---|
+| 2 and 1 um | 2 and 1 um | none | 0.17% | 13.52% | 1.09% |
+| 40 and 20 um | 40 and 20 um | none | 0.95% | 8.38% | 0.45% |
+| 2 and 1 um | 2 and 1 um | 10 pF | 0.12% | 9.80% | 1.44% |
+| 10 and 5 um | 2 and 1 um | 5 pF | 0.18% | 8.48% | 0.62% |
+| 20 and 10 um | 2 and 1 um | 5 pF | 0.31% | 7.79% | 0.57% |
+| 10 and 5 um | 2 and 1 um | 10 pF | 0.15% | 7.60% | 0.70% |
+
+The design takes 20 and 10 um with 5 pF, which keeps each of the three rows with most of its margin. More capacitance on VBPO lowers the crosstalk but slows the enable settling, and a wider switch lowers both at the cost of its charge.
