@@ -17,7 +17,11 @@ MIRRORS = ("DM", "DREP", "DC")
 
 # VBPO holds about 20 pF of gate, so 200 fF from VBP passes 1% of a 60 mV
 # step while the outputs are held.
-GATES_LIMIT = 200.0
+GATES_LIMIT   = 200.0
+
+# DREP swings by about 1 V when the replica is steered and DM moves with
+# every trial, while each output must hold its current within 1%.
+MIRRORS_LIMIT = 1.0
 
 
 def drains(output):
@@ -59,11 +63,19 @@ def main(argv=None):
         print(f"{first + '-' + second:<10} {value:9.2f}   {one + '-' + other:<14} {most:7.2f}")
 
     # Output against the gate and the other mirror drains
+    over = []
     print()
-    print(f"{'output':<10}" + "".join(f" {net + ' fF':>9}" for net in OTHERS))
+    print((f"{'output':<10}" + "".join(f" {net + ' fF':>9} " for net in OTHERS)).rstrip())
     for output in OUTPUTS:
-        values = [total(between, drains(output), [net])[0] for net in OTHERS]
-        print(f"{output:<10}" + "".join(f" {value:9.2f}" for value in values))
+        line = f"{output:<10}"
+        for net in OTHERS:
+            value = total(between, drains(output), [net])[0]
+            flagged = net in MIRRORS and value > MIRRORS_LIMIT
+            line += f" {value:9.2f}" + ("*" if flagged else " ")
+            if flagged:
+                over.append((output, net, value))
+        print(line.rstrip())
+    print(f"* above {MIRRORS_LIMIT:.0f} fF from an output's drains to {', '.join(MIRRORS)}")
 
     # The outputs' gate against the master's gate and the mirror drains
     gates = between.get(frozenset(("VBP", "VBPO")), 0.0)
@@ -75,10 +87,11 @@ def main(argv=None):
     values = [total(between, drains(output), ["VBPO"])[0] for output in OUTPUTS]
     values += [between.get(frozenset((net, "VBPO")), 0.0) for net in MIRRORS]
     print(f"{'':<10}" + "".join(f" {value:9.2f}" for value in values))
+    for output, net, value in over:
+        print(f"coupling: {output}-{net} is {value:.2f} fF, above {MIRRORS_LIMIT:.0f} fF", file=sys.stderr)
     if gates >= GATES_LIMIT:
         print(f"coupling: VBP-VBPO is {gates:.2f} fF, at or above {GATES_LIMIT:.0f} fF", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if over or gates >= GATES_LIMIT else 0
 
 
 if __name__ == "__main__":

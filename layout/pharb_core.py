@@ -310,11 +310,25 @@ def centroids(array):
 # and a met2 track on the rail lies between two families. The plate over the
 # gates reaches past the drain pads as well, so no drain track runs over
 # another group's pad. The straps carry a rail strap between two families in
-# the same way. Beside the array each track drops to met1 and runs to its
-# own strap under a met2 strip on the rail, because a met2 track crossing
-# the met3 straps of every other net added about 20 fF between each two
-# outputs. There the rail tracks and the plate are doubled in met1, to keep
-# the met1 runs of two families apart.
+# the same way, and a rail strap closes each bank on the array's side.
+# Beside the array each track drops to met1 and runs to its own strap under a
+# met2 plate on the rail, because a met2 track crossing the met3 straps of
+# every other net added about 20 fF between each two outputs. There the rail
+# tracks and the plate are doubled in met1, to keep the met1 runs of two
+# families apart.
+#
+# A stub passing under another family's track couples to it through the
+# crossing, about 0.1 fF each, and such crossings gave up to 10 fF between
+# an output and the master. A row's families are therefore stacked in the
+# order of their units from the edges inwards, the family whose units lie
+# furthest out lowest, and each drain track runs in from both edges only as
+# far as its innermost unit. A stub then crosses another family's track only
+# where two families interleave in a row, as the master and the replica do.
+# A track whose units reach the centre columns runs right across, and a
+# drain that never does is joined across by a track along the bottom or top
+# dummy row. The spare places of a row go to rail tracks where the outputs
+# meet the master, the replica or the copy, which lifts the upper family's
+# tracks away from the other's drain pads.
 
 def gate_of(array, group):
     return group.gate or array.gate
@@ -352,14 +366,80 @@ def parted(array, nets):
     return order
 
 
+def spread(array, order):
+    """A separated row's spare places, as rail tracks where the outputs meet the other groups."""
+    if not array.separate:
+        return order
+    outputs = {group.drain: family(group) in OUTPUTS for group in array.groups}
+    for index in range(1, len(order) - 1):
+        below, above = order[index - 1], order[index + 1]
+        if order[index] == array.rail and below != array.rail and outputs[below] != outputs[above]:
+            return order[:index] + [array.rail] * (drain_places(array) - len(order)) + order[index:]
+    return order
+
+
+def depths(array, row):
+    """Columns of each drain net's units in an inner row, counted in from the nearer edge."""
+    drains = {group.name: group.drain for group in array.groups}
+    found = {}
+    for (slot_row, column), (name, _) in array.slots.items():
+        if slot_row == row - 1:
+            found.setdefault(drains[name], set()).add(min(column, array.columns - 1 - column))
+    return found
+
+
+def outward_first(array, row, nets):
+    """A packed row's drains by family, the family whose units lie furthest out lowest."""
+    depth = {net: max(columns) for net, columns in depths(array, row).items()}
+    families = {group.drain: family(group) for group in array.groups}
+    inmost = {}
+    for net in nets:
+        inmost[families[net]] = max(inmost.get(families[net], -1), depth[net])
+    return sorted(nets, key=lambda net: (inmost[families[net]], families[net], depth[net]))
+
+
+def reach(array, row, net):
+    """How far in from each edge a drain track runs: to its innermost unit, or right across."""
+    inmost = max(depths(array, row)[net])
+    if not array.separate or inmost == array.columns // 2 - 1:
+        return None
+    return inmost
+
+
+def links(array):
+    """Tracks along the bottom and top dummy rows for the drains whose track never runs right across."""
+    across = {net for row in range(1, array.rows + 1) for net in depths(array, row) if reach(array, row, net) is None}
+    order = parted(array, [net for net in drain_nets(array) if net not in across])
+    if not order:
+        return [], []
+    splits = [index for index, net in enumerate(order) if net == array.rail] or [len(order)]
+    split = min(splits, key=lambda index: max(index, len(order) - index - 1))
+    bottom, top = order[:split], order[split + 1:]
+    last = FIRST_TRACK + (max(len(bottom), len(top)) - 1) * TRACK_PITCH
+    if last + VIA1_SIZE // 2 + VIA1_END + M1_SPACE - RAIL_BOTTOM > array.pitch_y:
+        sys.exit(f"{array.name}: {len(order)} link tracks do not fit in two dummy rows")
+    return ([(net, FIRST_TRACK + index * TRACK_PITCH) for index, net in enumerate(bottom)],
+            [(net, FIRST_TRACK + index * TRACK_PITCH) for index, net in enumerate(top)])
+
+
+def track_rows(array):
+    """Every row with tracks: the inner rows, and the dummy rows that carry links."""
+    bottom, top = links(array)
+    return [0] * bool(bottom) + list(range(1, array.rows + 1)) + [array.rows + 1] * bool(top)
+
+
 def track_stack(array, row):
-    """Nets and centres of an inner row's tracks, above the row's base."""
+    """Nets and centres of a row's tracks, above the row's base."""
+    if not 0 < row <= array.rows:
+        return links(array)[row > 0]
     held = row_nets(array, row)
     gates = [net for net in gate_nets(array) if net in held]
     others = [net for net in (held if array.packed else track_nets(array)) if net not in gates]
+    if array.packed:
+        others = outward_first(array, row, others)
     first, pitch = drain_tracks(array)
     stack = list(zip(gates, (FIRST_TRACK, SECOND_GATE)))
-    stack += [(net, first + index * pitch) for index, net in enumerate(parted(array, others))]
+    stack += [(net, first + index * pitch) for index, net in enumerate(spread(array, parted(array, others)))]
     return [(net, centre) for net, centre in stack if net in held or net == array.rail]
 
 
@@ -373,7 +453,7 @@ def strap_nets(array):
     straps = [array.rail]
     for gate in gate_nets(array):
         straps += [gate, array.rail] if array.separate else [gate]
-    return straps + parted(array, drain_nets(array))
+    return straps + parted(array, drain_nets(array)) + [array.rail] * array.separate
 
 
 def row_nets(array, row):
@@ -386,6 +466,8 @@ def row_nets(array, row):
 
 def shield_spans(array, row):
     """The met2 plates on the rail between two gate tracks and above the last one."""
+    if not 0 < row <= array.rows:
+        return []
     gates = [place for net, place in track_stack(array, row) if net in gate_nets(array)]
     spans, bottom = [], FIRST_TRACK + TRACK // 2 + M1_SPACE
     for place in gates[1:]:
@@ -394,7 +476,30 @@ def shield_spans(array, row):
     return spans + [(bottom, drain_tracks(array)[0] - TRACK // 2 - M1_SPACE)]
 
 
-def row_pitch(array):
+def crossings(array):
+    """Stubs that pass under the drain track of another family, by the pair of families."""
+    groups = {group.name: group for group in array.groups}
+    families = {group.drain: family(group) for group in array.groups}
+    found = {}
+    for row in range(1, array.rows + 1):
+        places = track_places(array, row)
+        for (slot_row, column), (name, _) in array.slots.items():
+            if slot_row != row - 1:
+                continue
+            own = groups[name].drain
+            depth = min(column, array.columns - 1 - column)
+            for net, place in places.items():
+                if net not in families or families[net] == families[own] or place > places[own]:
+                    continue
+                inmost = reach(array, row, net)
+                if inmost is None or depth <= inmost:
+                    pair = tuple(sorted((families[own], families[net])))
+                    found[pair] = found.get(pair, 0) + 1
+    return found
+
+
+def drain_places(array):
+    """Drain tracks a row has room for, the rail tracks between families included."""
     # Mirror images share a row, so a packed row holds the groups of at
     # most half its columns, and in the worst case each of another family.
     drains = len(drain_nets(array))
@@ -403,6 +508,11 @@ def row_pitch(array):
     if array.separate:
         families = {family(group) for group in array.groups if group.drain != array.gate}
         drains += min(drains, len(families)) - 1
+    return drains
+
+
+def row_pitch(array):
+    drains = drain_places(array)
     first, pitch = drain_tracks(array)
     last = first + (drains - 1) * pitch if drains else FIRST_TRACK
     tracks = last + VIA1_SIZE // 2 + VIA1_END + M1_SPACE - RAIL_BOTTOM
@@ -436,7 +546,16 @@ def draw_array(layout, top, array, origin_x, origin_y):
     left_straps = body_left - STRAP_GAP - strap_span
     right_straps = body_right + STRAP_GAP
     wire_left, wire_right = left_straps, right_straps + strap_span
+    hops = {left_straps: body_left - STRAP_GAP // 2, right_straps: body_right + STRAP_GAP // 2}
     tap_implant = NSDM if array.pfet else PSDM
+
+    # A separated array's met2 ends at the hops, a plate's gap short of the
+    # rail plate over the straps. Joined to that plate it would count as wide
+    # metal, which needs 280 to the tracks beside it.
+    if array.separate:
+        metal2_left, metal2_right = hops[left_straps] - HOP, hops[right_straps] + HOP
+    else:
+        metal2_left, metal2_right = wire_left, wire_right
 
     # Tap strips and rails
     for row in range(all_rows + 1):
@@ -452,7 +571,7 @@ def draw_array(layout, top, array, origin_x, origin_y):
         box(shapes[LI1], positions[0] - LI_END, contact_bottom, positions[-1] + CONTACT + LI_END, contact_bottom + CONTACT)
         box(shapes[MET1], wire_left, base + RAIL_BOTTOM, wire_right, base + RAIL_TOP)
         if array.shield:
-            box(shapes[MET2], wire_left, base + RAIL_BOTTOM, wire_right, base + RAIL_TOP)
+            box(shapes[MET2], metal2_left, base + RAIL_BOTTOM, metal2_right, base + RAIL_TOP)
             for column in range(all_columns - 1):
                 via1(shapes, origin_x + column * pitch_x + (unit.width + pitch_x) // 2, base + (RAIL_BOTTOM + RAIL_TOP) // 2)
 
@@ -469,12 +588,11 @@ def draw_array(layout, top, array, origin_x, origin_y):
             drawn[name] = drawn.get(name, 0) + 1
             wire_unit(shapes, unit, x, y, position, group, array, track_y)
 
-    # Tracks over the inner rows
+    # Tracks over the rows
     margin = (STRAP_PITCH - STRAP) // 2
     edges = {start: [start + index * STRAP_PITCH + margin for index in range(len(straps))] for start in (left_straps, right_straps)}
-    hops = {left_straps: body_left - STRAP_GAP // 2, right_straps: body_right + STRAP_GAP // 2}
     rail_straps = [left + STRAP // 2 for start in edges for left, net in zip(edges[start], straps) if net == array.rail]
-    for row in range(1, array.rows + 1):
+    for row in track_rows(array):
         base = origin_y + row * pitch_y
         # Rail tracks and plate doubled in met1 beside the array
         if array.separate:
@@ -486,14 +604,22 @@ def draw_array(layout, top, array, origin_x, origin_y):
                     via1(shapes, x, base + (bottom + top) // 2)
         for net, place in track_stack(array, row):
             if not array.separate or net == array.rail:
-                box(shapes[MET2], wire_left, base + place - TRACK // 2, wire_right, base + place + TRACK // 2)
+                box(shapes[MET2], metal2_left, base + place - TRACK // 2, metal2_right, base + place + TRACK // 2)
                 continue
-            box(shapes[MET2], hops[left_straps] - HOP, base + place - TRACK // 2, hops[right_straps] + HOP, base + place + TRACK // 2)
+            inmost = reach(array, row, net) if 0 < row <= array.rows and net in drain_nets(array) else None
+            if inmost is None:
+                ends = [(metal2_left, metal2_right)]
+            else:
+                stub = sum(unit.drain_stub) // 2
+                ends = [(metal2_left, origin_x + (inmost + 1) * pitch_x + stub + HOP),
+                        (origin_x + (array.columns - inmost) * pitch_x + stub - HOP, metal2_right)]
+            for left, right in ends:
+                box(shapes[MET2], left, base + place - TRACK // 2, right, base + place + TRACK // 2)
             for start, hop in hops.items():
-                lead(shapes, straps, edges[start], net, array.rail, hop, base + place)
+                lead(shapes, straps, edges[start], net, hop, base + place)
         if array.shield:
             for bottom, top in shield_spans(array, row):
-                box(shapes[MET2], wire_left, base + bottom, wire_right, base + top)
+                box(shapes[MET2], metal2_left, base + bottom, metal2_right, base + top)
 
     # Straps at both edges
     strap_bottom = origin_y + RAIL_BOTTOM
@@ -513,7 +639,7 @@ def draw_array(layout, top, array, origin_x, origin_y):
                     if array.shield and 0 < row <= array.rows:
                         for span in shield_spans(array, row):
                             via2(shapes, centre, origin_y + row * pitch_y + sum(span) // 2)
-            for row in range(1, array.rows + 1):
+            for row in track_rows(array):
                 for other, place in track_stack(array, row):
                     if other == net:
                         via2(shapes, centre, origin_y + row * pitch_y + place)
@@ -521,6 +647,21 @@ def draw_array(layout, top, array, origin_x, origin_y):
                 labelled.add(net)
                 text = db.Text(net, db.Trans(db.Vector(centre, (strap_bottom + strap_top) // 2)))
                 shapes[MET3_LABEL].insert(text)
+
+    # Rail plate in met2 under each bank of straps, open around the other
+    # nets' landing pads. A met1 run crossing the strap of another net
+    # coupled to it through the gaps beside a strip of its own width.
+    if array.separate:
+        pads = db.Region()
+        for row in track_rows(array):
+            for net, place in track_stack(array, row):
+                y = origin_y + row * pitch_y + place
+                for left in [edges[start][straps.index(net)] for start in edges] * (net != array.rail):
+                    pads.insert(db.Box(left, y - TRACK // 2, left + STRAP, y + TRACK // 2))
+        for start, hop in hops.items():
+            inner = hop - HOP - SHIELD_GAP if start == left_straps else hop + HOP + SHIELD_GAP
+            plate = db.Region(db.Box(min(start, inner), strap_bottom, max(start + strap_span, inner), strap_top))
+            shapes[MET2].insert(plate - pads.sized(SHIELD_GAP))
 
     if array.pfet:
         box(shapes[NWELL], body_left - WELL_AROUND, origin_y - TAP_GAP - TAP_HEIGHT - WELL_AROUND,
@@ -531,25 +672,15 @@ def draw_array(layout, top, array, origin_x, origin_y):
     return wire_left, wire_right, width, height, drawn.get("", 0)
 
 
-def lead(shapes, straps, edges, net, rail, hop, y):
-    """A track's run in met1 from the array's edge to its own strap, under a rail strip."""
+def lead(shapes, straps, edges, net, hop, y):
+    """A track's run in met1 from the array's edge to its own strap."""
     own = edges[straps.index(net)]
     half = TRACK // 2
-    if hop > own:
-        run, strip = (own, hop + HOP), (own + STRAP + SHIELD_GAP, hop - HOP - SHIELD_GAP)
-    else:
-        run, strip = (hop - HOP, own + STRAP), (hop + HOP + SHIELD_GAP, own - SHIELD_GAP)
+    run = (own, hop + HOP) if hop > own else (hop - HOP, own + STRAP)
     box(shapes[MET1], run[0], y - half, run[1], y + half)
     via1(shapes, hop, y)
     via1(shapes, own + STRAP // 2, y)
     box(shapes[MET2], own, y - half, own + STRAP, y + half)
-
-    # The strip needs a rail strap to hold it
-    rails = [left for left, other in zip(edges, straps) if other == rail and strip[0] <= left and left + STRAP <= strip[1]]
-    if rails:
-        box(shapes[MET2], strip[0], y - half, strip[1], y + half)
-        for left in rails:
-            via2(shapes, left + STRAP // 2, y)
 
 
 def wire_unit(shapes, unit, x, y, position, group, array, track_y):
@@ -615,6 +746,16 @@ def main():
             far = abs(dx) > array.unit.pitch_x / 1000 or abs(dy) > array.pitch_y / 1000
             failed |= far
             print(f"  {name:<8} centroid offset x {dx:+.3f} um, y {dy:+.3f} um" + ("  MORE THAN ONE PITCH" if far else ""))
+
+        # Crossings are reported, not refused, so that a planted fault that
+        # moves the dealing still builds.
+        if array.separate:
+            crossed = crossings(array)
+            listed = ", ".join(f"{first}-{second} {count}" for (first, second), count in sorted(crossed.items()))
+            print(f"{array.name}: stubs under another family's drain track: {listed or 'none'}")
+            mixed = sorted("-".join(pair) for pair in crossed if sum(name in OUTPUTS for name in pair) == 1)
+            if mixed:
+                print(f"{array.name}: WARNING an output and another group cross: {', '.join(mixed)}")
         if array is nfet:
             origin_x = right + ARRAY_GAP + BODY_LEFT + STRAP_GAP + len(strap_nets(pfet)) * STRAP_PITCH
             spare = (nfet.rows + 2) * nfet.pitch_y - (pfet.rows + 2) * pfet.pitch_y
