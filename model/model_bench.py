@@ -169,12 +169,16 @@ def ratio(numerator, denominator):
 
 def fit_tau(share, t_reset, t_charge):
     """The time constant whose unsettled share after t_reset, averaged over
-    t_charge, is share. A share outside that of 1 ns to 10 us is an error."""
+    t_charge, is share. A share at or below that of 1 ns reads as settled,
+    1 ns, since a trial that overshoots has no exponential to fit. A share
+    above that of 10 us is an error."""
     low, high = 1e-9, 1e-5
     bounds = model.unsettled_share(np.array([low, high]), t_reset, t_charge)
-    if not bounds[0] < share < bounds[1]:
-        raise BenchError(f"an unsettled share of {share:.4g} lies outside that of a time "
-                         f"constant of 1 ns to 10 us ({bounds[0]:.3g} to {bounds[1]:.3g})")
+    if share <= bounds[0]:
+        return low
+    if share >= bounds[1]:
+        raise BenchError(f"an unsettled share of {share:.4g} lies above that of a time "
+                         f"constant of 10 us ({bounds[1]:.3g})")
     for _ in range(60):
         middle = np.sqrt(low * high)
         if model.unsettled_share(middle, t_reset, t_charge) < share:
@@ -390,6 +394,8 @@ def main():
     print(f"gm_id_mirror = {corner.gm_id_mirror:.3f}")
     print(f"tau_down_ns = {corner.tau_down * 1e9:.2f}")
     print(f"tau_up_ns = {corner.tau_up * 1e9:.2f}")
+    print(f"share_down = {corner.extra['share_down']:.5f}")
+    print(f"share_up = {corner.extra['share_up']:.5f}")
     print(f"reference_sigma_pct = {100 * corner.reference_sigma:.4f}")
 
 

@@ -127,10 +127,14 @@ def test_the_fit_recovers_the_time_constant():
     assert bench.fit_tau(share, 50e-9, 400e-9) == pytest.approx(120e-9, rel=1e-6)
 
 
-@pytest.mark.parametrize("share", [0.0, -0.1, 1.0])
-def test_a_share_that_no_time_constant_gives_is_an_error(share):
+@pytest.mark.parametrize("share", [0.0, -0.1])
+def test_a_settled_or_overshooting_trial_reads_as_settled(share):
+    assert bench.fit_tau(share, 50e-9, 400e-9) == pytest.approx(1e-9)
+
+
+def test_a_share_that_no_time_constant_gives_is_an_error():
     with pytest.raises(bench.BenchError, match="unsettled share"):
-        bench.fit_tau(share, 50e-9, 400e-9)
+        bench.fit_tau(1.0, 50e-9, 400e-9)
 
 
 # ----------------------------------------------------------------------------
