@@ -286,3 +286,43 @@ A review of the built ratio mode and the co-simulated RTL found the cases L1 to 
      - The packing keeps any two drains of different outputs at most 2.5 fF apart, and the compensation capacitors moved from the S lines to a shaped node that ramps with the switch gate.
      - The coupling read from the extraction by layout/coupling.py (doc/results.md, Section 15), and ratio_crosstalk.
      - Met. As in L1.
+
+7 Review of the held outputs
+============================
+
+The review of the plan's held outputs (the outputs' mirror and cascode gates held on their own nets while the search runs) found the cases H1 to H4 from the netlists, the merged extraction of the unit array and short decks of its own, and H5, which Section 6 lists with the crosstalk fix. Figures come from the extracted array of pharb_core inside the schematic of the other blocks, in the clean-clone CI run named in doc/results.md, Section 8, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 20 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - H1
+     - With the outputs' mirror gates alone held, VCP follows every trial, and the held outputs' cascodes with it, so an output moves 4.4% during a recalibration at ff_hot.
+     - High
+     - The outputs' cascode gates and VCP's 2 pF of decoupling sit on VCPO, joined to VCP by a second switch that opens and closes with the first. The master's and the replica's cascodes stay on VCP.
+     - Project row cal_hold (hold bench) at tt, ss_cold and ff_hot.
+     - CI_HOLD
+   * - H2
+     - OUT's tracks stay on the master's gate, so the master settles only about twice as fast, and a bit-3 trial at ff_hot after an 8-code step with one reset cycle still reads 0.5 to 1.1 LSB off.
+     - High
+     - The trials of bits 3 to 0 take a second reset cycle (4, 4, 3, 2, 2, 2, 2 and 2 for bits 7 to 0), within 100 cycles with the extra cycle before the first trial. The model bench reads the master's settling again, with a one-cycle reset so that the share can be measured (doc/failures.md, Section 10.1).
+     - Project row trim_spread at the three corners, cal_cycles, model_agreement.
+     - CI_SPREAD
+   * - H3
+     - A second gate track beside VBP through all inner rows would couple about 0.4 pF and move a held output 1.6% at ff_hot.
+     - Medium
+     - A VDD strip runs between VBP and VBPO in every row that carries both, and a row carries only the gate tracks of the groups that it holds.
+     - The coupling read from the extraction by layout/coupling.py, which fails above 200 fF, and cal_hold.
+     - Met. 25.2 fF between VBP and VBPO (doc/results.md, Section 19).
+   * - H4
+     - The start edge sets the first trial code with the switches still closed, so bit 7's element draws charge from OUT before VBPO is parted, and the outputs sit 2% to 4% high for the whole search.
+     - High
+     - The logic opens the switches on the start edge and holds the code, the half element, the capacitor reset and the replica's steering for that cycle, and closes the switches on the DONE edge, from its own registered state. The switch gates are driven fast (doc/failures.md, Sections 10.3 and 10.4).
+     - The logic testbench checks HOLD at every edge, across restarts and resets, and the hold bench.
+     - Met. The testbench reported 0 failures and caught each of five planted HOLD faults (doc/results.md, Section 12).

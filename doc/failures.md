@@ -203,3 +203,11 @@ With switches of 40 and 20 um on both nets and fast gates, cal_hold read 0.95% a
 | 10 and 5 um | 2 and 1 um | 10 pF | 0.15% | 7.60% | 0.70% |
 
 The design takes 20 and 10 um with 5 pF, which keeps each of the three rows with most of its margin. More capacitance on VBPO lowers the crosstalk but slows the enable settling, and a wider switch lowers both at the cost of its charge.
+
+### 10.6 Drain stubs under other groups' tracks
+
+The fix of Section 10.3 first aimed at the drain tracks of DM, DREP and DC, but those already had a VDD track between them and every output's track. The coupling came from the met1 stubs: a unit's drain stub rises from its pad to its own track and passes under every track below it, about 0.1 fF a crossing in Magic's extraction, and counting the crossings gave back the table (80 baseband stubs under the DM track, 10.5 fF). Each row now stacks its groups from the edges inwards, each drain track runs in only as far as its innermost unit, the drains that never reach the centre columns are joined across along the dummy rows, and a met2 VDD plate covers each strap bank. No output now couples more than 0.65 fF to DM, DREP or DC (doc/results.md, Section 15).
+
+### 10.7 Wide-metal spacing at the strap banks
+
+The first drawing of the bank plates failed DRC on the wide-metal spacing rules for met2 (m2.3ab in the kit's KLayout deck, met2.3a and met2.3b in Magic), because the rail tracks that ran on to the straps merged with the plate into one wide shape. That met2 now ends 300 nm short of the plate, and `signoff run signoff/pharb_core.toml` passes.
