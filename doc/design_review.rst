@@ -267,7 +267,7 @@ A review of the built ratio mode and the co-simulated RTL found the cases L1 to 
      - High
      - The pfet rows keep each output's drain tracks apart (H5). Each series switch's gate ramps in about 20 ns from a weak inverter, the compensation capacitor to VBP hangs on a matched shaped node, and each output's cascode gates sit behind a 30 kOhm and 1 pF filter from VCP (doc/failures.md, Sections 8.6 to 8.8).
      - Project row ratio_crosstalk (ratio_settle bench): the largest excursion of every output that was not switched after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2, within 10% at tt, ss_cold and ff_hot, with its charge printed.
-     - Met. 8.32%, 8.33% and 8.27%, with 24, 31 and 19 fC, at tt, ss_cold and ff_hot, in the clean-clone CI run at commit abf2ff7. Enable and ratio settling stay within 0.41% and 0.20% at 300 ns.
+     - Met. 8.32%, 8.33% and 8.27%, with 24, 31 and 19 fC, at tt, ss_cold and ff_hot, in the clean-clone CI run at commit abf2ff7, with enable and ratio settling within 0.41% and 0.20% at 300 ns. With the outputs held and the stubs kept off other groups' tracks, 7.08%, 7.31% and 6.56%, with 22, 30 and 16 fC, in the run at commit 8babb52, with enable settling within 0.57%.
    * - L2
      - ``make test`` on a fresh clone with an empty HOME ends with 91 passed and 5 errors, because the harness tests need the d_cosim library.
      - Medium
@@ -279,7 +279,7 @@ A review of the built ratio mode and the co-simulated RTL found the cases L1 to 
      - High
      - The benches that need only the trimmed code find it from a coarse and a fine sweep, the DC benches go straight to gmin stepping in large steps, the cal decks take a square-wave clock, ngspice's usual trtol and steps of up to 10 ns between edges, and the comparator and enable transients a largest step.
      - The CPU minutes of each bench, read from the run folders of a clean-clone CI run before and after on the same host (doc/results.md, Section 18).
-     - Not met reliably. In three clean-clone CI runs on the host of the run at 4bb86a5 the spec check took 77.2, 83.7 and 75.7 CPU minutes against 153.3 (50.4%, 54.6% and 49.4%, 51.4% on average), and the whole job 12 to 14 minutes against 23 minutes 5 seconds. Every row, corner and sample is kept. The case is listed in signoff/pending.
+     - Not met reliably. In three clean-clone CI runs on the host of the run at 4bb86a5 the spec check took 77.2, 83.7 and 75.7 CPU minutes against 153.3 (50.4%, 54.6% and 49.4%, 51.4% on average), and the whole job 12 to 14 minutes against 23 minutes 5 seconds. Every row, corner and sample is kept. The run at commit 8babb52, with the hold bench added, took 78.5 (51.2%). The case is listed in signoff/pending.
    * - H5
      - The crosstalk fix of the plan moved only the tracks that carry the kick's common part: the LNA's switched drains coupled about 150 fF to the mixer's first sub-group against 2 to 4 fF to the VCO's or the baseband's.
      - High
@@ -307,13 +307,13 @@ The review of the plan's held outputs (the outputs' mirror and cascode gates hel
      - High
      - The outputs' cascode gates and VCP's 2 pF of decoupling sit on VCPO, joined to VCP by a second switch that opens and closes with the first. The master's and the replica's cascodes stay on VCP.
      - Project row cal_hold (hold bench) at tt, ss_cold and ff_hot.
-     - CI_HOLD
+     - Met. 0.26%, 0.30% and 0.25% at tt, ss_cold and ff_hot, in the clean-clone CI run at commit 8babb52, and every output 1 us after DONE within 0.12%, 0.040% and 0.22% (done_settling). A held output moves mostly on the opening edge, by the VBPO switch's channel charge (doc/failures.md, Sections 10.2 to 10.5).
    * - H2
      - OUT's tracks stay on the master's gate, so the master settles only about twice as fast, and a bit-3 trial at ff_hot after an 8-code step with one reset cycle still reads 0.5 to 1.1 LSB off.
      - High
      - The trials of bits 3 to 0 take a second reset cycle (4, 4, 3, 2, 2, 2, 2 and 2 for bits 7 to 0), within 100 cycles with the extra cycle before the first trial. The model bench reads the master's settling again, with a one-cycle reset so that the share can be measured (doc/failures.md, Section 10.1).
      - Project row trim_spread at the three corners, cal_cycles, model_agreement.
-     - CI_SPREAD
+     - Met. 0.67%, 0.72% and 0.53% at tt, ss_cold and ff_hot, against 0.80%, 0.82% and 1.38% before, with DONE at 96.8 cycles and model_agreement of 0.03%, 0.07% and 0.27%, in the same run. The master's time constants fell from 107 and 104 ns to 58 and 52 ns at tt and from 145 and 83 ns to 76 ns and settled at ff_hot (doc/results.md, Section 19).
    * - H3
      - A second gate track beside VBP through all inner rows would couple about 0.4 pF and move a held output 1.6% at ff_hot.
      - Medium

@@ -180,13 +180,26 @@ CAL_VECTORS = ["v(xtop.xa.vcap)", "v(vref)", "v(calen)", "v(done)", "v(xtop.cap_
                "v(xtop.strobe)", "i(vlna)"] + [f"v(t{bit})" for bit in range(8)]
 
 
+def transient_at_tt(runs, bench, vectors, figure, tolerance, reuse):
+    """The bench's run at tt and its transient rerun with vectors saved."""
+    out = runs / f"{bench}_tt"
+    stamp = signoff_sim(bench, ["tt"], 0, out, reuse)
+    folder = run_folder(out, bench, "tt")
+    scratch = runs / "wave" / f"{bench}_tt"
+    log, wave = waveform(folder, scratch, r"tran\s", [f"wrdata {bench}.txt {' '.join(vectors)}"],
+                         figure, tolerance, f"{bench}.txt")
+    return stamp, folder, scratch, log, wave
+
+
+def thresholded(wave, grid, vdd):
+    """Logic levels of saved vectors on the grid."""
+    def level(name):
+        return (np.interp(grid, wave["time"], wave[name]) > vdd / 2).astype(int)
+    return level
+
+
 def collect_cal(runs, reuse):
-    out = runs / "cal_tt"
-    stamp = signoff_sim("cal", ["tt"], 0, out, reuse)
-    folder = run_folder(out, "cal", "tt")
-    scratch = runs / "wave" / "cal_tt"
-    log, wave = waveform(folder, scratch, r"tran\s", [f"wrdata cal.txt {' '.join(CAL_VECTORS)}"],
-                         "error_pct", 1e-3, "cal.txt")
+    stamp, folder, scratch, log, wave = transient_at_tt(runs, "cal", CAL_VECTORS, "error_pct", 1e-3, reuse)
     code = printed(log, "code")[0]
     error = max(printed(log, "error_pct"))
     target = printed(log, "target_ua")[0]
@@ -196,9 +209,7 @@ def collect_cal(runs, reuse):
     enable = time[np.argmax(wave["v(calen)"] > vdd / 2)]
     done = time[np.argmax(wave["v(done)"] > vdd / 2)]
     grid = np.linspace(enable - 0.2e-6, done + 0.8e-6, CAL_ROWS)
-
-    def level(name):
-        return (np.interp(grid, time, wave[name]) > vdd / 2).astype(int)
+    level = thresholded(wave, grid, vdd)
 
     trial = sum(level(f"v(t{bit})") << bit for bit in range(8))
     rows = zip(grid * 1e6,
@@ -344,18 +355,10 @@ HOLD_VECTORS = ["v(calen)", "v(done)", "v(xtop.hold)"] + [f"i(v{out})" for out i
 
 
 def collect_hold(runs, reuse):
-    out = runs / "hold_tt"
-    stamp = signoff_sim("hold", ["tt"], 0, out, reuse)
-    folder = run_folder(out, "hold", "tt")
-    scratch = runs / "wave" / "hold_tt"
-    log, wave = waveform(folder, scratch, r"tran\s", [f"wrdata hold.txt {' '.join(HOLD_VECTORS)}"],
-                         "cal_hold_pct", 1e-4, "hold.txt")
+    stamp, folder, scratch, log, wave = transient_at_tt(runs, "hold", HOLD_VECTORS, "cal_hold_pct", 1e-4, reuse)
     time = wave["time"]
-    vdd = deck_vdd(folder)
     grid = np.linspace(time[0], time[-1], HOLD_ROWS)
-
-    def level(name):
-        return (np.interp(grid, time, wave[name]) > vdd / 2).astype(int)
+    level = thresholded(wave, grid, deck_vdd(folder))
 
     trial = sum(level(f"v(t{bit})") << bit for bit in range(8))
     currents = [np.interp(grid, time, wave[f"i(v{out})"]) * 1e6 for out in HOLD_OUTPUTS]

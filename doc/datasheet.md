@@ -28,23 +28,26 @@ The pins of pharb_top are listed below.
 
 ## 2 Operation
 
-After reset the DAC holds code 67, the typical corner's code, with the half-step element on. CAL_EN must rise at least t_ready after VDD is valid. The search then tries bits 7 to 0. Each trial resets the capacitor for 4, 4, 3, 2, 1, 1, 1 and 1 cycles for bits 7 to 0, so that the master settles after the code step, charges it for eight cycles and compares on the falling clock edge of the next cycle. A trial that takes VCAP above VREF clears its bit. When the last trial ends the half-step element is switched on and DONE rises.
+After reset the DAC holds code 67, the typical corner's code, with the half-step element on. CAL_EN must rise at least t_ready after VDD is valid. The edge that starts the search opens the outputs' hold switches and changes nothing else, and the search then tries bits 7 to 0. Each trial resets the capacitor for 4, 4, 3, 2, 2, 2, 2 and 2 cycles for bits 7 to 0, so that the master settles after the code step, charges it for eight cycles and compares on the falling clock edge of the next cycle. A trial that takes VCAP above VREF clears its bit. When the last trial ends the half-step element is switched on, the hold switches close and DONE rises.
 
 The timing is listed below.
 
 | Parameter | Value | Source |
 |---|---|---|
 | t_ready, VDD valid to CAL_EN | at least 6 us | startup bench, worst of the corners and crossings, schematic with extracted array |
-| CAL_EN rising to DONE | 91.8 cycles (4.59 us at 20 MHz), at most 100 | cal bench at every corner, extracted array |
-| Clock edges from the first edge that samples CAL_EN high to DONE | 91 | logic testbench |
+| CAL_EN rising to DONE | 96.8 cycles (4.84 us at 20 MHz), at most 100 | cal bench at every corner, extracted array |
+| Clock edges from the first edge that samples CAL_EN high to DONE | 96 | logic testbench |
+| Hold switches open, first trial code | on the edge that starts the search, one edge later | logic testbench |
+| Every output during a recalibration with the same VREF, from CAL_EN to DONE, against its value before CAL_EN | 0.26% at tt, 0.30% at ss_cold, 0.25% at ff_hot, within 1% | hold bench in the CI run at commit 8babb52, extracted array |
+| Every output 1 us after DONE of the first calibration after reset, against its final value | 0.12% at tt, 0.040% at ss_cold, 0.22% at ff_hot, within 1% | the same |
 | Enable or ratio change while the search runs | applied at DONE | logic testbench |
 | Enable or ratio change outside the search | applied at once, with or without a clock | logic testbench |
 | Output within 1% of its final value after a ratio or enable change, into 2 pF and a diode-connected nfet | at most 300 ns | ratio_settle bench, Section 3 |
-| Largest excursion of the other outputs after one output's ratio step or enable at ratio 2, and its net charge within 100 ns | 8.32% and 24 fC at tt, 8.33% and 31 fC at ss_cold, 8.27% and 19 fC at ff_hot, within 10% | ratio_settle bench in the CI run at commit abf2ff7, extracted array |
+| Largest excursion of the other outputs after one output's ratio step or enable at ratio 2, and its net charge within 100 ns | 7.08% and 22 fC at tt, 7.31% and 30 fC at ss_cold, 6.56% and 16 fC at ff_hot, within 10% | ratio_settle bench in the CI run at commit 8babb52, extracted array |
 
-The outputs are valid from DONE. During the search they carry each trial's current, up to about 1.4 times the final current in the first trial at tt, so a block that must not see the trial currents keeps its enable low when CAL_EN rises. A new rising edge of CAL_EN restarts the search.
+The outputs hold their current while the search runs. Their mirror gates sit on VBPO and their cascode gates on VCPO, which two switches part from the master's VBP and VCP from the edge that starts the search to the DONE edge, so the trial codes reach only the master, the replica and the copy. Before the first calibration the outputs carry the reset code's current, and a recalibration leaves them at the last code's until DONE. At DONE the held nets join the master again, and each output reaches the new code's current within the done_settling time above. In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica starves on the capacitor. A new rising edge of CAL_EN restarts the search with the switches kept open, and a reset closes them with the reset code applied.
 
-The enables and ratio codes pass through latches in the logic. While the search runs the latches hold the values that the pins had when it started, so a change that arrives then takes effect at DONE and no trial sees a switch move. At other times the latches are transparent, so a change acts at once, through the latch and a kit buffer, and needs no clock edge: the clock may be stopped once DONE is high. From DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, so that its flops and clock tree stop switching; a rising edge of CAL_EN opens it again. Each output's sub-group 0 conducts whenever the output is enabled, and its ratio code adds sub-groups 1 to 3, each through its own series switch. The mirror gates stay on VBP at every code, and each output's cascode gates sit on their own copy of VCP behind a 30 kOhm and 1 pF filter. A weak inverter ramps each switch's gate in about 20 ns, and a capacitor from VBP to a node that ramps with it puts back the charge that the sub-group's mirror gives up, so a ratio step or an enable of one output moves the other outputs for a few tens of nanoseconds only (ratio_crosstalk in the table below).
+The enables and ratio codes pass through latches in the logic. While the search runs the latches hold the values that the pins had when it started, so a change that arrives then takes effect at DONE and no trial sees a switch move. At other times the latches are transparent, so a change acts at once, through the latch and a kit buffer, and needs no clock edge: the clock may be stopped once DONE is high. From DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, so that its flops and clock tree stop switching; a rising edge of CAL_EN opens it again. Each output's sub-group 0 conducts whenever the output is enabled, and its ratio code adds sub-groups 1 to 3, each through its own series switch. The mirror gates stay on VBPO at every code, and each output's cascode gates sit on their own copy of VCPO behind a 30 kOhm and 1 pF filter. A weak inverter ramps each switch's gate in about 20 ns, and a capacitor from VBPO to a node that ramps with it puts back the charge that the sub-group's mirror gives up, so a ratio step or an enable of one output moves the other outputs for a few tens of nanoseconds only (ratio_crosstalk in the table below).
 
 ## 3 Electrical characteristics
 
@@ -52,15 +55,15 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Output error from C·V/T after trim, worst output | at most 5% | 0.53% | 1.63% | 0.62% | extracted |
-| The same, worst output of 30 samples | at most 5% | 2.63% | 3.64% | 3.11% | extracted |
-| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.72% | | | extracted |
-| The same, with the RTL in d_cosim | at most 5% | 0.53% | 1.63% | 0.62% | extracted |
-| The same, with the RTL in d_cosim, worst output of 30 samples | at most 5% | 2.63% | | | extracted |
-| Cycles from CAL_EN to DONE | at most 100 | 91.8 | 91.8 | 91.8 | extracted |
+| Output error from C·V/T after trim, worst output | at most 5% | 1.25% | 1.20% | 1.72% | extracted |
+| The same, worst output of 30 samples | at most 5% | 2.69% | 2.71% | 3.11% | extracted |
+| The same, C·V/T beside the trial currents of codes 64 and 128, worst of four | at most 2% | 1.64% | | | extracted |
+| The same, with the RTL in d_cosim | at most 5% | 1.26% | 1.22% | 1.72% | extracted |
+| The same, with the RTL in d_cosim, worst output of 30 samples | at most 5% | 2.70% | | | extracted |
+| Cycles from CAL_EN to DONE | at most 100 | 96.8 | 96.8 | 96.8 | extracted |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | | extracted |
-| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.018% | 0.050% | 0.021% | extracted |
-| Output pair mismatch, sigma of 30 samples | at most 1% | 0.68% | 0.82% | 0.60% | extracted |
+| Settling 300 ns after output enable, into 2 pF and a diode-connected nfet | at most 1% | 0.029% | 0.071% | 0.023% | extracted |
+| Output pair mismatch, sigma of 30 samples | at most 1% | 0.67% | 0.81% | 0.59% | extracted |
 | Output change from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
 | DAC DNL, nominal, largest and smallest | within ±0.7 LSB | 0.015, -0.013 LSB | 0.012, -0.011 LSB | 0.013, -0.015 LSB | extracted |
 | DAC DNL, largest and smallest of 30 samples | within ±0.7 LSB | 0.29, -0.33 LSB | 0.36, -0.44 LSB | 0.24, -0.28 LSB | extracted |
@@ -75,37 +78,40 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Comparator offset, nominal | within ±4 mV | 0.002 mV | 0.001 mV | 0.002 mV | schematic |
 | Comparator offset, mean and 3 sigma of 30 samples | within ±4 mV | -2.81 to 3.07 mV | -2.78 to 3.02 mV | -2.88 to 3.12 mV | schematic |
 | Comparator decision time for 1 mV | at most 25 ns | 0.88 ns | 1.22 ns | 0.74 ns | schematic |
-| Model against transistors, calibrated current | at most 2.5% | 0.04% | 0.50% | 0.28% | model and extracted |
-| The same, with 100 fF more on VCAP | at most 2.5% | | | 0.28% | model and extracted |
-| Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.85% | -1.04% | model bench, extracted |
-| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.3 | 3.8 | 7.1 | extracted |
+| Model against transistors, calibrated current | at most 2.5% | 0.03% | 0.07% | 0.27% | model and extracted |
+| The same, with 100 fF more on VCAP | at most 2.5% | | | 0.26% | model and extracted |
+| Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.86% | -1.04% | model bench, extracted |
+| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.0 | 3.6 | 6.8 | extracted |
+| Sigma of the LNA output's signed error after trim, 30 samples | at most 1% | 0.67% | 0.72% | 0.53% | extracted |
+| Every output through a recalibration with the same VREF, against its value before CAL_EN | within 1% | 0.26% | 0.30% | 0.25% | extracted |
+| Every output 1 us after DONE of the first calibration after reset, against its final value | within 1% | 0.12% | 0.040% | 0.22% | extracted |
 
-The row beside codes 64 and 128 is judged at tt, where its four VREF points lie beside those trial currents. At ff_hot the same four points end on codes 13, 14, 51 and 51, and the master's settling within a trial leaves the output 2.37% from C·V/T at VREF = 0.7675 V, within the 5% of the first row (cal bench on the extracted array, in the `signoff sim signoff/pharb.toml cal --corner tt,ss_cold,ff_hot --samples 30` run that first collected the plots' data; doc/failures.md, Section 8.3).
+The row beside codes 64 and 128 is judged at tt, where its four VREF points lie beside those trial currents. At ff_hot, at VREF = 0.7675 V, the search ends on code 13 with the output 1.10% from C·V/T, where it ended on code 14 with 2.35% before the outputs were held (`signoff sim signoff/pharb.toml cal --corner ff_hot --at vref=0.7675`, extracted array, doc/results.md Section 19).
 
 The rows of the programmable outputs are listed below, from the same run. Their limits are the plan's for the ratio mode, and their benches drive the enables and ratio codes from the pins through the logic's gate netlist.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Each output at ratios 0.5, 1, 1.5 and 2 after trim, against ratio × C·V/T, worst of sixteen | at most 5% | 0.56% | 1.65% | 0.74% | extracted |
-| Output pair mismatch at ratio 0.5, sigma of 30 samples | at most 1.5% | 0.90% | | | extracted |
+| Each output at ratios 0.5, 1, 1.5 and 2 after trim, against ratio × C·V/T, worst of sixteen | at most 5% | 1.29% | 1.21% | 2.13% | extracted |
+| Output pair mismatch at ratio 0.5, sigma of 30 samples | at most 1.5% | 0.89% | | | extracted |
 | Output pair mismatch at ratio 2, sigma of 30 samples | at most 1% | 0.42% | | | extracted |
 | Output change at ratio 2 from 0.2 V to VDD - 0.6 V | at most 2% | | 0.064% | | extracted |
-| Every output 300 ns after one output's ratio steps from 0.5 to 2 and back, into 2 pF and a diode-connected nfet | within 1% | 0.097% | 0.076% | 0.20% | extracted |
-| Output 300 ns after its enable, at ratio 0.5, at ratio 2 and all four at once at ratio 2 | within 1% | 0.16% | 0.41% | 0.16% | extracted |
-| Largest excursion of every other output after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2 | within 10% | 8.32% | 8.33% | 8.27% | extracted |
+| Every output 300 ns after one output's ratio steps from 0.5 to 2 and back, into 2 pF and a diode-connected nfet | within 1% | 0.095% | 0.11% | 0.21% | extracted |
+| Output 300 ns after its enable, at ratio 0.5, at ratio 2 and all four at once at ratio 2 | within 1% | 0.23% | 0.57% | 0.19% | extracted |
+| Largest excursion of every other output after each output in turn steps from ratio 0.5 to 2 and back and is enabled at ratio 2 | within 10% | 7.08% | 7.31% | 6.56% | extracted |
 | Supply current less the outputs, every output at ratio 2 | at most 120 uA | 67.1 uA | | | extracted |
 | Supply current drawn by the four outputs disabled at ratio 2 | at most 1 uA | 0.007 uA | | | extracted |
 | Supply current less the outputs after calibration, CLK running, the logic as the kit's transistor cells | at most 120 uA | 72.0 uA | | | extracted, logic as transistor cells |
 
-The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.007 uA at tt, 0.010 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 14 nA, 13 nA and 249 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 5.0 uA the logic's with its clock gated; while the search runs the logic draws 15.9 uA. The gated logic still draws current in the free-running clock's buffers, which the routed netlist puts ahead of the gate, and in the synchroniser's two flops.
+The supply current with every output at ratio 2 is the same as at ratio 1, because the master, the replica and the trimmed copy do not change with the ratio. The ratio bench read 47.5 uA at ss_cold and 92.9 uA at ff_hot, where the rows have no limit. With the four outputs disabled the supply falls by their delivered currents to within 0.007 uA at tt, 0.010 uA at ss_cold and 0.34 uA at ff_hot, and the disabled pins carry 14 nA, 13 nA and 251 nA of leakage. Of the 72.0 uA with the logic as transistor cells, 67.1 uA is the analog part's and 4.9 uA the logic's with its clock gated; while the search runs the logic draws 17.3 uA. The gated logic still draws current in the free-running clock's buffers, which the routed netlist puts ahead of the gate, and in the synchroniser's two flops.
 
 The current of each output at each ratio after trim is listed below, from the ratio bench of the same run (extracted array). The four outputs agree within 0.01 uA at every ratio, and the percentage is the worst output's distance from ratio × C·V/T.
 
 | Corner | C·V/T (uA) | Ratio 0.5 (code 11) | Ratio 1 (code 00) | Ratio 1.5 (code 01) | Ratio 2 (code 10) |
 |---|---|---|---|---|---|
-| tt | 19.99 | 10.05 uA, +0.56% | 20.10 uA, +0.53% | 30.16 uA, +0.55% | 40.21 uA, +0.55% |
-| ss_cold | 22.41 | 11.39 uA, +1.65% | 22.78 uA, +1.63% | 34.17 uA, +1.64% | 45.56 uA, +1.64% |
-| ff_hot | 17.70 | 8.83 uA, -0.21% | 17.59 uA, -0.62% | 26.37 uA, -0.68% | 35.14 uA, -0.74% |
+| tt | 19.99 | 10.13 uA, +1.29% | 20.24 uA, +1.25% | 30.38 uA, +1.29% | 40.50 uA, +1.28% |
+| ss_cold | 22.41 | 11.34 uA, +1.21% | 22.68 uA, +1.20% | 34.02 uA, +1.20% | 45.36 uA, +1.20% |
+| ff_hot | 17.70 | 9.04 uA, +2.13% | 18.00 uA, +1.72% | 26.99 uA, +1.67% | 35.97 uA, +1.60% |
 
 The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.13 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
 
@@ -129,11 +135,11 @@ The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch,
 
 | Corner | Mean | Sigma | Worst | Parts with every output within 5% |
 |---|---|---|---|---|
-| tt | 0.87% | 0.90% | 4.04% | 100% |
-| ss_cold | 1.10% | 0.85% | 5.23% | 99.98% |
-| ff_hot | 0.69% | 1.37% | 4.52% | 100% |
+| tt | 1.17% | 0.65% | 4.04% | 100% |
+| ss_cold | 1.01% | 0.82% | 4.18% | 100% |
+| ff_hot | 1.61% | 0.71% | 4.31% | 100% |
 
-Every output sits about 1% above C·V/T on average at tt and ss_cold, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 1.1% less current than an output while it charges. The bias reference spreads the untrimmed current by 2.3% to 3.9% (sigma), which the search absorbs at tt and ss_cold. At ff_hot the master's slow settling after the bit-5 trial makes the bit-4 trial read high, so the reference's error reaches the outputs there. The model's two parts in 10,000 above 5% at ss_cold both have a reference about 8% low. The 30 transistor samples of each corner stay within 3.12% (doc/results.md Section 11).
+Every output sits about 1% above C·V/T on average, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 1.1% less current than an output while it charges. The bias reference spreads the untrimmed current by 2.3% to 3.9% (sigma), which the search absorbs, since the master settles within each trial's reset while the outputs are held. The 30 transistor samples of each corner stay within 3.11%, with a sigma of 0.65%, 0.75% and 0.56% over the four outputs at tt, ss_cold and ff_hot (doc/results.md Sections 2 and 11).
 
 ## 6 Conditions of use
 
@@ -157,12 +163,16 @@ The trimmed error at the three corners, with the 30 mismatch samples of each, is
 
 ![Trimmed error over corners and mismatch](pharb_trim_error.png)
 
+The four outputs through the first calibration after reset and a recalibration with the same VREF at tt are shown below, with the trim code that the search applies to the master. The shaded intervals are the searches, in which the hold switches are open.
+
+![Outputs through a recalibration](pharb_hold_transient.png)
+
 Each plot is drawn by doc/plots/plot.py from the CSV files in doc/data/, which doc/plots/collect.py writes from the runs that their first lines name.
 
 ## 8 Layout
 
-The unit array pharb_core holds 3,180 nfet and 484 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies, so that the centroid of every group, each output sub-group included, lies on the centre. Each row of the pfet array keeps one output's drain tracks together, with a VDD track between the tracks of different outputs, so that any two drains of different outputs couple by at most 2.5 fF. The nfet array is 361 by 458 um, the pfet array 142 by 391 um, and the whole cell 514.6 by 458.3 um, 235,820 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
+The unit array pharb_core holds 3,180 nfet and 484 pfet units, each on its own diffusion in one orientation, dealt in mirror-image quadruples about the array's centre with a ring of dummies, so that the centroid of every group, each output sub-group included, lies on the centre. The outputs' mirror gates run on VBPO, with a VDD strip between it and VBP in every row that carries both (25 fF between the two). Each row of the pfet array keeps one group's drain tracks together, with a VDD track between the tracks of different groups, and no drain stub passes under another group's track, so that any two drains of different outputs couple by at most 0.7 fF and an output's drains to the master's, the replica's or the copy's by at most 0.65 fF. The nfet array is 361 by 458 um, the pfet array 149 by 391 um, and the whole cell 521.8 by 458.3 um, 239,120 um2. It passes the kit's KLayout DRC deck, Magic's DRC and LVS in `signoff run signoff/pharb_core.toml`.
 
 ![Layout of pharb_core](pharb_core_layout.png)
 
-The trim logic, with its latches and clock gate, places and routes on sky130hd in 79.0 by 79.0 um, with no violation and 12.13 ns of setup and 0.142 ns of hold slack at the slow and fast corners with a 5% derate (doc/results.md Section 13).
+The trim logic, with its latches and clock gate, places and routes on sky130hd in 79.2 by 79.2 um, with no violation and 12.09 ns of setup and 0.197 ns of hold slack at the slow and fast corners with a 5% derate (doc/results.md Section 13).

@@ -4,19 +4,19 @@ The figures here come from the drawn array of pharb_core, extracted by Magic wit
 
 ## 1 Sign-off run
 
-The figures below come from the CI run at commit abf2ff7 of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml, read from its report (build/signoff/pharb/spec/values.csv and table.md). Each figure is the worst of its row at the corner: the largest size for a row with a bound on both sides. Rows with fewer corners keep their own corners.
+The figures below come from the CI run at commit 8babb52 of Section 8, which runs `signoff run` on signoff/pharb.toml and signoff/pharb_core.toml, read from its report (build/signoff/pharb/spec/values.csv and table.md). Each figure is the worst of its row at the corner: the largest size for a row with a bound on both sides. Rows with fewer corners keep their own corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| calibrated_tt (%) | at most 5 | 0.53 | | |
-| trim_error (%) | at most 5 | 0.53 | 1.63 | 0.62 |
-| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.63 | 3.64 | 3.11 |
-| cal_cycles | at most 100 | 91.8 | 91.8 | 91.8 |
+| calibrated_tt (%) | at most 5 | 1.25 | | |
+| trim_error (%) | at most 5 | 1.25 | 1.20 | 1.72 |
+| trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.69 | 2.71 | 3.11 |
+| cal_cycles | at most 100 | 96.8 | 96.8 | 96.8 |
 | untrimmed_error (%) | reported | 0.55 | 39.4 | 60.4 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
 | supply_current (uA) | at most 120 | 67.1 | | |
-| settling (%) | at most 1 | 0.018 | 0.050 | 0.021 |
-| output_mismatch and output_mismatch_corners, sigma of 30 samples (%) | at most 1 | 0.68 | 0.82 | 0.60 |
+| settling (%) | at most 1 | 0.029 | 0.071 | 0.023 |
+| output_mismatch and output_mismatch_corners, sigma of 30 samples (%) | at most 1 | 0.67 | 0.81 | 0.59 |
 | compliance (%) | at most 2 | | 0.064 | |
 | dac_dnl_high (LSB) | at most 0.7 | 0.015 | 0.012 | 0.013 |
 | dac_dnl_low (LSB) | at least -0.7 | -0.013 | -0.011 | -0.015 |
@@ -28,38 +28,41 @@ The figures below come from the CI run at commit abf2ff7 of Section 8, which run
 | dac_span, worse of -40 and 85 C (LSB) | at least 0 | 48.7 | 89.0 | 15.6 |
 | startup (uA) | at least 1 | 2.58 | 1.87 | 3.48 |
 | bias_loop (dB) | at most -3 | -9.3 | -8.8 | -9.6 |
-| output_noise, stretch (pA/rtHz) | at most 10 | 5.3 | 3.8 | 7.1 |
+| output_noise, stretch (pA/rtHz) | at most 10 | 5.0 | 3.6 | 6.8 |
 | resistor_noise (ratio to 4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 |
-| trim_error_beside_msb, worst of four (%) | at most 2 | 1.72 | | |
+| trim_error_beside_msb, worst of four (%) | at most 2 | 1.64 | | |
 | comparator_offset (mV) | from -4 to 4 | 0.002 | 0.001 | 0.002 |
 | comparator_offset_mismatch, mean and three sigma (mV) | from -4 to 4 | -2.81 to 3.07 | -2.78 to 3.02 | -2.88 to 3.12 |
 | comparator_decision (ns) | at most 25 | 0.88 | 1.22 | 0.74 |
 | stack_headroom (mV) | at least 50 | | 93 | |
 | core_dac_dnl, array alone (LSB) | from -0.7 to 0.7 | -0.000002 | 0.000002 | -0.000001 |
-| model_agreement (%) | at most 2.5 | 0.04 | 0.50 | 0.28 |
-| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 0.28 |
-| model_replica_ratio (%) | from -1.5 to 1.5 | -0.53 | -0.85 | -1.04 |
+| model_agreement (%) | at most 2.5 | 0.03 | 0.07 | 0.27 |
+| model_agreement_vcap_load, 100 fF more on VCAP (%) | at most 2.5 | | | 0.26 |
+| model_replica_ratio (%) | from -1.5 to 1.5 | -0.53 | -0.86 | -1.04 |
 | logic_bench (failures) | at most 0 | 0 | | |
 | logic_reset (unknown outputs) | at most 0 | 0 | | |
 | logic_routed (violations) | at most 0 | 0 | | |
-| logic_setup, slow corner (ns) | at least 0 | 12.13 | | |
-| logic_hold, fast corner (ns) | at least 0 | 0.142 | | |
-| calibrated_cosim, RTL in d_cosim (%) | at most 5 | 0.53 | 1.63 | 0.62 |
-| calibrated_cosim_mismatch, RTL in d_cosim, worst output of 30 samples (%) | at most 5 | 2.63 | | |
-| ratio_error, worst of sixteen (%) | at most 5 | 0.56 | 1.65 | 0.74 |
-| ratio_mismatch_half, sigma of 30 samples at ratio 0.5 (%) | at most 1.5 | 0.90 | | |
+| logic_setup, slow corner (ns) | at least 0 | 12.09 | | |
+| logic_hold, fast corner (ns) | at least 0 | 0.197 | | |
+| calibrated_cosim, RTL in d_cosim (%) | at most 5 | 1.26 | 1.22 | 1.72 |
+| calibrated_cosim_mismatch, RTL in d_cosim, worst output of 30 samples (%) | at most 5 | 2.70 | | |
+| ratio_error, worst of sixteen (%) | at most 5 | 1.29 | 1.21 | 2.13 |
+| ratio_mismatch_half, sigma of 30 samples at ratio 0.5 (%) | at most 1.5 | 0.89 | | |
 | ratio_mismatch_double, sigma of 30 samples at ratio 2 (%) | at most 1 | 0.42 | | |
 | ratio_compliance, ratio 2 (%) | at most 2 | | 0.064 | |
-| ratio_settling (%) | at most 1 | 0.097 | 0.076 | 0.20 |
-| ratio_enable_settling (%) | at most 1 | 0.16 | 0.41 | 0.16 |
-| ratio_crosstalk, largest excursion of the outputs not switched (%) | at most 10 | 8.32 | 8.33 | 8.27 |
+| ratio_settling (%) | at most 1 | 0.095 | 0.11 | 0.21 |
+| ratio_enable_settling (%) | at most 1 | 0.23 | 0.57 | 0.19 |
+| ratio_crosstalk, largest excursion of the outputs not switched (%) | at most 10 | 7.08 | 7.31 | 6.56 |
 | supply_ratio, every output at ratio 2 (uA) | at most 120 | 67.1 | | |
 | output_off_current (uA) | at most 1 | 0.007 | | |
 | supply_logic, logic as the kit's transistor cells (uA) | at most 120 | 72.0 | | |
+| trim_spread, sigma of the LNA output's signed error over 30 samples (%) | at most 1 | 0.67 | 0.72 | 0.53 |
+| cal_hold, every output through a recalibration (%) | within 1 | 0.26 | 0.30 | 0.25 |
+| done_settling, every output 1 us after DONE (%) | within 1 | 0.12 | 0.040 | 0.22 |
 
 The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself. The core_dac_dnl figures come from the drawn array alone in signoff/pharb_core.toml.
 
-The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.09 uA, and 0.55 us of the routed logic alone as the kit's transistor cells with CLK running, first gated for two cycles after a reset, 4.96 uA, then searching for four, 15.85 uA. Its figure is the sum with the logic gated, 72.04 uA.
+The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode, and trim_spread, cal_hold and done_settling those of its held outputs. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.11 uA, and 0.55 us of the routed logic alone as the kit's transistor cells with CLK running, first gated for two cycles after a reset, 4.87 uA, then searching for four, 17.33 uA. Its figure is the sum with the logic gated, 71.98 uA.
 
 ## 2 Trimmed error under mismatch
 
@@ -67,22 +70,22 @@ The cal bench with 30 samples at each corner (row trim_error_mismatch, the same 
 
 | Corner | Output | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |
 |---|---|---|---|---|---|
-| tt | LNA | 0.94 | 0.81 | -0.59 | 2.67 |
-| tt | MIX | 0.89 | 0.77 | -0.39 | 2.31 |
-| tt | VCO | 0.77 | 0.74 | -0.62 | 2.09 |
-| tt | BB | 0.96 | 0.83 | -0.21 | 2.66 |
-| ss_cold | LNA | 1.13 | 0.75 | -0.34 | 2.74 |
-| ss_cold | MIX | 1.07 | 0.74 | -0.67 | 2.70 |
-| ss_cold | VCO | 0.93 | 0.73 | -0.37 | 2.57 |
-| ss_cold | BB | 1.16 | 0.92 | -0.69 | 3.05 |
-| ff_hot | LNA | 0.07 | 1.35 | -2.64 | 2.77 |
-| ff_hot | MIX | 0.02 | 1.46 | -2.77 | 3.12 |
-| ff_hot | VCO | -0.07 | 1.40 | -2.85 | 2.72 |
-| ff_hot | BB | 0.09 | 1.48 | -3.08 | 2.34 |
+| tt | LNA | 1.13 | 0.67 | -0.13 | 2.28 |
+| tt | MIX | 1.08 | 0.62 | -0.38 | 2.69 |
+| tt | VCO | 0.97 | 0.61 | -0.07 | 2.23 |
+| tt | BB | 1.15 | 0.73 | -0.12 | 2.62 |
+| ss_cold | LNA | 1.05 | 0.72 | -0.31 | 2.23 |
+| ss_cold | MIX | 0.98 | 0.70 | -0.63 | 2.70 |
+| ss_cold | VCO | 0.85 | 0.69 | -0.37 | 2.15 |
+| ss_cold | BB | 1.07 | 0.90 | -0.68 | 2.71 |
+| ff_hot | LNA | 1.21 | 0.53 | 0.13 | 2.75 |
+| ff_hot | MIX | 1.16 | 0.61 | 0.10 | 3.11 |
+| ff_hot | VCO | 1.06 | 0.53 | 0.08 | 2.70 |
+| ff_hot | BB | 1.22 | 0.60 | -0.12 | 2.30 |
 
-The trimmed code of the 30 samples spans 62 to 76 at tt (sigma 3.9), 145 to 178 at ss_cold (sigma 8.7) and 14 to 19 at ff_hot (sigma 1.7).
+The trimmed code of the 30 samples spans 62 to 76 at tt (sigma 3.8), 145 to 178 at ss_cold (sigma 8.8) and 14 to 21 at ff_hot (sigma 2.0).
 
-The cal_cosim bench, with the RTL in d_cosim through the project's harness, was run with the same 30 samples at tt (`signoff sim signoff/pharb.toml cal_cosim --corner tt --samples 30`, extracted array). Every sample ended on the same code as with the gate netlist, and every output's error agreed within 0.0004%. The worst output of the 30 samples reads 2.67% in both views.
+The cal_cosim bench, with the RTL in d_cosim through the project's harness, runs the same 30 samples at tt (row calibrated_cosim_mismatch). In the same CI run every sample ended on the same code as with the gate netlist, and every output's error agreed within 0.014%. The worst output of the 30 samples reads 2.70% with the RTL and 2.69% with the gates.
 
 ## 3 Block statistics under mismatch
 
@@ -105,13 +108,13 @@ The comparator figures come from its schematic.
 
 ## 5 Power-up calibration
 
-`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid (extracted array, with the output sub-groups, `make powerup JOBS=4`). It ends at ss_cold on code 160 with a 1.64% error and at ff_hot on code 15 with 0.61%, the codes and errors of the runs from an operating point in Section 1. DONE follows CAL_EN by 91.8 cycles at both corners. Before the output sub-groups it ended on code 160 with 1.60% and on code 17 with 1.59%.
+`make powerup` calibrates right after a 10 us ramp, with CAL_EN 8 us after VDD valid (extracted array, with the output sub-groups, `make powerup JOBS=4`). It ends at ss_cold on code 160 with a 1.64% error and at ff_hot on code 15 with 0.61%, the codes and errors of the runs from an operating point in Section 1. DONE follows CAL_EN by 91.8 cycles at both corners. Before the output sub-groups it ended on code 160 with 1.60% and on code 17 with 1.59%. These runs were made before the outputs were held, and `make powerup` was not run again since. The hold bench of Section 19 reads the first calibration after reset from an operating point.
 
 ## 6 Rounding and the search
 
-`make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). Run again with the output sub-groups (`make rounding JOBS=4`, extracted array), the search ends on code 69 with a 1.16% error, as it did before them. That is one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4).
+`make rounding` sets VREF = 0.8067 V at tt, so that C·V/T lies 0.9 LSB above the static delivered current of code 67 (20.03 uA, from the dac bench at tt with the half element on, and an LSB of 0.146 uA). Run again with the output sub-groups (`make rounding JOBS=4`, extracted array), the search ends on code 69 with a 1.16% error, as it did before them. That is one code above the upper code 68, because each trial reads about 0.7 LSB below the static DAC (the systematic offset of the design review, Section 4). With the outputs held it still ends on code 69, with 1.14% (Section 19).
 
-The extracted array first made the search fail, and the cause was found with runs of the cal bench at ss_cold (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.8`) on logic builds with other reset lengths. With one reset cycle for every trial the search ended on code 162 (2.47%), with three on code 160 (1.60%) and with six on code 159 (1.15%), against the static code 157. The schedule now in the logic (4, 4, 3, 2, 1, 1, 1, 1 reset cycles for bits 7 to 0) ends on code 160, once the drain tracks of bits 0 to 3 were shortened (doc/failures.md, Section 7.2).
+The extracted array first made the search fail, and the cause was found with runs of the cal bench at ss_cold (`signoff sim signoff/pharb.toml cal --corner ss_cold --at vref=0.8`) on logic builds with other reset lengths. With one reset cycle for every trial the search ended on code 162 (2.47%), with three on code 160 (1.60%) and with six on code 159 (1.15%), against the static code 157. The schedule of that time (4, 4, 3, 2, 1, 1, 1, 1 reset cycles for bits 7 to 0) ended on code 160, once the drain tracks of bits 0 to 3 were shortened (doc/failures.md, Section 7.2). With the outputs held the logic gives bits 3 to 0 a second cycle (Section 19).
 
 ## 7 Simulation time of the extracted array
 
@@ -119,9 +122,28 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run last on a fresh clone of commit a822013, which changes only an include of the DC benches and the documents after abf2ff7, and took 12 minutes 47 seconds (767 s, spec check 597 s) with every figure the same as at abf2ff7 and both configurations SIGNOFF PASS. Before it, it was run on a fresh clone of commit abf2ff7, with the locked files beside it as in CI, an empty HOME and CI=true, and took 14 minutes 7 seconds (847 s) on 8 cores. The 129 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 48 spec items, the new ratio_crosstalk among them, and its three planted faults, and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault, on the repacked array (cell area 235,820 um2). The spec check of pharb.toml took 660 s and its faults 92 s. The run before it, at commit 799e0b3, which differs only in the largest step of the ratio transient, took 12 minutes 54 seconds (774 s, spec check 606 s) with the same verdicts and the same figures to two digits. The same job on a fresh clone of commit 4bb86a5 on the same host, before the work of Sections 15 to 18, took 23 minutes 5 seconds (1,385 s, spec check 1,185 s). A run at commit c6619a7, with two simulations of another job on the host beside it, took 20 minutes 48 seconds and is not used for the timing.
+`bash .ci/run` was run last on a fresh clone of commit 8babb52, which holds the outputs while the search runs, with the locked files beside it as in CI, an empty HOME and CI=true. It took 13 minutes 29 seconds (809 s) on 8 cores. The 135 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 51 spec items, the new trim_spread, cal_hold and done_settling among them, and its three planted faults (the wrong comparator level caught by logic_bench with 1,123 failures), and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault (cell area 239,120 um2). The spec check of pharb.toml took 621 s and its faults 97 s.
 
-Every figure of the rows stayed within a tenth of its margin of the run at commit 4bb86a5, except the ones listed below, whose causes are in doc/failures.md.
+Every figure of the rows stayed within a tenth of its margin of the CI run at commit a822013, before the outputs were held, except the ones listed below.
+
+| Row | Corner | a822013 | 8babb52 | Cause |
+|---|---|---|---|---|
+| cal_cycles | every corner | 91.8 | 96.8 | the cycle before the first trial and a second reset cycle for bits 3 to 0 (Section 19) |
+| trim_error and calibrated_tt | tt | 0.53% | 1.25% | the search ends on code 68 instead of 67 (Section 19) |
+| trim_error | ss_cold | 1.63% | 1.20% | code 159 instead of 160 |
+| trim_error | ff_hot | 0.62% | 1.72% | code 17 instead of 15, the code of the static model, as the master now settles |
+| calibrated_cosim | every corner | 0.53%, 1.63%, 0.62% | 1.26%, 1.22%, 1.72% | the same codes as the gate netlist |
+| ratio_error | every corner | 0.56%, 1.65%, 0.74% | 1.29%, 1.21%, 2.13% | the same codes |
+| trim_error_mismatch | ss_cold | 3.64% | 2.71% | the held outputs moved the marginal trials of doc/failures.md, Section 8.9 |
+| trim_error_beside_msb | tt | 1.72% | 1.64% | the master's faster settling |
+| ratio_crosstalk | every corner | 8.32%, 8.33%, 8.27% | 7.08%, 7.31%, 6.56% | the VBPO switch and its 5 pF, and the stubs kept off other groups' tracks (doc/failures.md, Sections 10.2 and 10.6) |
+| ratio_enable_settling | ss_cold | 0.41% | 0.57% | VBPO's 5 pF slows the recovery from an enable's kick (doc/failures.md, Section 10.5) |
+| model_agreement | ss_cold | 0.50% | 0.07% | the model's time constants read again (Section 19) |
+| logic_hold | fast corner | 0.142 ns | 0.197 ns | the logic routed again with the hold output |
+
+The run before it, at commit a822013, which changes only an include of the DC benches and the documents after abf2ff7, took 12 minutes 47 seconds (767 s, spec check 597 s) with every figure the same as at abf2ff7 and both configurations SIGNOFF PASS. Before it, it was run on a fresh clone of commit abf2ff7, with the locked files beside it as in CI, an empty HOME and CI=true, and took 14 minutes 7 seconds (847 s) on 8 cores. The 129 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 48 spec items, the new ratio_crosstalk among them, and its three planted faults, and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault, on the repacked array (cell area 235,820 um2). The spec check of pharb.toml took 660 s and its faults 92 s. The run before it, at commit 799e0b3, which differs only in the largest step of the ratio transient, took 12 minutes 54 seconds (774 s, spec check 606 s) with the same verdicts and the same figures to two digits. The same job on a fresh clone of commit 4bb86a5 on the same host, before the work of Sections 15 to 18, took 23 minutes 5 seconds (1,385 s, spec check 1,185 s). A run at commit c6619a7, with two simulations of another job on the host beside it, took 20 minutes 48 seconds and is not used for the timing.
+
+Every figure of the rows at abf2ff7 stayed within a tenth of its margin of the run at commit 4bb86a5, except the ones listed below, whose causes are in doc/failures.md.
 
 | Row | Corner | 4bb86a5 | abf2ff7 | Cause |
 |---|---|---|---|---|
@@ -144,7 +166,7 @@ The runs before these, with the RTL in d_cosim on a stretch row at tt alone: at 
 
 ## 9 Crossings
 
-`make crossings` runs each block's shorter benches at the corners where the specification's ranges cross, from sweeps/crossings.toml: the nominal runs first, then dac and match with 30 samples. It was run whole with the output sub-groups and the cal deck's run length of Section 14 (`make crossings JOBS=4`, 50 minutes, extracted array). Its nominal command missed stack_headroom, and the target ran its mismatch command and then failed, as it is written to. The corners are listed below.
+`make crossings` runs each block's shorter benches at the corners where the specification's ranges cross, from sweeps/crossings.toml: the nominal runs first, then dac and match with 30 samples. It was run whole with the output sub-groups and the cal deck's run length of Section 14 (`make crossings JOBS=4`, 50 minutes, extracted array), before the outputs were held, and it was not run again since. Its nominal command missed stack_headroom, and the target ran its mismatch command and then failed, as it is written to. The corners are listed below.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -183,7 +205,7 @@ Every row of signoff/pharb.toml that these benches feed held at every crossing b
 
 ## 10 Model
 
-`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, three bit-4 trials for the master's settling, a 1 mV threshold step of each bias transistor, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The transistor calibration and the comparator runs go beside the block runs, so the bench takes about half its former time. The figures below come from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot -j 1`, which runs the same bench as `make model`, on the commit that brought the bias reference into the model. Every figure but the reference's was the same as before it.
+`make model` runs the model bench (model/model_bench.py) at tt, ss_cold and ff_hot, and with `--at cvcap_extra=1e-13` at each of them. Its figures come from the extracted array of pharb_core inside the schematic of the other blocks, and from the model fitted to them. At each corner the bench simulates the blocks (the DAC over every code with the master, outputs and replica, one bit-7 trial of the replica with every load on VCAP, three bit-4 trials for the master's settling, a 1 mV threshold step of each bias transistor, the comparator bench and a .noise run of the comparator), fits the model's parameters, runs the transistor calibration and compares the calibrated currents. The transistor calibration and the comparator runs go beside the block runs, so the bench takes about half its former time. The figures below come from `signoff sim signoff/pharb.toml model --corner tt,ss_cold,ff_hot -j 1`, which runs the same bench as `make model`, on the commit that brought the bias reference into the model. Every figure but the reference's was the same as before it. The outputs have been held since, and Section 19 gives the master's time constants, the codes and model_agreement as they are now.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -210,6 +232,16 @@ The master does not settle within a trial's reset, since the output sub-groups p
 
 ## 11 Calibrated current of 10,000 parts
 
+With the outputs held, `python3 model/pharb_model.py yield` on the parameters of the `make model` run of Section 19 (seed 1, 10,000 parts a corner) gives the figures below, from the model. The transistor samples of the CI run of Section 8 (30 a corner, four outputs) give a mean of 1.08%, 0.99% and 1.16%, a sigma of 0.65%, 0.75% and 0.56% and a worst output of 2.69%, 2.71% and 3.11% at tt, ss_cold and ff_hot.
+
+| Corner | Mean (%) | Sigma (%) | Worst (%) | Parts with every output within 5% | Codes |
+|---|---|---|---|---|---|
+| tt | 1.17 | 0.65 | 4.04 | 100% | 53 to 86 |
+| ss_cold | 1.01 | 0.82 | 4.18 | 100% | 123 to 194 |
+| ff_hot | 1.61 | 0.71 | 4.31 | 100% | 9 to 26 |
+
+The model's sigma at ff_hot fell from 1.37% to 0.71% and its worst part at ss_cold from 5.23% to 4.18%, as the master now settles within each trial's reset. Its mean at ff_hot is 0.45% above the transistors', which was not looked into. The rest of this section describes the model and its runs before the outputs were held.
+
 `make yield` draws 10,000 parts a corner from the model with the parameters of Section 10, seed 1. These figures are the model's, from `python3 model/pharb_model.py yield` on the parameters of the model runs of Section 10, the command that `make yield` runs after `make model`. Each DAC group, mirror group and the comparator pair draws its own error from the kit's threshold mismatch (3.356 mV um for the nfet and 5.856 mV um for the pfet units) times the units' gm/ID, divided by the square root of its area and unit count, and each trial draws the comparator's noise. The bias reference draws one error a part, which scales every DAC current alike. Its sigma is the sum, in quadrature, of each bias transistor's kit threshold sigma times the DAC current's sensitivity to that threshold, read by the model bench from a 1 mV step (model/decks/reference.sp). The 2-unit pfet XP2 gives most of it. The master's settling is the nominal part's for every part. The error of every output from C·V/T is listed below.
 
 | Corner | Mean (%) | Sigma (%) | Worst (%) | Parts with every output within 5% | Codes |
@@ -226,20 +258,35 @@ The model's mean at ff_hot stays 0.66% above the transistors'. About 0.2% of it 
 
 ## 12 Trim logic testbench and reset test
 
-`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them, each with new enables and ratio codes set at an edge in mid-search. Then it runs 24 calibrations with one ratio code or one enable changed at the synchroniser's last edge, at edge 40 or one edge before DONE, four with the settings changed after DONE with the clock running and then stopped, six restarts by CAL_EN and four resets in mid-search, each followed by a new calibration. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 91st clock edge, that CAP_RST and REP_EN are never high together, and at every edge the 16 sub-group lines against the settings held at the last edge that the logic let through (while the search runs, the settings at its start). It reported 0 failures. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs, sub-group lines included. These figures come from the RTL, which no process corner bears on, and the CI run of Section 8 gave the same.
+`make logic` (benches/logic/run.sh) builds rtl/pharb_trim.sv with Verilator and runs 514 calibrations, with C·V/T a quarter of a code either side of every trial current and beyond both ends, as the model's `vectors` command writes them, each with new enables and ratio codes set at an edge in mid-search. The vector file begins with the schedule that the model reads from the RTL, and the testbench fails if it differs from its own. Then it runs 24 calibrations with one ratio code or one enable changed at the synchroniser's last edge, at edge 40 or one edge before DONE, and four with the settings changed after DONE with the clock running and then stopped. Three calibrations drop CAL_EN in mid-search and leave it low, seven restart by CAL_EN and six reset in mid-search, each of the last thirteen followed by a new calibration. The drops, restarts and resets each include one in the cycle before the first trial, and a reset also comes one edge before DONE. The testbench answers each strobe from the target, and checks the final code, the trial code at each strobe, the half element, the reset and charge schedule of every trial, that CAL_EN's edge is followed by DONE at the 96th clock edge, that CAP_RST and REP_EN are never high together, and at every edge the 16 sub-group lines against the settings held at the last edge that the logic let through (while the search runs, the settings at its start).
+
+HOLD is checked after every clock edge and at every reset edge. It must rise on the edge that takes the start while the code, the half element, CAP_RST and REP_EN keep their values, be high one edge later when code 128 arrives with the half element off, stay high at every edge up to DONE, and fall on exactly the edge at which DONE rises. It stays high across a restart and falls at once with a reset, which also applies the reset code. The testbench reported 0 failures in the CI run of Section 8. The Icarus test holds the logic in reset with CMP undriven and CAL_EN unknown and found 0 unknown outputs, HOLD and the sub-group lines included. These figures come from the RTL, which no process corner bears on.
+
+Each HOLD fault below was planted in a scratch copy of rtl/pharb_trim.sv and run with `bash benches/logic/run.sh`. Each was caught.
+
+| Planted change | Failures | Unknown outputs |
+|---|---|---|
+| HOLD set in the cycle after the start edge instead of on it | 1,690 | 0 |
+| HOLD low for one cycle after a restart | 28 | 0 |
+| HOLD not cleared at DONE | 4,525 | 0 |
+| HOLD not cleared by a reset | 90 | 1 |
+| No cycle before the first trial (code 128 on the start edge) | 4,484 | 0 |
+| CAP_RST set and REP_EN cleared on the start edge | 562 | 0 |
+
+The first five were run on the RTL before its last change, which keeps CAP_RST and REP_EN through the first cycle (doc/failures.md, Section 10.3), and the last on the RTL as it is. The planted fault of signoff/pharb.toml (tests/faults/logic_wrong_level.patch) gives 1,123 failures.
 
 ## 13 Place and route of the trim logic
 
-`make flow` (flow/run.sh, the command of the flow bench in CI) runs pharb_trim and its clock gate through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The clock gate is the kit's sky130_fd_sc_hd__dlclkp_1 (VERILOG_DEFINES = -DPHARB_KIT_CELLS). The design has 302 cells (67 of them taps, 29 flops, 12 latches, the clock gate and 54 buffers that the flow added for timing) on a die of 79.0 by 79.0 um, from the flow's cell report. The results of the CI run of Section 8, which a run outside CI gave the same, are listed below.
+`make flow` (flow/run.sh, the command of the flow bench in CI) runs pharb_trim and its clock gate through the kit's OpenROAD flow on sky130hd at 50 ns, with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, 100 C, 1.95 V), a 5% derate and 20% of the period for each port, and times each corner in its own OpenSTA session on the final layout with its extracted parasitics. The clock gate is the kit's sky130_fd_sc_hd__dlclkp_1 (VERILOG_DEFINES = -DPHARB_KIT_CELLS). In the CI run of Section 8 the design has 292 cells (67 of them taps, 30 flops, 12 latches, the clock gate, 13 clock buffers, 55 buffers that the flow added for timing, 3 inverters and 111 other gates) on a die of 79.2 by 79.2 um, from the flow's cell report. The results of that run are listed below.
 
 | Figure | Value |
 |---|---|
 | Routing DRC, antenna, slew, capacitance and fanout violations | 0 |
-| Worst setup slack, slow corner (ns) | 12.13 |
-| Worst hold slack, fast corner (ns) | 0.142 |
-| Run time on 2 cores, outside CI (s) | 78 |
+| Worst setup slack, slow corner (ns) | 12.09 |
+| Worst hold slack, fast corner (ns) | 0.197 |
+| Run time in CI, beside the other runs (s) | 96 |
 
-The worst setup path runs from the strobe flop, clocked on the falling edge, to its output port. The flow placed delay cells on RST_N and CAL_EN to hold the fast corner's hold checks, and one buffer on each enable and ratio pin ahead of its latch, as its netlist shows.
+The flow placed delay cells on RST_N, CAL_EN and CMP to hold the fast corner's hold checks, and one buffer on each enable and ratio pin ahead of its latch, as its netlist shows. Before the hold output was added (CI run at commit a822013) the design had 302 cells, 29 flops and 54 timing buffers, with 12.13 ns of setup and 0.142 ns of hold slack. `make flow` on 2 cores outside CI took 77 s.
 
 ## 14 Other clock frequencies
 
@@ -251,7 +298,7 @@ The cal deck takes its run length from fCLK: a run stops 100 clock periods and 2
 | 20 MHz | 19.99 uA | 67 | 0.54% | 91.8 | 1.73% |
 | 26 MHz | 25.99 uA | 112 | 2.69% | 91.7 | 1.70% |
 
-At 26 MHz a clock period is 38 ns, so each trial's reset is 23% shorter than at 20 MHz and the master settles less before the charge. The model (before its reference term of Section 11) with the tt parameters of the CI run at commit d9242e0 and its window and clock scaled to 26 MHz gives code 112 and 2.59%, and 110 with 1.47% when the master is taken as settled at once, so the extra error is the master's settling. It is within the 5% of the specification, whose crystal is 20 MHz.
+At 26 MHz a clock period is 38 ns, so each trial's reset is 23% shorter than at 20 MHz and the master settles less before the charge. The model (before its reference term of Section 11) with the tt parameters of the CI run at commit d9242e0 and its window and clock scaled to 26 MHz gives code 112 and 2.59%, and 110 with 1.47% when the master is taken as settled at once, so the extra error is the master's settling. It is within the 5% of the specification, whose crystal is 20 MHz. With the outputs held, the master settles about twice as fast, and the same runs end on code 40 with 0.77% at 16 MHz and on code 110 with 1.56% at 26 MHz (Section 19).
 
 ## 15 Coupling between the outputs and crosstalk
 
@@ -275,7 +322,18 @@ The coupling of each output's four drains to the master's gate and the other mir
 | VCO | 227.2 / 36.6 | 46.4 / 0.8 | 48.7 / 1.6 | 5.9 / 0.9 |
 | BB | 149.5 / 36.6 | 18.2 / 10.5 | 255.2 / 1.7 | 6.8 / 0.7 |
 
-What remains between outputs comes from drain stubs that cross another output's tracks in rows shared by two outputs, about 0.1 fF a crossing. The pfet row pitch grew from 3.7 to 7.5 um, set by a row that holds five groups.
+What remained between outputs came from drain stubs that cross another output's tracks in rows shared by two outputs, about 0.1 fF a crossing. The pfet row pitch grew from 3.7 to 7.5 um, set by a row that holds five groups.
+
+The held outputs then moved the outputs' mirror gates to VBPO, and the stubs that crossed the tracks of DM and DREP moved a held output by up to 1.7% (doc/failures.md, Sections 10.3 and 10.6). Each drain track now runs in from the edges only as far as its innermost unit, so no stub crosses another group's track but where the master and the replica share a row. The coupling of each output's drains, read again by `python3 layout/coupling.py` from the extraction of the array as it is now, is listed below in fF, before and after that change.
+
+| Output | DM | DREP | DC | VBP |
+|---|---|---|---|---|
+| LNA | 6.22 / 0.38 | 6.66 / 0.60 | 0.91 / 0.01 | 1.30 / 0.59 |
+| MIX | 0.82 / 0.02 | 1.01 / 0.01 | 0.94 / 0.01 | 0.80 / 0.09 |
+| VCO | 0.81 / 0.02 | 1.55 / 0.02 | 0.94 / 0.01 | 0.84 / 0.14 |
+| BB | 10.54 / 0.65 | 1.69 / 0.13 | 0.72 / 0.00 | 1.79 / 1.07 |
+
+The totals between outputs fell to 1.76 fF for LNA and MIX, 1.31 fF for MIX and VCO and at most 0.33 fF for the other pairs, and the largest single pair is 0.66 fF (DLNA3-DMIX0). The coupling of each output's drains to VBP, 36.7 fF before VBPO, now lands on VBPO (35.6 to 38.1 fF), and VBP and VBPO couple by 25.2 fF.
 
 The ratio_settle bench steps each output in turn, from ratio 0.5 to 2 and back and then enabled at ratio 2, with the others at ratio 1, every output into 2 pF and a diode-connected nfet. It prints the largest excursion of the outputs that were not switched, within 0.4 us of each pin change and against their mean over the 0.25 us before it, as crosstalk_pct, and the largest net charge of such an output in the 100 ns after the pin as crosstalk_fc. A disable is judged by no row, and its excursion is printed apart as crosstalk_off_pct. The steps of doc/failures.md, Sections 8.6 to 8.8, gave the figures below at tt (extracted array, `signoff sim signoff/pharb.toml ratio_settle --corner tt`, except where the failure note says a copy of the deck was run).
 
@@ -291,32 +349,33 @@ The match, settle, comply and ratio_settle benches find the code that the search
 
 ## 17 Tests on a fresh clone
 
-A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s.
+A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`.
 
 ## 18 Sign-off CPU time
 
-The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on the same 8-core host. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5 and the three runs of this change.
+The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on the same 8-core host. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5, the three runs of the tuned benches and the run at commit 8babb52, which adds the hold bench and holds the outputs while the search runs.
 
-| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 | a822013 |
-|---|---|---|---|---|---|
-| cal | 97 | 46.3 | 26.3 | 29.6 | 24.9 |
-| match | 150 | 31.0 | 3.5 | 3.5 | 3.3 |
-| dac | 99 | 21.6 | 16.8 | 19.2 | 17.3 |
-| comparator | 93 | 20.0 | 7.0 | 7.7 | 7.3 |
-| cal_cosim | 33 | 15.3 | 11.9 | 12.5 | 11.7 |
-| logic_supply | 1 | 5.3 | 2.3 | 2.4 | 2.2 |
-| model | 4 | 3.3 | 2.6 | 2.7 | 2.7 |
-| ratio_settle | 3 | 2.9 | 2.3 | 1.6 | 1.7 |
-| settle | 3 | 2.3 | 0.5 | 0.4 | 0.4 |
-| ratio | 3 | 2.0 | 1.0 | 1.0 | 1.1 |
-| flow | 1 | 1.7 | 1.7 | 1.7 | 1.7 |
-| comply | 2 | 0.8 | 0.3 | 0.4 | 0.4 |
-| logic | 1 | 0.4 | 0.4 | 0.4 | 0.4 |
-| startup | 3 | 0.3 | 0.5 | 0.3 | 0.5 |
-| noise | 3 | 0.1 | 0.1 | 0.1 | 0.1 |
-| loop | 3 | 0.1 | 0.1 | 0.1 | 0.1 |
-| headroom | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
-| total | 500 | 153.3 | 77.2 | 83.7 | 75.7 |
+| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 | a822013 | 8babb52 |
+|---|---|---|---|---|---|---|
+| cal | 97 | 46.3 | 26.3 | 29.6 | 24.9 | 26.9 |
+| match | 150 | 31.0 | 3.5 | 3.5 | 3.3 | 3.2 |
+| dac | 99 | 21.6 | 16.8 | 19.2 | 17.3 | 16.8 |
+| comparator | 93 | 20.0 | 7.0 | 7.7 | 7.3 | 7.5 |
+| cal_cosim | 33 | 15.3 | 11.9 | 12.5 | 11.7 | 11.8 |
+| logic_supply | 1 | 5.3 | 2.3 | 2.4 | 2.2 | 2.4 |
+| model | 4 | 3.3 | 2.6 | 2.7 | 2.7 | 2.4 |
+| ratio_settle | 3 | 2.9 | 2.3 | 1.6 | 1.7 | 1.7 |
+| settle | 3 | 2.3 | 0.5 | 0.4 | 0.4 | 0.6 |
+| ratio | 3 | 2.0 | 1.0 | 1.0 | 1.1 | 1.1 |
+| flow | 1 | 1.7 | 1.7 | 1.7 | 1.7 | 1.6 |
+| comply | 2 | 0.8 | 0.3 | 0.4 | 0.4 | 0.3 |
+| logic | 1 | 0.4 | 0.4 | 0.4 | 0.4 | 0.2 |
+| startup | 3 | 0.3 | 0.5 | 0.3 | 0.5 | 0.4 |
+| noise | 3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| loop | 3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| headroom | 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| hold | 3 | | | | | 1.3 |
+| total | 500 (503 at 8babb52) | 153.3 | 77.2 | 83.7 | 75.7 | 78.5 |
 
 The host has 8 cores. The wall time of each configuration, the sum of the times that signoff prints for its checks, and of the whole job are listed below, in seconds. The two configurations run side by side, so the job takes its build and tests (about 100 s) and then the longer of the two.
 
@@ -326,8 +385,9 @@ The host has 8 cores. The wall time of each configuration, the sum of the times 
 | 799e0b3 | 691 (606, 85) | 187 (23, 28, 46, 58, 32) | 774 |
 | abf2ff7 | 752 (660, 92) | 211 (28, 31, 49, 69, 34) | 847 |
 | a822013 | 686 (597, 89) | 180 (23, 27, 42, 58, 30) | 767 |
+| 8babb52 | 718 (621, 97) | 204 (26, 32, 47, 62, 37) | 809 |
 
-Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
+Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The run at 8babb52 took 78.5 CPU minutes, 51.2%, with the hold bench's 1.3 minutes added and the rest within the spread of the earlier runs. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
 
 - The match, settle, comply and ratio_settle benches find the trimmed code by a bisection of operating points (Section 16) in place of a sweep over 256 codes.
 - The DC benches go straight to gmin stepping with a factor of 1000, because in HSPICE compatibility mode every point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
@@ -337,3 +397,44 @@ Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0
 - The enable and ratio transients take steps of up to 5 and 10 ns between edges.
 
 Settings tried in copies of the cal deck and not kept: trtol 14 and chgtol 1e-13, which moved a mismatch sample at tt from code 66 to 67, because its last trial lies at the comparator's threshold; slower clock edges, which moved the codes beside 64 and 128; and a shorter wait before CAL_EN, which saved 2%. The remaining time is mostly the dac bench's 256 operating points a run, the cal deck's 97 transients and cal_cosim's 2 ns step.
+
+## 19 Outputs held while the search runs
+
+The hold bench (benches/hold.sp) runs the cal deck with a second calibration: CAL_EN falls 3 us after the longest search that the specification allows and rises again 0.5 us later, with the same VREF. Each output's value just before the second CAL_EN is its final value. done_settling compares each output 1 us after the first DONE with it, and cal_hold every point of each output from the second CAL_EN to its DONE. The rows of the CI run of Section 8 are listed below, with the codes of both calibrations.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cal_hold, largest change of every output (%) | at most 1 | 0.26 | 0.30 | 0.25 |
+| done_settling, every output 1 us after DONE (%) | at most 1 | 0.12 | 0.040 | 0.22 |
+| trim_spread, sigma of the LNA output's signed error over 30 samples (%) | at most 1 | 0.67 | 0.72 | 0.53 |
+| Code of the first calibration and of the recalibration | | 68, 68 | 159, 159 | 17, 17 |
+
+The trim_spread figures come from the same 30 samples as trim_error_mismatch. The same samples in the CI run at commit a822013, before the outputs were held, gave a sigma of 0.80%, 0.82% and 1.38% for the LNA output and a code sigma of 3.9, 8.7 and 1.7 at tt, ss_cold and ff_hot, against 3.8, 8.8 and 2.0 now (Section 2). At ff_hot the codes spread a little more (14 to 21) and the outputs' error much less, so the search now absorbs most of each sample's reference error there, as it does at tt and ss_cold.
+
+The largest change during the recalibration comes on the edge that opens the switches: the channel charge of the VBPO switch lifts every output by 0.2% to 0.3% for the whole search, as the plot of the datasheet shows at tt (doc/failures.md, Section 10.5). In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica, left on the capacitor, starves against the open reset switch, and the CI run at commit a822013 shows the same dip of 2.6% after DONE at tt (doc/data/cal_transient.csv of that commit). It has gone by the 1 us of done_settling.
+
+The model bench reads the master's settling from the bit-4 trial with a one-cycle reset (doc/failures.md, Section 10.1). With the outputs held it gives the effective time constants below, from `make model` on the netlists of the CI run of Section 8 (extracted array), against those of Section 10 before the outputs were held. A time constant of 1 ns stands for a trial that read past its settled value, which no exponential fits.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tau_down and tau_up before (ns) | 106.8, 104.4 | 44.2, 138.1 | 145.3, 83.0 |
+| tau_down and tau_up now (ns) | 58.3, 51.8 | 1.0, 88.3 | 76.4, 1.0 |
+| Unsettled share after one reset cycle, down and up | 0.062, 0.049 | -0.031, 0.124 | 0.099, -0.024 |
+| Trimmed code, model and transistors | 68, 68 | 159, 159 | 17, 17 |
+| model_agreement (%) | 0.03 | 0.07 | 0.27 |
+
+The master settles about twice as fast, as the plan expected. The schedule was weighed with the model on these parameters, through its calibrate function over VREF in 0.5 mV steps wherever the code stays inside the DAC's range (a short script, not kept). The worst output error over VREF was 1.92%, 2.02% and 2.52% at tt, ss_cold and ff_hot with one reset cycle for bits 3 to 0 (92 cycles), 1.88%, 2.02% and 2.52% with two (96 cycles) and 1.74%, 2.02% and 2.52% with three cycles for bit 4 as well (97 cycles). The worst cases lie at other trials than bits 3 to 0, so the second cycle changes little there, but it halves the unsettled share of those trials at ff_hot, from about 0.8 to 0.4 LSB after an 8-code step by the model's time constant, which is the case of the design review's finding H2. The logic takes the second cycle, and DONE follows CAL_EN by 96.8 cycles.
+
+The runs of Section 14 at 16 and 26 MHz, the rounding case and the ff_hot case beside the MSB were run again at the commit before this change (be41aab) and on its final netlists, each with `signoff sim signoff/pharb.toml cal` and the setting named (extracted array). Each figure is the worst output's error from C·V/T.
+
+| Run | Before, code and error | After, code and error |
+|---|---|---|
+| tt, 16 MHz, VREF = 0.8 V | 39, 0.13% | 40, 0.77% |
+| tt, 16 MHz, worst of the four points beside codes 64 and 128 | 86, 1.71% | 86, 1.71% |
+| tt, 20 MHz, VREF = 0.8 V (CI) | 67, 0.53% | 68, 1.25% |
+| tt, 26 MHz, VREF = 0.8 V | 112, 2.69% | 110, 1.56% |
+| tt, 26 MHz, worst of the four points beside codes 64 and 128 | 184, 1.70% | 184, 1.70% |
+| tt, VREF = 0.8067 V (`make rounding`) | 69, 1.15% | 69, 1.14% |
+| ff_hot, VREF = 0.7675 V | 14, 2.35% | 13, 1.10% |
+
+At 26 MHz and beside the MSB at ff_hot, where the master's settling cost most, the error fell by about 1.1 and 1.2 points. At 16 and 20 MHz at tt the search now ends one code higher than before, 0.7 points further from C·V/T. The trials read low by the offset of the design review's Section 4 (VCAP's extra capacitance and the replica's lower current in the charge), and the model, which carries that offset and the new time constants, ends on the same code 68 at tt. Why the slower master ended one code lower before was not looked into. The rounding case still ends on code 69, one above the upper code 68, so its rounding point lies about as low as before. Every one of these runs is within the 5% of the specification.
