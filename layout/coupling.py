@@ -85,7 +85,7 @@ def main(argv=None):
     print()
     print(f"{'VBPO':<10}" + "".join(f" {name + ' fF':>9}" for name in (*OUTPUTS, *MIRRORS)))
     values = [total(between, drains(output), ["VBPO"])[0] for output in OUTPUTS]
-    values += [between.get(frozenset((net, "VBPO")), 0.0) for net in MIRRORS]
+    values += [total(between, [net], ["VBPO"])[0] for net in MIRRORS]
     print(f"{'':<10}" + "".join(f" {value:9.2f}" for value in values))
     for output, net, value in over:
         print(f"coupling: {output}-{net} is {value:.2f} fF, above {MIRRORS_LIMIT:.0f} fF", file=sys.stderr)

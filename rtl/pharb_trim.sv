@@ -77,10 +77,10 @@ module pharb_trim #(
   // A start opens the outputs' hold switches and keeps the code, the
   // capacitor reset and the replica's steering for one cycle, so the first
   // code step and the replica's first swing land on the master alone.
-  // Trial 0 marks that cycle. Each trial's first phases then reset the capacitor, the next
-  // eight charge it and the last compares. The switch controls are
-  // registered so they cannot glitch. A restart keeps the switches open, and
-  // a reset closes them with the reset code applied.
+  // Trial 0 marks that cycle. Each trial's first phases then reset the
+  // capacitor, the next eight charge it and the last compares. The switch
+  // controls are registered so they cannot glitch. A restart keeps the
+  // switches open, and a reset closes them with the reset code applied.
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       busy    <= 1'b0;
