@@ -319,7 +319,7 @@ The review of the plan's held outputs (the outputs' mirror and cascode gates hel
      - Medium
      - A VDD strip runs between VBP and VBPO in every row that carries both, and a row carries only the gate tracks of the groups that it holds.
      - The coupling read from the extraction by layout/coupling.py, which fails above 200 fF, and cal_hold.
-     - Met. 25.2 fF between VBP and VBPO (doc/results.md, Section 19).
+     - Met. 25.2 fF between VBP and VBPO, read from Magic's extraction of the array of the CI run at commit 8babb52 (doc/results.md, Section 15).
    * - H4
      - The start edge sets the first trial code with the switches still closed, so bit 7's element draws charge from OUT before VBPO is parted, and the outputs sit 2% to 4% high for the whole search.
      - High

@@ -55,7 +55,7 @@ A DAC element is 8 nfet units of 4/2 um in parallel. The master and the replica 
 
 After CAL_EN is synchronised (two cycles) the logic opens the outputs' hold switches and waits one cycle, and the search then tries bits 7 to 0. Each trial holds the capacitor in reset while the master settles to the trial code, charges it for eight cycles and compares in one more cycle, strobing the comparator at the falling clock edge. The trials of bits 7 and 6 reset for four cycles, bit 5 for three and bits 4 to 0 for two, because the master's settling error grows with the code step. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 96.8 cycles after CAL_EN in the cal bench, within the 100 that the specification allows. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 67. CAL_EN must come at least t_ready after VDD is valid, which is 6 us at the slow cold corner (doc/results.md).
 
-The outputs hold their current while a calibration runs. Their mirror gates sit on VBPO and their cascode gates on VCPO, which two switches join to the master's VBP and VCP between searches. The logic opens the switches on the edge that starts a search and keeps the code, the capacitor reset and the replica's steering for that cycle, so no trial reaches the held nets, and it closes them on the DONE edge. A recalibration with the same VREF then moves no output by more than 0.30% from CAL_EN to DONE (cal_hold). At DONE the held nets join the master, and every output is within 0.22% of its final value 1 us later (done_settling). In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica starves on the capacitor. The first calibration after reset holds the outputs at the reset code's current, so a block can be biased from PHARB before it calibrates.
+The outputs hold their current while a calibration runs. Their mirror gates sit on VBPO and their cascode gates on VCPO, which two switches join to the master's VBP and VCP between searches. The logic opens the switches on the edge that starts a search and keeps the code, the capacitor reset and the replica's steering for that cycle, so no trial reaches the held nets, and it closes them on the DONE edge. A recalibration with the same VREF then moves no output by more than 0.30% from CAL_EN to DONE (cal_hold). At DONE the held nets join the master, and every output is within 0.22% of its final value 1 us later (done_settling). Both figures come from the hold bench in the CI run at commit 8babb52, extracted array. In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica starves on the capacitor (the hold bench at tt in the same netlists, doc/data/hold_transient.csv). The first calibration after reset holds the outputs at the reset code's current, so a block can be biased from PHARB before it calibrates.
 
 Each output has an enable and a two-bit ratio code, which set it to 0.5, 1, 1.5 or 2 times the calibrated current (ratio code 00 gives 1, 01 gives 1.5, 10 gives 2 and 11 gives 0.5, RATIO_x1 the more significant bit), so pins tied low give 20 uA. Sub-group 0 of an output conducts whenever the output is enabled and the code adds up to three more, each through its own series pfet between its mirror and its cascode. No mirror gate leaves VBPO, each output's cascode gates sit on their own copy of VCPO behind a 30 kOhm and 1 pF filter, and a disabled output conducts nothing. A weak inverter ramps each series switch's gate in about 20 ns, so a ratio step or an enable of one output moves the others' currents by at most 7.31% for a few tens of nanoseconds (ratio_crosstalk, extracted array, CI run at commit 8babb52). The logic holds the enables and ratio codes while the search runs, so a change that arrives then takes effect at DONE and no trial sees it. After DONE its latches are transparent and a change acts at once without a clock edge, and the logic gates its own clock off with the kit's clock-gate cell until CAL_EN rises again.
 
@@ -136,7 +136,7 @@ Two commands set up and run everything on a machine with the tools of Section 5:
     make cal     # builds the logic's gate netlist and the drawn array, then runs the calibration benches at their corners
     make test    # installs the Python test packages and runs the tests
 
-`make cal` runs the 97 calibration transients of the cal rows, 30 samples at each corner among them, on every core. It says how many runs it starts and on how many cores (counted from the configuration by signoff/sim_runs.py), and when they end it prints the table of its rows from build/cal/spec/table.md, with each row's limit, worst figure and corner. On a fresh clone of commit abf2ff7 on 8 cores it took 3 minutes 46 seconds, the build included, and printed every row met. `make test` builds the d_cosim library that the harness tests load, and passes on a fresh clone with an empty HOME (doc/results.md, Section 17).
+`make cal` runs the 97 calibration transients of the cal rows, 30 samples at each corner among them, on every core. It says how many runs it starts and on how many cores (counted from the configuration by signoff/sim_runs.py), and when they end it prints the table of its rows from build/cal/spec/table.md, with each row's limit, worst figure and corner. On a fresh clone of commit a7da16e on 8 cores, with an empty HOME, it took 4 minutes 15 seconds, the build included, and printed every row met. `make test` builds the d_cosim library that the harness tests load, and passes on a fresh clone with an empty HOME (doc/results.md, Section 17).
 `make build` rebuilds the logic's gate netlist, the unit tables, the array's GDS and its merged extraction from source, and routes the logic again to write its kit transistor-cell view (`make cells`, which sign-off compares with the committed spice/pharb_trim_io_cells.spice). `make signoff` runs the whole sign-off. `make model`, `make logic` and `make flow` run the model bench at the three corners, the logic testbench and reset test, and the place and route of the logic. Longer runs are make targets whose results are recorded in doc/results.md: `make yield` (10,000 parts a corner drawn from the model), `make rounding` (the rounding case of the design review), `make powerup` (calibration right after a supply ramp) and `make crossings` (each block's shorter benches where the specification's ranges cross). The simulation targets run as many ngspice runs at once as the machine has cores (JOBS, `nproc` by default). `bash .ci/run` is the CI job: it installs its packages, builds from source with `make -j` on every core, runs `make test`, runs `signoff run` on every configuration in signoff/, side by side, and prints signoff/pending.
 
 ## 5 Tools

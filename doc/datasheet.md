@@ -45,7 +45,7 @@ The timing is listed below.
 | Output within 1% of its final value after a ratio or enable change, into 2 pF and a diode-connected nfet | at most 300 ns | ratio_settle bench, Section 3 |
 | Largest excursion of the other outputs after one output's ratio step or enable at ratio 2, and its net charge within 100 ns | 7.08% and 22 fC at tt, 7.31% and 30 fC at ss_cold, 6.56% and 16 fC at ff_hot, within 10% | ratio_settle bench in the CI run at commit 8babb52, extracted array |
 
-The outputs hold their current while the search runs. Their mirror gates sit on VBPO and their cascode gates on VCPO, which two switches part from the master's VBP and VCP from the edge that starts the search to the DONE edge, so the trial codes reach only the master, the replica and the copy. Before the first calibration the outputs carry the reset code's current, and a recalibration leaves them at the last code's until DONE. At DONE the held nets join the master again, and each output reaches the new code's current within the done_settling time above. In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica starves on the capacitor. A new rising edge of CAL_EN restarts the search with the switches kept open, and a reset closes them with the reset code applied.
+The outputs hold their current while the search runs. Their mirror gates sit on VBPO and their cascode gates on VCPO, which two switches part from the master's VBP and VCP from the edge that starts the search to the DONE edge, so the trial codes reach only the master, the replica and the copy. Before the first calibration the outputs carry the reset code's current, and a recalibration leaves them at the last code's until DONE. At DONE the held nets join the master again, and each output reaches the new code's current within the done_settling time above. In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica starves on the capacitor (hold bench at tt, extracted array, doc/data/hold_transient.csv). A new rising edge of CAL_EN restarts the search with the switches kept open, and a reset closes them with the reset code applied.
 
 The enables and ratio codes pass through latches in the logic. While the search runs the latches hold the values that the pins had when it started, so a change that arrives then takes effect at DONE and no trial sees a switch move. At other times the latches are transparent, so a change acts at once, through the latch and a kit buffer, and needs no clock edge: the clock may be stopped once DONE is high. From DONE the logic closes its own clock gate, the kit's sky130_fd_sc_hd__dlclkp_1, so that its flops and clock tree stop switching; a rising edge of CAL_EN opens it again. Each output's sub-group 0 conducts whenever the output is enabled, and its ratio code adds sub-groups 1 to 3, each through its own series switch. The mirror gates stay on VBPO at every code, and each output's cascode gates sit on their own copy of VCPO behind a 30 kOhm and 1 pF filter. A weak inverter ramps each switch's gate in about 20 ns, and a capacitor from VBPO to a node that ramps with it puts back the charge that the sub-group's mirror gives up, so a ratio step or an enable of one output moves the other outputs for a few tens of nanoseconds only (ratio_crosstalk in the table below).
 

@@ -175,7 +175,7 @@ The first version of the code search in benches/trimmed_code.spice, a coarse and
 
 ### 10.1 The model bench could not read the master's settling
 
-With the outputs on their own gate net during the search, the master settles the gates of the master, the replica and the copy alone, and the model bench's bit-4 trial, read with its own two-cycle reset, came out settled. Its first run at tt (`signoff sim` of the model bench on the schematic of pharb_core) stopped with "settle_up: an unsettled share of -0.002 lies outside that of a time constant of 1 ns to 10 us". The bench now reads the two trials with a one-cycle reset, which leaves a share that can be measured, and the model applies each trial's own reset to the time constants. The same run then gave 19.4 and 15.0 ns against 107 and 104 ns before (schematic of pharb_core) and model_agreement of 0.03%.
+With the outputs on their own gate net during the search, the master settles the gates of the master, the replica and the copy alone, and the model bench's bit-4 trial, read with its own two-cycle reset, came out settled. Its first run at tt (`signoff sim` of the model bench on the schematic of pharb_core) stopped with "settle_up: an unsettled share of -0.002 lies outside that of a time constant of 1 ns to 10 us". The bench now reads the two trials with a one-cycle reset, which leaves a share that can be measured, and the model applies each trial's own reset to the time constants. The same run then gave 19.4 and 15.0 ns against 107 and 104 ns before (schematic of pharb_core) and model_agreement of 0.03%. On the extracted array (`make model`) the one-cycle read still stopped the bench at ss_cold and ff_hot, with shares of -0.031 for the step down and -0.024 for the step up: those trials read past their settled value, which no exponential gives. A share at or below that of a 1 ns time constant now reads as settled, and a share above that of 10 us is still an error. The bench then gave model_agreement of 0.03%, 0.07% and 0.27% at tt, ss_cold and ff_hot, the model ending on the transistors' code at each (doc/results.md, Section 19).
 
 ### 10.2 The hold switches raised the crosstalk
 
@@ -187,7 +187,7 @@ The hold bench on the extracted array first read cal_hold at 1.07% to 1.70% (LNA
 
 ### 10.4 Slowly driven switch gates
 
-Weak inverters that ramp the switch gates over 20 to 40 ns, as the sub-group switches are driven, gave cal_hold of 5.1% to 6.0%, because the replica's swing of Section 10.3 arrived while the switches were half open. With the logic's fix of that section they still gave 1.23% at ss_cold with switches of 40 and 20 um, against 0.95% with fast gates. A weakly driven gate passes VBP's trial steps to VBPO through the switch's overlap capacitance. The switch gates are driven fast (the logic's kit buffer and one inverter).
+Weak inverters that ramp the switch gates over 20 to 40 ns, as the sub-group switches are driven, gave cal_hold of 5.1% to 6.0% with switches of 20 and 10 um, because the replica's swing of Section 10.3 arrived while the switches were half open (hold bench at the three corners, extracted array, on a copy of the project). With the logic's fix of that section and the coupling of Section 10.3 deleted from the merged netlist they still gave 1.23% at ss_cold with switches of 40 and 20 um, against 0.95% with fast gates. A weakly driven gate passes VBP's trial steps to VBPO through the switch's overlap capacitance. The switch gates are driven fast (the logic's kit buffer and one inverter).
 
 ### 10.5 The charge of wide switches
 
@@ -211,3 +211,7 @@ The fix of Section 10.3 first aimed at the drain tracks of DM, DREP and DC, but 
 ### 10.7 Wide-metal spacing at the strap banks
 
 The first drawing of the bank plates failed DRC on the wide-metal spacing rules for met2 (m2.3ab in the kit's KLayout deck, met2.3a and met2.3b in Magic), because the rail tracks that ran on to the straps merged with the plate into one wide shape. That met2 now ends 300 nm short of the plate, and `signoff run signoff/pharb_core.toml` passes.
+
+### 10.8 The trimmed error moved with the master's faster settling
+
+In the CI run at commit 8babb52 (extracted array) the nominal search ended on code 68 at tt with 1.25% (trim_error, calibrated_tt), where it ended on code 67 with 0.53% before the outputs were held, and on code 17 at ff_hot with 1.72% instead of code 15 with 0.62%. ratio_error and calibrated_cosim moved with the same codes, to 1.29% and 2.13% and to 1.26% and 1.72%, and the cal bench at 16 MHz ended on code 40 with 0.77% instead of 39 with 0.13% (doc/results.md, Section 19). Every one is within its limit of 5%. The model bench, with the time constants that it read each time, ends on the transistors' code at the three corners both before and after (67, 159 and 15 before, 68, 159 and 17 now), so the move comes from the master's settling, not from a change of the DAC or the replica. By the model, at tt the bit-2 trial (code 68) follows a step down from code 72, and with the old 107 ns time constant and one reset cycle it read high enough to clear its bit, while now it reads settled and keeps it. Each trial still reads about 0.7 LSB low, from VCAP's extra capacitance and the replica's lower current while it charges (design review, Section 4), so a search that settles keeps a code whose current lies up to about one LSB above C·V/T. At ff_hot the old code 15 came from the settling error of Section 8.3, and code 17 is the code of the static model. No fix was made: the trimmed error under mismatch fell at ss_cold (3.64% to 2.71%) and stayed at 2.69% and 3.11% at tt and ff_hot, and trim_spread fell at every corner. Taking the rounding point back to C·V/T would need the trial's offset removed, which the model carries but the circuit does not.

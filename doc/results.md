@@ -349,7 +349,7 @@ The match, settle, comply and ratio_settle benches find the code that the search
 
 ## 17 Tests on a fresh clone
 
-A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`.
+A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`. A fresh clone of commit a7da16e, with an empty HOME and nothing built, passed the 135 tests with `make test` alone in 11 s on 8 cores, and `make cal` alone on another fresh clone took 4 minutes 15 seconds and printed every row of its table met.
 
 ## 18 Sign-off CPU time
 
@@ -387,7 +387,7 @@ The host has 8 cores. The wall time of each configuration, the sum of the times 
 | a822013 | 686 (597, 89) | 180 (23, 27, 42, 58, 30) | 767 |
 | 8babb52 | 718 (621, 97) | 204 (26, 32, 47, 62, 37) | 809 |
 
-Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The run at 8babb52 took 78.5 CPU minutes, 51.2%, with the hold bench's 1.3 minutes added and the rest within the spread of the earlier runs. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
+Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The run at 8babb52 took 78.5 CPU minutes, 51.2%, with the hold bench's 1.3 minutes added. Every other bench stayed within the range of the three earlier runs but settle, 0.6 minutes against 0.4 to 0.5. Its deck did not change, and its netlist gained the hold switches and VBPO's 5 pF; whether that or the host's spread makes the difference was not looked into. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
 
 - The match, settle, comply and ratio_settle benches find the trimmed code by a bisection of operating points (Section 16) in place of a sweep over 256 codes.
 - The DC benches go straight to gmin stepping with a factor of 1000, because in HSPICE compatibility mode every point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
@@ -411,7 +411,7 @@ The hold bench (benches/hold.sp) runs the cal deck with a second calibration: CA
 
 The trim_spread figures come from the same 30 samples as trim_error_mismatch. The same samples in the CI run at commit a822013, before the outputs were held, gave a sigma of 0.80%, 0.82% and 1.38% for the LNA output and a code sigma of 3.9, 8.7 and 1.7 at tt, ss_cold and ff_hot, against 3.8, 8.8 and 2.0 now (Section 2). At ff_hot the codes spread a little more (14 to 21) and the outputs' error much less, so the search now absorbs most of each sample's reference error there, as it does at tt and ss_cold.
 
-The largest change during the recalibration comes on the edge that opens the switches: the channel charge of the VBPO switch lifts every output by 0.2% to 0.3% for the whole search, as the plot of the datasheet shows at tt (doc/failures.md, Section 10.5). In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica, left on the capacitor, starves against the open reset switch, and the CI run at commit a822013 shows the same dip of 2.6% after DONE at tt (doc/data/cal_transient.csv of that commit). It has gone by the 1 us of done_settling.
+The largest change during the recalibration comes on the edge that opens the switches: the channel charge of the VBPO switch lifts every output by 0.2% to 0.3% for the whole search (CI run, extracted array), as the plot of the datasheet shows at tt from the run of doc/data/hold_transient.csv (doc/failures.md, Section 10.5). In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica, left on the capacitor, starves against the open reset switch, and the CI run at commit a822013 shows the same dip of 2.6% after DONE at tt (doc/data/cal_transient.csv of that commit). It has gone by the 1 us of done_settling.
 
 The model bench reads the master's settling from the bit-4 trial with a one-cycle reset (doc/failures.md, Section 10.1). With the outputs held it gives the effective time constants below, from `make model` on the netlists of the CI run of Section 8 (extracted array), against those of Section 10 before the outputs were held. A time constant of 1 ns stands for a trial that read past its settled value, which no exponential fits.
 
@@ -437,4 +437,4 @@ The runs of Section 14 at 16 and 26 MHz, the rounding case and the ff_hot case b
 | tt, VREF = 0.8067 V (`make rounding`) | 69, 1.15% | 69, 1.14% |
 | ff_hot, VREF = 0.7675 V | 14, 2.35% | 13, 1.10% |
 
-At 26 MHz and beside the MSB at ff_hot, where the master's settling cost most, the error fell by about 1.1 and 1.2 points. At 16 and 20 MHz at tt the search now ends one code higher than before, 0.7 points further from C·V/T. The trials read low by the offset of the design review's Section 4 (VCAP's extra capacitance and the replica's lower current in the charge), and the model, which carries that offset and the new time constants, ends on the same code 68 at tt. Why the slower master ended one code lower before was not looked into. The rounding case still ends on code 69, one above the upper code 68, so its rounding point lies about as low as before. Every one of these runs is within the 5% of the specification.
+At 26 MHz and beside the MSB at ff_hot, where the master's settling cost most, the error fell by about 1.1 and 1.2 points. At 16 and 20 MHz at tt the search now ends one code higher than before, 0.7 points further from C·V/T. The trials read low by the offset of the design review's Section 4 (VCAP's extra capacitance and the replica's lower current in the charge), and the model, which carries that offset and the new time constants, ends on the same code 68 at tt. The model ends on the transistors' code both before and after, each time with its own time constants, and it places the move at the bit-2 trial (doc/failures.md, Section 10.8). The rounding case still ends on code 69, one above the upper code 68, so its rounding point lies about as low as before. Every one of these runs is within the 5% of the specification.
