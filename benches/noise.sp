@@ -19,7 +19,7 @@ RREF   vrefs  vref   1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
 * ----------------------------------------------------------------------------
-* Typical trimmed code, with the half step
+* Reset code, with the half step
 * ----------------------------------------------------------------------------
 VCODE  codes  0      {code_typical}
 RCODE  codes  code   1k

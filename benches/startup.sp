@@ -21,7 +21,7 @@ RREF   vrefs  vref   1k
 XIDLE  vdd 0 rst repen strobe en bench_idle
 
 * ----------------------------------------------------------------------------
-* Typical trimmed code, with the half step
+* Reset code, with the half step
 * ----------------------------------------------------------------------------
 * The code and half levels hold full VDD from the start, and the bit
 * buffers, powered from the ramping supply, follow it up.

@@ -2,7 +2,7 @@
 
 PHARB is a self-calibrating bias-current IP for a SKY130 low-power radio transceiver. At power-up it trims its reference until a replica current charges an on-chip MIM capacitor to the comparison voltage VREF in eight cycles of the 20 MHz crystal clock. It then sources four cascoded 20 uA currents (LNA, mixer, VCO buffer and baseband), each set to C·VREF/T, where C is the MIM capacitance and T = 8/fclk = 400 ns. The outputs therefore follow the MIM capacitance that the baseband filters use.
 
-Every mirror and DAC device is an integer number of one length-specific unit transistor. The units come from a characterisation of the kit's models over width and finger count (units/), following the unit-transistor method of J. Ou and P. M. Ferreira, "Implications of Small Geometry Effects on gm/ID Based Design Methodology for Analog Circuits", IEEE Transactions on Circuits and Systems II, 2018, Section III-C.
+Every mirror and DAC device is an integer number of one length-specific unit transistor. The units come from a characterisation of the kit's models over width and finger count (units/), following the unit-transistor method of J. Ou and P. M. Ferreira, "Implications of Small Geometry Effects on gm/ID Based Design Methodology for Analog Circuits", IEEE Transactions on Circuits and Systems II, 2018, Section III-C. Each unit's density error in units/units.csv is read against a reference device of the same length with eight fingers of 5 um (40 um in all), at the gate voltage that gives the reference the length's density of use, at that length's drain voltage, tt and 27 C.
 
 ## 1 Block diagram
 
@@ -86,7 +86,7 @@ The main figures are listed below. doc/results.md has every row and the mismatch
 | The same, worst of 30 mismatch samples | at most 5% | 2.69% | 2.71% | 3.11% |
 | The same, with the RTL in d_cosim, nominal and worst of 30 samples at tt | at most 5% | 1.26%, 2.70% | 1.22% | 1.72% |
 | Clock cycles from CAL_EN to DONE | at most 100 | 96.8 | 96.8 | 96.8 |
-| Output error at the reset code (untrimmed) | reported | 0.55% | 39.4% | 60.4% |
+| Output error at the reset code (untrimmed), signed | reported | +0.55% | -39.4% | +60.4% |
 | MIM capacitance of the calibration capacitor | reported | 10.00 pF | 11.21 pF | 8.85 pF |
 | Supply current less the outputs, after calibration | at most 120 uA | 67.1 uA | | |
 | Settling 300 ns after output enable | at most 1% | 0.029% | 0.071% | 0.023% |
@@ -99,7 +99,7 @@ The main figures are listed below. doc/results.md has every row and the mismatch
 | DAC span left at -40 and 85 C, worse end | at least 0 | 48.7 LSB | 89.0 LSB | 15.6 LSB |
 | Reference current after a 1 ms ramp | at least 1 uA | 2.58 uA | 1.87 uA | 3.48 uA |
 | Reference loop gain, peak | at most -3 dB | -9.3 dB | -8.8 dB | -9.6 dB |
-| Output noise at 1 MHz (stretch, .noise estimate) | at most 10 pA/rtHz | 5.0 | 3.6 | 6.8 |
+| Output noise at 1 MHz at code 67, the reset code, at every corner (stretch, .noise estimate) | at most 10 pA/rtHz | 5.0 | 3.6 | 6.8 |
 | Model against transistors, calibrated current | at most 2.5% | 0.03% | 0.07% | 0.27% |
 | Logic testbench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | |
 | Logic routed on sky130hd: violations, worst setup and hold slack at the slow and fast corners | 0, at least 0, at least 0 | 0, 12.09 ns, 0.197 ns | | |

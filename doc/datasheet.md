@@ -81,7 +81,7 @@ The figures below come from the CI run recorded in doc/results.md, Sections 1 an
 | Model against transistors, calibrated current | at most 2.5% | 0.03% | 0.07% | 0.27% | model and extracted |
 | The same, with 100 fF more on VCAP | at most 2.5% | | | 0.26% | model and extracted |
 | Replica against the outputs while it charges VCAP | within ±1.5% | -0.53% | -0.86% | -1.04% | model bench, extracted |
-| Output noise at 1 MHz, .noise estimate (stretch) | at most 10 pA/rtHz | 5.0 | 3.6 | 6.8 | extracted |
+| Output noise at 1 MHz at code 67, the reset code, .noise estimate (stretch) | at most 10 pA/rtHz | 5.0 | 3.6 | 6.8 | extracted |
 | Sigma of the LNA output's signed error after trim, 30 samples | at most 1% | 0.67% | 0.72% | 0.53% | extracted |
 | Every output through a recalibration with the same VREF, against its value before CAL_EN | within 1% | 0.26% | 0.30% | 0.25% | extracted |
 | Every output 1 us after DONE of the first calibration after reset, against its final value | within 1% | 0.12% | 0.040% | 0.22% | extracted |
@@ -115,17 +115,17 @@ The current of each output at each ratio after trim is listed below, from the ra
 
 The logic rows have no corner. The logic testbench reported 0 failures and the Icarus reset test 0 unknown outputs (limits 0 and 0). The routed logic has no violation, 12.13 ns of setup slack at the slow corner and 0.142 ns of hold slack at the fast corner, with a 5% derate (limits 0, at least 0 and at least 0).
 
-The output noise is an estimate from .noise at the trimmed code, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+The output noise is an estimate from .noise at code 67, the reset code, at every corner, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 ## 4 Spread before trim
 
-The untrimmed output error and the MIM capacitance at each corner are listed below (cal bench, extracted array). The untrimmed figure is the reset code's current against C·V/T, with CAL_EN not yet raised.
+The untrimmed output error and the MIM capacitance at each corner are listed below (cal bench, extracted array). The untrimmed figure is the reset code's current against C·V/T, with CAL_EN not yet raised, and a negative figure is a current below C·V/T. A block biased from PHARB before it calibrates therefore sees a current from 39.4% below to 60.4% above C·V/T over the corners.
 
 | Corner | Untrimmed error | MIM capacitance |
 |---|---|---|
-| tt | 0.55% | 10.00 pF |
-| ss_cold | 39.4% | 11.21 pF |
-| ff_hot | 60.4% | 8.85 pF |
+| tt | +0.55% | 10.00 pF |
+| ss_cold | -39.4% | 11.21 pF |
+| ff_hot | +60.4% | 8.85 pF |
 
 The MIM capacitance spreads by -11.5% to +12.1% from its typical value over the corners, and the outputs follow it, as they are meant to.
 
@@ -142,6 +142,8 @@ The model (model/pharb_model.py) draws 10,000 parts a corner with unit mismatch,
 Every output sits about 1% above C·V/T on average, because VCAP holds about 1.1% more capacitance than the MIM capacitor and the replica carries 0.5% to 1.1% less current than an output while it charges. The bias reference spreads the untrimmed current by 2.3% to 3.9% (sigma), which the search absorbs, since the master settles within each trial's reset while the outputs are held. The 30 transistor samples of each corner stay within 3.11%, with a sigma of 0.65%, 0.75% and 0.56% over the four outputs at tt, ss_cold and ff_hot (doc/results.md Sections 2 and 11).
 
 ## 6 Conditions of use
+
+The trim holds at the supply and temperature at which it ran. CAL_EN must rise again after either moves.
 
 VREF is characterised from a 1 kOhm source into its 10 pF hold capacitor, which takes the comparator's kickback, and must be settled before CAL_EN rises. A higher source impedance was not simulated. Each output holds its current within 0.064% at ratio 1 and at ratio 2 from 0.2 V to VDD - 0.6 V at the slow cold corner at 1.62 V, and the load must keep the pin in that range. At codes above the trimmed range (code 255 at the hot, low-supply corners) the output and replica cascodes lose saturation (doc/results.md Section 9), which no calibration selects there.
 

@@ -12,7 +12,7 @@ The figures below come from the CI run at commit 8babb52 of Section 8, which run
 | trim_error (%) | at most 5 | 1.25 | 1.20 | 1.72 |
 | trim_error_mismatch, worst output of 30 samples (%) | at most 5 | 2.69 | 2.71 | 3.11 |
 | cal_cycles | at most 100 | 96.8 | 96.8 | 96.8 |
-| untrimmed_error (%) | reported | 0.55 | 39.4 | 60.4 |
+| untrimmed_error, signed (%) | reported | +0.55 | -39.4 | +60.4 |
 | mim_capacitance (pF) | reported | 10.00 | 11.21 | 8.85 |
 | supply_current (uA) | at most 120 | 67.1 | | |
 | settling (%) | at most 1 | 0.029 | 0.071 | 0.023 |
@@ -28,7 +28,7 @@ The figures below come from the CI run at commit 8babb52 of Section 8, which run
 | dac_span, worse of -40 and 85 C (LSB) | at least 0 | 48.7 | 89.0 | 15.6 |
 | startup (uA) | at least 1 | 2.58 | 1.87 | 3.48 |
 | bias_loop (dB) | at most -3 | -9.3 | -8.8 | -9.6 |
-| output_noise, stretch (pA/rtHz) | at most 10 | 5.0 | 3.6 | 6.8 |
+| output_noise, stretch, at code 67 at every corner (pA/rtHz) | at most 10 | 5.0 | 3.6 | 6.8 |
 | resistor_noise (ratio to 4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 |
 | trim_error_beside_msb, worst of four (%) | at most 2 | 1.64 | | |
 | comparator_offset (mV) | from -4 to 4 | 0.002 | 0.001 | 0.002 |
@@ -61,6 +61,8 @@ The figures below come from the CI run at commit 8babb52 of Section 8, which run
 | done_settling, every output 1 us after DONE (%) | within 1 | 0.12 | 0.040 | 0.22 |
 
 The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself. The core_dac_dnl figures come from the drawn array alone in signoff/pharb_core.toml.
+
+untrimmed_error reads the size of the reset code's error, and the table gives it with its sign. The sign follows from code_target, the code at which the dac bench's static transfer of the same run meets C·V/T: 66.74 at tt, 156.82 at ss_cold and 15.63 at ff_hot. The reset code 67 lies above it at tt and ff_hot, so its current lies above C·V/T there, and below it at ss_cold, where the search ends on code 159.
 
 The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode, and trim_spread, cal_hold and done_settling those of its held outputs. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.11 uA, and 0.55 us of the routed logic alone as the kit's transistor cells with CLK running, first gated for two cycles after a reset, 4.87 uA, then searching for four, 17.33 uA. Its figure is the sum with the logic gated, 71.98 uA.
 
