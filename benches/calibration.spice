@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * tsupply = 0 starts from the operating point at full supply. A power-up run
 * sets tsupply to the ramp time, and CAL_EN then follows VDD valid by 8 us,
-* more than t_ready (6 us at most) at every corner.
+* more than t_ready after a 10 us ramp (datasheet, Section 2).
 .param tsupply = 0
 .param tcal    = {tsupply > 0 ? tsupply + 8.0125u : 1.0125u}
 VDD    vdd    0 PWL(0 {tsupply > 0 ? 0 : vdd} {tsupply + 1n} {vdd})

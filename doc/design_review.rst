@@ -30,7 +30,7 @@ The findings of the first review are listed below.
      - High
      - 10 uA DAC diode branch. CAL_EN must follow VDD valid by at least t_ready.
      - ``startup`` bench prints t_ready after a 10 us ramp. ``make powerup`` calibrates right after a 10 us ramp at ss_cold and ff_hot, with CAL_EN 8 us after VDD valid.
-     - t_ready is 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot with the output sub-groups and VCP's decoupling, and was at most 6 us at the crossings before them. The array's larger VBN capacitance (8-unit elements) tripled it at ss_cold. The power-up runs, made before the output sub-groups, ended on code 160 (1.60%) at ss_cold and on code 17 (1.59%) at ff_hot, as the runs from an operating point did then.
+     - t_ready after a 10 us ramp is 3.0 us at tt, 7.5 us at ss_cold and 2.0 us at ff_hot with the outputs held (CI run at commit 434be2b), and a faster ramp needs longer. The array's larger VBN capacitance (8-unit elements) tripled it at ss_cold. The power-up runs, made before the output sub-groups, ended on code 160 (1.60%) at ss_cold and on code 17 (1.59%) at ff_hot, as the runs from an operating point did then.
    * - R3
      - Kickback on a lone VREF node gives about 8 mV of offset.
      - Medium
@@ -227,7 +227,7 @@ Two readings of the plan's modes beyond the specification and of the whole macro
      - High
      - Every cascode gate stays on VCP. VCP has 31 by 31 um of MIM (about 2 pF) to VDD, and t_ready was measured again. Each S line has about 50 fF of MIM to VBP, which puts back the charge that a sub-group's mirror and drain track give up when it turns on (doc/failures.md, Sections 8.1 and 8.2).
      - ratio_settling and ratio_enable_settling at the three corners, driven from the pins through the logic's gate netlist. The startup bench.
-     - Met, as in M2 and M5. With all 16 sub-groups enabled at once VCP still rises 49 mV at tt and recovers in about 180 ns. t_ready 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot.
+     - Met, as in M2 and M5. With all 16 sub-groups enabled at once VCP still rises 49 mV at tt and recovers in about 180 ns. t_ready as in R2.
    * - M7
      - The macro's simulation with the routed logic as transistors would push CI past 30 minutes.
      - Medium

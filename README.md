@@ -53,7 +53,7 @@ A DAC element is 8 nfet units of 4/2 um in parallel. The master and the replica 
 
 ## 2 Operation
 
-After CAL_EN is synchronised (two cycles) the logic opens the outputs' hold switches and waits one cycle, and the search then tries bits 7 to 0. Each trial holds the capacitor in reset while the master settles to the trial code, charges it for eight cycles and compares in one more cycle, strobing the comparator at the falling clock edge. The trials of bits 7 and 6 reset for four cycles, bit 5 for three and bits 4 to 0 for two, because the master's settling error grows with the code step. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 96.8 cycles after CAL_EN in the cal bench, within the 100 that the specification allows. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 67. CAL_EN must come at least t_ready after VDD is valid, which is 6 us at the slow cold corner (doc/results.md).
+After CAL_EN is synchronised (two cycles) the logic opens the outputs' hold switches and waits one cycle, and the search then tries bits 7 to 0. Each trial holds the capacitor in reset while the master settles to the trial code, charges it for eight cycles and compares in one more cycle, strobing the comparator at the falling clock edge. The trials of bits 7 and 6 reset for four cycles, bit 5 for three and bits 4 to 0 for two, because the master's settling error grows with the code step. A decision that VCAP is above VREF clears the bit. The half-LSB element is off during the trials and is switched on when DONE rises, so the search keeps the largest code whose trial current does not exceed C·V/T and then delivers half a step more. DONE rises 96.8 cycles after CAL_EN in the cal bench, within the 100 that the specification allows. The replica is then left on the capacitor with the reset switch open, so it charges the capacitor towards VDD and draws no more supply current. Before calibration the code is the typical corner's code, 67. CAL_EN must come at least t_ready after VDD is valid, which is 7.5 us at the slow cold corner after a 10 us supply ramp (doc/results.md, Section 4). A faster ramp needs longer: after a 1 us ramp the outputs at the slow cold corner settle later than after a 10 us ramp.
 
 The outputs hold their current while a calibration runs. Their mirror gates sit on VBPO and their cascode gates on VCPO, which two switches join to the master's VBP and VCP between searches. The logic opens the switches on the edge that starts a search and keeps the code, the capacitor reset and the replica's steering for that cycle, so no trial reaches the held nets, and it closes them on the DONE edge. A recalibration with the same VREF then moves no output by more than 0.30% from CAL_EN to DONE (cal_hold). At DONE the held nets join the master, and every output is within 0.22% of its final value 1 us later (done_settling). Both figures come from the hold bench in the CI run at commit 8babb52, extracted array. In the first 0.5 us after DONE the outputs dip by up to about 2% while the replica starves on the capacitor (the hold bench at tt in the same netlists, doc/data/hold_transient.csv). The first calibration after reset holds the outputs at the reset code's current, so a block can be biased from PHARB before it calibrates.
 

@@ -28,13 +28,13 @@ The pins of pharb_top are listed below.
 
 ## 2 Operation
 
-After reset the DAC holds code 67, the typical corner's code, with the half-step element on. CAL_EN must rise at least t_ready after VDD is valid. The edge that starts the search opens the outputs' hold switches and changes nothing else, and the search then tries bits 7 to 0. Each trial resets the capacitor for 4, 4, 3, 2, 2, 2, 2 and 2 cycles for bits 7 to 0, so that the master settles after the code step, charges it for eight cycles and compares on the falling clock edge of the next cycle. A trial that takes VCAP above VREF clears its bit. When the last trial ends the half-step element is switched on, the hold switches close and DONE rises.
+After reset the DAC holds code 67, the typical corner's code, with the half-step element on. CAL_EN must rise at least t_ready after VDD is valid. A faster ramp needs longer: after a 1 us ramp the outputs at the slow cold corner settle later than after a 10 us ramp. The edge that starts the search opens the outputs' hold switches and changes nothing else, and the search then tries bits 7 to 0. Each trial resets the capacitor for 4, 4, 3, 2, 2, 2, 2 and 2 cycles for bits 7 to 0, so that the master settles after the code step, charges it for eight cycles and compares on the falling clock edge of the next cycle. A trial that takes VCAP above VREF clears its bit. When the last trial ends the half-step element is switched on, the hold switches close and DONE rises.
 
 The timing is listed below.
 
 | Parameter | Value | Source |
 |---|---|---|
-| t_ready, VDD valid to CAL_EN | at least 6 us | startup bench, worst of the corners and crossings, schematic with extracted array |
+| t_ready, VDD valid to CAL_EN | at least 7.5 us after a 10 us supply ramp | startup bench, largest of tt, ss_cold and ff_hot, in the CI run at commit 434be2b, extracted array |
 | CAL_EN rising to DONE | 96.8 cycles (4.84 us at 20 MHz), at most 100 | cal bench at every corner, extracted array |
 | Clock edges from the first edge that samples CAL_EN high to DONE | 96 | logic testbench |
 | Hold switches open, first trial code | on the edge that starts the search, one edge later | logic testbench |

@@ -62,7 +62,7 @@ The figures below come from the CI run at commit 8babb52 of Section 8, which run
 
 The comparator is not drawn, so its rows come from its schematic. The logic rows have no corner: the testbench and reset test simulate RTL, and the flow times the kit's slow and fast cell corners itself. The core_dac_dnl figures come from the drawn array alone in signoff/pharb_core.toml.
 
-untrimmed_error reads the size of the reset code's error, and the table gives it with its sign. The sign follows from code_target, the code at which the dac bench's static transfer of the same run meets C·V/T: 66.74 at tt, 156.82 at ss_cold and 15.63 at ff_hot. The reset code 67 lies above it at tt and ff_hot, so its current lies above C·V/T there, and below it at ss_cold, where the search ends on code 159.
+untrimmed_error reads the size of the reset code's error, and the table gives it with its sign. The sign follows from code_target, the code at which the dac bench's static transfer meets C·V/T, which the CI run at commit 434be2b prints as 66.74 at tt, 156.82 at ss_cold and 15.63 at ff_hot. The reset code 67 lies above it at tt and ff_hot, so its current lies above C·V/T there, and below it at ss_cold, where the search ends on code 159.
 
 The ratio rows and supply_logic are project rows with the limits of the plan's ratio mode, and trim_spread, cal_hold and done_settling those of its held outputs. supply_logic adds two runs at tt in one command bench (benches/logic_supply.py): the cal deck's supply less the outputs after DONE, 67.11 uA, and 0.55 us of the routed logic alone as the kit's transistor cells with CLK running, first gated for two cycles after a reset, 4.87 uA, then searching for four, 17.33 uA. Its figure is the sum with the logic gated, 71.98 uA.
 
@@ -106,7 +106,7 @@ The comparator figures come from its schematic.
 
 ## 4 Start-up
 
-`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. With the output sub-groups and VCP's 2 pF of decoupling it is 2.5 us at tt, 5.5 us at ss_cold and 1.5 us at ff_hot (extracted array). At the crossings of Section 9 it is at most 5.5 us, at ss_cold. Before the sub-groups it was 6 us at ss_cold, and CAL_EN must still follow VDD valid by at least 6 us. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
+`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. In the CI run at commit 434be2b, with the outputs held (extracted array), it is 3.0 us at tt, 7.5 us at ss_cold and 2.0 us at ff_hot, so CAL_EN must follow VDD valid by at least 7.5 us after a 10 us supply ramp. A faster ramp needs longer: after a 1 us ramp the outputs at the slow cold corner settle later than after a 10 us ramp. No row reads t_ready. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
 
 ## 5 Power-up calibration
 
