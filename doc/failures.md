@@ -215,3 +215,9 @@ The first drawing of the bank plates failed DRC on the wide-metal spacing rules 
 ### 10.8 The trimmed error moved with the master's faster settling
 
 In the CI run at commit 8babb52 (extracted array) the nominal search ended on code 68 at tt with 1.25% (trim_error, calibrated_tt), where it ended on code 67 with 0.53% before the outputs were held, and on code 17 at ff_hot with 1.72% instead of code 15 with 0.62%. ratio_error and calibrated_cosim moved with the same codes, to 1.29% and 2.13% and to 1.26% and 1.72%, and the cal bench at 16 MHz ended on code 40 with 0.77% instead of 39 with 0.13% (doc/results.md, Section 19). Every one is within its limit of 5%. The model bench, with the time constants that it read each time, ends on the transistors' code at the three corners both before and after (67, 159 and 15 before, 68, 159 and 17 now), so the move comes from the master's settling, not from a change of the DAC or the replica. By the model, at tt the bit-2 trial (code 68) follows a step down from code 72, and with the old 107 ns time constant and one reset cycle it read high enough to clear its bit, while now it reads settled and keeps it. Each trial still reads about 0.7 LSB low, from VCAP's extra capacitance and the replica's lower current while it charges (design review, Section 4), so a search that settles keeps a code whose current lies up to about one LSB above C·V/T. At ff_hot the old code 15 came from the settling error of Section 8.3, and code 17 is the code of the static model. No fix was made: the trimmed error under mismatch fell at ss_cold (3.64% to 2.71%) and stayed at 2.69% and 3.11% at tt and ff_hot, and trim_spread fell at every corner. Taking the rounding point back to C·V/T would need the trial's offset removed, which the model carries but the circuit does not.
+
+## 11 Documents
+
+### 11.1 t_ready grew with no row to read it
+
+The documents gave t_ready as at most 6 us, from startup runs made before the outputs were held. In the CI run at commit 434be2b the startup bench printed 7.5 us at ss_cold after its 10 us ramp (3.0 us at tt and 2.0 us at ff_hot, extracted array), and 9.0 us after a 1 us ramp in a scratch copy (doc/results.md, Section 4). The bench prints t_ready in every CI run, but no row reads it, so the change went unflagged. Which part of the held outputs slows the start-up was not looked into. The documents now give 7.5 us after a 10 us supply ramp and say that a faster ramp needs longer. The power-up runs keep CAL_EN 8 us after VDD valid, above the 7.5 us.

@@ -106,7 +106,7 @@ The comparator figures come from its schematic.
 
 ## 4 Start-up
 
-`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. In the CI run at commit 434be2b, with the outputs held (extracted array), it is 3.0 us at tt, 7.5 us at ss_cold and 2.0 us at ff_hot, so CAL_EN must follow VDD valid by at least 7.5 us after a 10 us supply ramp. A faster ramp needs longer: after a 1 us ramp the outputs at the slow cold corner settle later than after a 10 us ramp. No row reads t_ready. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
+`signoff sim signoff/pharb.toml startup --corner CORNER` prints t_ready, the time from the end of a 10 us supply ramp until every later 0.5 us average of an output current stays within 0.1% of its final value. In the CI run at commit 434be2b, with the outputs held (extracted array), it is 3.0 us at tt, 7.5 us at ss_cold and 2.0 us at ff_hot, so CAL_EN must follow VDD valid by at least 7.5 us after a 10 us supply ramp. A faster ramp needs longer: after a 1 us ramp the outputs at the slow cold corner settle later than after a 10 us ramp. The same bench in a scratch copy of commit 434be2b, with a 1 us ramp and t_ready counted from its end, gave 9.0 us at ss_cold (`signoff sim signoff/pharb.toml startup --corner ss_cold`, extracted array). No row reads t_ready. The DAC's 8-unit elements put about twice the first cut's gate capacitance on VBN, which tripled t_ready at ss_cold.
 
 ## 5 Power-up calibration
 
@@ -124,7 +124,9 @@ The cal deck at tt with VREF = 0.8 V was run once on Magic's flat C-only extract
 
 ## 8 CI run
 
-`bash .ci/run` was run last on a fresh clone of commit 8babb52, which holds the outputs while the search runs, with the locked files beside it as in CI, an empty HOME and CI=true. It took 13 minutes 29 seconds (809 s) on 8 cores. The 135 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 51 spec items, the new trim_spread, cal_hold and done_settling among them, and its three planted faults (the wrong comparator level caught by logic_bench with 1,123 failures), and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault (cell area 239,120 um2). The spec check of pharb.toml took 621 s and its faults 97 s.
+`bash .ci/run` was run last on a fresh clone of commit 434be2b, which changes only documents and comments after 8babb52, with the locked files beside it, an empty HOME and CI=true. It took 20 minutes 0 seconds (1,200 s) on 8 cores. The 135 tests passed, both configurations ended SIGNOFF PASS with the same items as at 8babb52, and every row gave the figure of the run at 8babb52 to the digits of Section 1. The checks took about 1.3 to 1.9 times as long, the flow, DRC and LVS among them, which simulate nothing (Section 18).
+
+Before it, `bash .ci/run` was run on a fresh clone of commit 8babb52, which holds the outputs while the search runs, with the locked files beside it as in CI, an empty HOME and CI=true. It took 13 minutes 29 seconds (809 s) on 8 cores. The 135 tests passed, and both configurations ended SIGNOFF PASS: signoff/pharb.toml with lock, rebuilt (8 of 8), all 51 spec items, the new trim_spread, cal_hold and done_settling among them, and its three planted faults (the wrong comparator level caught by logic_bench with 1,123 failures), and signoff/pharb_core.toml with drc, lvs, pex, spec (2 of 2) and its layout fault (cell area 239,120 um2). The spec check of pharb.toml took 621 s and its faults 97 s.
 
 Every figure of the rows stayed within a tenth of its margin of the CI run at commit a822013, before the outputs were held, except the ones listed below.
 
@@ -351,33 +353,33 @@ The match, settle, comply and ratio_settle benches find the code that the search
 
 ## 17 Tests on a fresh clone
 
-A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`. A fresh clone of commit a7da16e, with an empty HOME and nothing built, passed the 135 tests with `make test` alone in 11 s on 8 cores, and `make cal` alone on another fresh clone took 4 minutes 15 seconds and printed every row of its table met.
+A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`. A fresh clone of commit a7da16e, with an empty HOME and nothing built, passed the 135 tests with `make test` alone in 11 s on 8 cores, and `make cal` alone on another fresh clone took 4 minutes 15 seconds and printed every row of its table met. The CI run at commit 434be2b passed the 135 tests through `make test`, and a fresh clone of commit 6bfe3c7, with an empty HOME and nothing built, passed them with `make test` alone in 18 s.
 
 ## 18 Sign-off CPU time
 
-The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on the same 8-core host. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5, the three runs of the tuned benches and the run at commit 8babb52, which adds the hold bench and holds the outputs while the search runs.
+The CPU time of each bench was read from the run folders of `signoff run signoff/pharb.toml` in the clean-clone CI runs of Section 8 (`python3 doc/cpu_minutes.py build/signoff/pharb/spec`), each run's last file time less its first, on 8 cores, on the same host up to commit 8babb52. Each configuration ran side by side with the other, as CI runs them. The CPU minutes are listed below, for the run at commit 4bb86a5, the three runs of the tuned benches, the run at commit 8babb52, which adds the hold bench and holds the outputs while the search runs, and the run at commit 434be2b, which changes only documents and comments.
 
-| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 | a822013 | 8babb52 |
-|---|---|---|---|---|---|---|
-| cal | 97 | 46.3 | 26.3 | 29.6 | 24.9 | 26.9 |
-| match | 150 | 31.0 | 3.5 | 3.5 | 3.3 | 3.2 |
-| dac | 99 | 21.6 | 16.8 | 19.2 | 17.3 | 16.8 |
-| comparator | 93 | 20.0 | 7.0 | 7.7 | 7.3 | 7.5 |
-| cal_cosim | 33 | 15.3 | 11.9 | 12.5 | 11.7 | 11.8 |
-| logic_supply | 1 | 5.3 | 2.3 | 2.4 | 2.2 | 2.4 |
-| model | 4 | 3.3 | 2.6 | 2.7 | 2.7 | 2.4 |
-| ratio_settle | 3 | 2.9 | 2.3 | 1.6 | 1.7 | 1.7 |
-| settle | 3 | 2.3 | 0.5 | 0.4 | 0.4 | 0.6 |
-| ratio | 3 | 2.0 | 1.0 | 1.0 | 1.1 | 1.1 |
-| flow | 1 | 1.7 | 1.7 | 1.7 | 1.7 | 1.6 |
-| comply | 2 | 0.8 | 0.3 | 0.4 | 0.4 | 0.3 |
-| logic | 1 | 0.4 | 0.4 | 0.4 | 0.4 | 0.2 |
-| startup | 3 | 0.3 | 0.5 | 0.3 | 0.5 | 0.4 |
-| noise | 3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| loop | 3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| headroom | 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| hold | 3 | | | | | 1.3 |
-| total | 500 (503 at 8babb52) | 153.3 | 77.2 | 83.7 | 75.7 | 78.5 |
+| Bench | Runs | 4bb86a5 | 799e0b3 | abf2ff7 | a822013 | 8babb52 | 434be2b |
+|---|---|---|---|---|---|---|---|
+| cal | 97 | 46.3 | 26.3 | 29.6 | 24.9 | 26.9 | 42.3 |
+| match | 150 | 31.0 | 3.5 | 3.5 | 3.3 | 3.2 | 4.7 |
+| dac | 99 | 21.6 | 16.8 | 19.2 | 17.3 | 16.8 | 26.4 |
+| comparator | 93 | 20.0 | 7.0 | 7.7 | 7.3 | 7.5 | 10.0 |
+| cal_cosim | 33 | 15.3 | 11.9 | 12.5 | 11.7 | 11.8 | 17.6 |
+| logic_supply | 1 | 5.3 | 2.3 | 2.4 | 2.2 | 2.4 | 3.2 |
+| model | 4 | 3.3 | 2.6 | 2.7 | 2.7 | 2.4 | 3.7 |
+| ratio_settle | 3 | 2.9 | 2.3 | 1.6 | 1.7 | 1.7 | 2.5 |
+| settle | 3 | 2.3 | 0.5 | 0.4 | 0.4 | 0.6 | 1.0 |
+| ratio | 3 | 2.0 | 1.0 | 1.0 | 1.1 | 1.1 | 1.6 |
+| flow | 1 | 1.7 | 1.7 | 1.7 | 1.7 | 1.6 | 2.1 |
+| comply | 2 | 0.8 | 0.3 | 0.4 | 0.4 | 0.3 | 0.5 |
+| logic | 1 | 0.4 | 0.4 | 0.4 | 0.4 | 0.2 | 0.4 |
+| startup | 3 | 0.3 | 0.5 | 0.3 | 0.5 | 0.4 | 0.7 |
+| noise | 3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.2 |
+| loop | 3 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| headroom | 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| hold | 3 | | | | | 1.3 | 2.4 |
+| total | 500 (503 at 8babb52 and 434be2b) | 153.3 | 77.2 | 83.7 | 75.7 | 78.5 | 119.4 |
 
 The host has 8 cores. The wall time of each configuration, the sum of the times that signoff prints for its checks, and of the whole job are listed below, in seconds. The two configurations run side by side, so the job takes its build and tests (about 100 s) and then the longer of the two.
 
@@ -388,8 +390,9 @@ The host has 8 cores. The wall time of each configuration, the sum of the times 
 | abf2ff7 | 752 (660, 92) | 211 (28, 31, 49, 69, 34) | 847 |
 | a822013 | 686 (597, 89) | 180 (23, 27, 42, 58, 30) | 767 |
 | 8babb52 | 718 (621, 97) | 204 (26, 32, 47, 62, 37) | 809 |
+| 434be2b | 1,077 (937, 140) | 282 (38, 44, 63, 87, 50) | 1,200 |
 
-Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The run at 8babb52 took 78.5 CPU minutes, 51.2%, with the hold bench's 1.3 minutes added. Every other bench stayed within the range of the three earlier runs but settle, 0.6 minutes against 0.4 to 0.5. Its deck did not change, and its netlist gained the hold switches and VBPO's 5 pF; whether that or the host's spread makes the difference was not looked into. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
+Only the startup bench took more CPU time than at 4bb86a5, 0.5 minutes against 0.3 at 799e0b3 and a822013 and 0.3 at abf2ff7. Its deck did not change, but the pharb_outputs that it simulates through a 1.2 ms ramp now holds 64 more transistors and four more filter nodes; whether that or the host's spread makes the difference was not looked into. The total fell to 50.4%, 54.6% and 49.4% of the run at 4bb86a5, 51.4% on average, so the half that was aimed at is reached in one of three runs and not reliably. The run at 8babb52 took 78.5 CPU minutes, 51.2%, with the hold bench's 1.3 minutes added. Every other bench stayed within the range of the three earlier runs but settle, 0.6 minutes against 0.4 to 0.5. Its deck did not change, and its netlist gained the hold switches and VBPO's 5 pF; whether that or the host's spread makes the difference was not looked into. The run at commit 434be2b took 119.4 CPU minutes, 77.9%, on the same netlists and benches as 8babb52, with nothing else running on the host. The six largest benches (cal, dac, cal_cosim, comparator, match and model) took 1.3 to 1.6 times their time at 8babb52, and the flow, Magic's extraction, LVS and DRC, which simulate nothing, 1.3 to 1.4 times theirs. The hold bench took 1.8 times (2.4 against 1.3 minutes), and startup, settle and comply, whose runs last seconds, 1.7 to 1.75 times. Their decks and netlists did not change, and why they grew more than the rest was not looked into. The host reports an AMD EPYC processor with 8 cores, and whether it is the host of the earlier runs was not established. The runs of the same benches differ by up to 10%, and the cal and dac benches alone by up to 13%, which is the spread of a shared host; the run at 4bb86a5 was made once. Runs of the same decks side by side on the host, each half from each commit, gave the cal deck 35% faster, the dac deck 35% faster and the comparator 63% faster, and cal_cosim 6% faster. The cuts were these:
 
 - The match, settle, comply and ratio_settle benches find the trimmed code by a bisection of operating points (Section 16) in place of a sweep over 256 codes.
 - The DC benches go straight to gmin stepping with a factor of 1000, because in HSPICE compatibility mode every point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
