@@ -171,7 +171,7 @@ The CPU time of each bench is read from the run folders that `signoff run signof
 
 The model bench runs the transistor calibration and the comparator beside its block runs, so each of its runs takes up to three cores. The cal and logic_supply decks solve with KLU, which the project's options leave out because it breaks .noise. cal_cosim keeps a 2 ns largest step, because the d_cosim harness reports its outputs on a 2 ns window. The dac bench's 256 codes take about 10 s a run, because signoff runs ngspice in HSPICE compatibility mode, where each point of a DC sweep is solved from scratch (doc/failures.md, Section 9.1).
 
-The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 13 minutes 29 seconds on 8 cores in the run at commit 8babb52, against 23 minutes 5 seconds on the same host before the benches were tuned, and 20 minutes 0 seconds in the latest run at commit 434be2b, in which the checks, the flow and DRC among them, took about 1.3 to 1.9 times as long, with the build's parts and the two configurations run side by side (doc/results.md, Section 8).
+The logic testbench and reset test (`make logic`) take 8 s from a clean build, most of it Verilator's build, and the flow (`make flow`) 78 s on 2 cores outside CI. The whole CI job, with the unit characterisation, the array's drawing, extraction and sign-off, the 30-sample runs, the model, the flow and the four planted faults, took 13 minutes 29 seconds on 8 cores at commit 8babb52, against 23 minutes 5 seconds on the same host before the benches were tuned, with the build's parts and the two configurations run side by side. The latest run, at commit 434be2b on the same netlists, took 20 minutes 0 seconds, with every check slower (doc/results.md, Sections 8 and 18).
 
 The cal transient at tt on Magic's flat extraction of the array (3,828 units) took 12 minutes 45 seconds in ngspice alone and gave the same error to five digits as the merged netlist, which took 10 seconds, before the array was repacked.
 

@@ -119,7 +119,7 @@ The output noise is an estimate from .noise at code 67, the reset code, at every
 
 ## 4 Spread before trim
 
-The untrimmed output error and the MIM capacitance at each corner are listed below (cal bench in the CI run at commit 8babb52, extracted array). The untrimmed figure is the reset code's current against C·V/T, with CAL_EN not yet raised, and a negative figure is a current below C·V/T. A block biased from PHARB before it calibrates therefore sees a current from 39.4% below to 60.4% above C·V/T over the corners.
+The untrimmed output error and the MIM capacitance at each corner are listed below (cal bench in the CI run at commit 8babb52, extracted array). The untrimmed figure is the reset code's current against C·V/T, with CAL_EN not yet raised, and a negative figure is a current below C·V/T. A block biased from PHARB before it calibrates receives these currents.
 
 | Corner | Untrimmed error | MIM capacitance |
 |---|---|---|

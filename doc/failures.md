@@ -220,4 +220,4 @@ In the CI run at commit 8babb52 (extracted array) the nominal search ended on co
 
 ### 11.1 t_ready grew with no row to read it
 
-The documents gave t_ready as at most 6 us, from startup runs made before the outputs were held. In the CI run at commit 434be2b the startup bench printed 7.5 us at ss_cold after its 10 us ramp (3.0 us at tt and 2.0 us at ff_hot, extracted array), and 9.0 us after a 1 us ramp in a scratch copy (doc/results.md, Section 4). The bench prints t_ready in every CI run, but no row reads it, so the change went unflagged. Which part of the held outputs slows the start-up was not looked into. The documents now give 7.5 us after a 10 us supply ramp and say that a faster ramp needs longer. The power-up runs keep CAL_EN 8 us after VDD valid, above the 7.5 us.
+The documents gave t_ready as at most 6 us, from startup runs made before the outputs were held. The startup bench of the CI run at commit 434be2b printed 7.5 us at ss_cold after its 10 us ramp, and a scratch copy with a 1 us ramp 9.0 us (extracted array, doc/results.md Section 4). The bench prints t_ready in every CI run, but no row reads it, so the change went unflagged. Which part of the held outputs slows the start-up was not looked into. The documents now give t_ready with the ramp that it follows, and the power-up runs keep CAL_EN 8 us after VDD valid, above it.
