@@ -353,7 +353,7 @@ The match, settle, comply and ratio_settle benches find the code that the search
 
 ## 17 Tests on a fresh clone
 
-A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`. A fresh clone of commit a7da16e, with an empty HOME and nothing built, passed the 135 tests with `make test` alone in 11 s on 8 cores, and `make cal` alone on another fresh clone took 4 minutes 15 seconds and printed every row of its table met. The CI run at commit 434be2b passed the 135 tests through `make test`, and a fresh clone of commit 6bfe3c7, with an empty HOME and nothing built, passed them with `make test` alone in 18 s.
+A fresh clone of commit 0e5db42, run with an empty home folder (`HOME=$(mktemp -d) JOBS=1 make test`), builds the d_cosim library and passes every test: 129 passed, in 15 s of wall time on one core. The same clone at commit 4bb86a5 ended with 91 passed and 5 errors, because the harness tests need the d_cosim library, which `make test` did not build. A fresh clone of commit 2f5479b, run in the same way on 8 cores, passed 129 tests in 8 s. The CI run of Section 8, on a fresh clone of commit 8babb52 with an empty HOME, passed 135 tests through `make test`. A fresh clone of commit a7da16e, with an empty HOME and nothing built, passed the 135 tests with `make test` alone in 11 s on 8 cores, and `make cal` alone on another fresh clone took 4 minutes 15 seconds and printed every row of its table met. The CI run at commit 434be2b passed the 135 tests through `make test`, and a fresh clone of commit 6bfe3c7, with an empty HOME and nothing built, passed them with `make test` alone in 18 s. `make cal` alone on a fresh clone of commit fa0cc46, with an empty HOME, took 6 minutes 32 seconds on 8 cores and printed every row of its table met.
 
 ## 18 Sign-off CPU time
 
